@@ -1,0 +1,23 @@
+# bioslope: netlists from the xschem leaf cells, the logic for d_cosim, and the tests.
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := pixel3t colload storage rampgen comparator bias lsup
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt; the kit's symbols need PDK set
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
+		-o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+
+clean:
+	rm -rf build
