@@ -1,0 +1,187 @@
+"""Decks that run the whole channel with its logic through conversions, and read the codes."""
+
+import dataclasses
+import os
+from pathlib import Path
+
+from . import spice
+
+PERIOD = 5e-9
+BEFORE_RUN = 620          # SEL 200, SHS 150, RST 100, SHR 150, STEP 20
+GAP = 24                  # cycles between the end of RUN and the next start
+SETTLE = 2.0e-6           # power-up to the first start
+LATENCY = 3               # START edge to the first cycle of SEL, in cycles
+INJECT_LEVEL = 1.4        # tester's reset level on VTINJ
+LSB = 0.4 / 1024
+CODE_BITS = 11
+
+# bench nodes of the logic, in the order of its subcircuit
+CONTROLS = ["pdown", "sel", "rst", "shs", "shr", "tinj", "rrst", "step", "run", "lrst", "eq"]
+TRIM = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "to4", "to3", "to2", "to1", "to0"]
+CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+
+
+@dataclasses.dataclass
+class Conversion:
+    dv: float = 0.0             # tester step on VTINJ in V; None in pixel mode
+    run_length: int = 128
+
+
+@dataclasses.dataclass
+class Plan:
+    conversions: list
+    ts: int = 32
+    to: int = 16
+    iphoto: float = 0.0
+    crossing: bool = True       # measure the comparator's rise in each conversion
+
+    @property
+    def inject(self):
+        return self.conversions[0].dv is not None
+
+    def starts(self):
+        time, found = SETTLE, []
+        for conversion in self.conversions:
+            found.append(time)
+            time += (BEFORE_RUN + conversion.run_length + GAP) * PERIOD
+        return found, time
+
+    def run_start(self, index):
+        return self.starts()[0][index] + (LATENCY + BEFORE_RUN) * PERIOD
+
+
+def _vvp():
+    """Icarus's image of the logic, linked into the run folder: ngspice lowers the case of sim_args."""
+    image = Path.cwd() / "build" / "logic" / "cosim.vvp"
+    if not image.is_file():
+        raise spice.SimulationError(f"{image} is missing: run make first")
+    link = spice.folder() / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    return "./cosim.vvp"
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def _inject_points(plan):
+    """VTINJ: the signal level (1.4 V - dV) until the middle of RST, then the reset level."""
+    starts, _ = plan.starts()
+    points, edge = [(0, INJECT_LEVEL - plan.conversions[0].dv)], 20e-9
+    for start, conversion in zip(starts, plan.conversions):
+        low = INJECT_LEVEL - conversion.dv
+        points += [(start, points[-1][1]), (start + edge, low)]
+        middle = start + (LATENCY + 400) * PERIOD
+        points += [(middle, low), (middle + edge, INJECT_LEVEL)]
+    return points
+
+
+def body(plan, extra=""):
+    starts, end = plan.starts()
+    arguments = [_vvp(), f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
+    arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]
+    start_points = [(0, 0)]
+    for start in starts:
+        start_points += [(start, 0), (start + 0.2e-9, "vddl"), (start + 20 * PERIOD, "vddl"), (start + 20 * PERIOD + 0.2e-9, 0)]
+    start_wave = "pwl(" + " ".join(f"{time:.6e} {{{value}}}" if isinstance(value, str) else f"{time:.6e} {value}"
+                                   for time, value in start_points) + ")"
+    lines = [
+        f".include {Path.cwd()}/benches/lib/photodiode.sp",
+        f".include {Path.cwd()}/benches/lib/reference.sp",
+        f".include {Path.cwd()}/benches/cosim/logic.inc",
+        f".include {Path.cwd()}/spice/channel.spice",
+        f'.model bioslope_vvp d_cosim simulation="ivlng" delay=100p sim_args=[{" ".join(chr(34) + word + chr(34) for word in arguments)}]',
+        "",
+        "* supplies and the bias reference",
+        "vdda vdda_s 0 {vdd}",
+        "rdda vdda_s vdda 1",
+        "vddl vddl_s 0 {vddl}",
+        "rddl vddl_s vddl 1",
+        "xref vdda ibias reference",
+        "",
+        "* clock, reset, start through driver impedances",
+        "vclk clk_s 0 pulse(0 {vddl} 0 0.2n 0.2n 2.3n 5n)",
+        "rclk clk_s clk 50",
+        "vrstn rstn_s 0 pwl(0 0 20n 0 20.2n {vddl})",
+        "rrstn rstn_s rst_n 1k",
+        f"vstart start_s 0 {start_wave}",
+        "rstart start_s start 1k",
+        "vpdn pdn 0 0",
+        "",
+        "* tester on VTINJ, photodiode on PD",
+        f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else INJECT_LEVEL}",
+        "rinj vtinj_s vtinj 1k",
+        f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
+        ".ic v(pd)=2.0",
+        "",
+        "xlogic vddl 0 clk rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
+        "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
+        "",
+        f".tran 1n {end:.6e}",
+        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col"]),
+    ]
+    for index, conversion in enumerate(plan.conversions):
+        read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + GAP - 4) * PERIOD
+        lines += [f".meas tran c{index}_{node} find v({node}) at={read:.6e}" for node in CODE + ["ovf"]]
+        lines.append(f".meas tran c{index}_trun when v(run)={{vddl/2}} rise={index + 1}")
+        if plan.crossing:
+            lines.append(f".meas tran c{index}_tcmp when v(cmp)={{vddl/2}} rise=1 from={plan.run_start(index) - 10 * PERIOD:.6e}")
+        if conversion.dv is None:
+            lines.append(f".meas tran c{index}_vsig find v(xch.col) when v(shs)={{vddl/2}} fall={index + 1}")
+            lines.append(f".meas tran c{index}_vrst find v(xch.col) when v(shr)={{vddl/2}} fall={index + 1}")
+    return "\n".join(lines) + "\n" + extra
+
+
+@dataclasses.dataclass
+class Result:
+    code: int
+    overflow: bool
+    run_start: float
+    crossing: float = None       # comparator rise after RUN starts, in clock periods
+    signal: float = None         # sampled column levels in pixel mode
+    reset: float = None
+
+    @property
+    def ideal(self):
+        return 32 + (self.reset - self.signal) / LSB
+
+
+def codes(plan, values, vddl):
+    """The code of each conversion, from the logic's output levels at its read time."""
+    found = []
+    for index, conversion in enumerate(plan.conversions):
+        level = {node: values[f"c{index}_{node}"] for node in CODE + ["ovf"]}
+        if any(vddl * 0.1 < value < vddl * 0.9 for value in level.values()):
+            raise spice.SimulationError(f"conversion {index}: a code bit sits between the rails: {level}")
+        code = sum(1 << (CODE_BITS - 1 - place) for place, node in enumerate(CODE) if level[node] > vddl / 2)
+        run_start = values[f"c{index}_trun"]
+        if abs(run_start - plan.run_start(index)) > PERIOD:
+            raise spice.SimulationError(f"conversion {index}: RUN rose at {run_start:.4e} s, not {plan.run_start(index):.4e} s")
+        result = Result(code, level["ovf"] > vddl / 2, run_start)
+        if plan.crossing:
+            result.crossing = (values[f"c{index}_tcmp"] - run_start) / PERIOD
+        if conversion.dv is None:
+            result.signal, result.reset = values[f"c{index}_vsig"], values[f"c{index}_vrst"]
+        found.append(result)
+    return found
+
+
+def convert(name, plan, nominal=False, extra=""):
+    values = spice.run(name, f"bioslope {name}", body(plan, extra), nominal=nominal)
+    vddl = 1.2 if nominal else float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+    return codes(plan, values, vddl), values
+
+
+def trim_words(name="trim"):
+    """The production trim at 27 C and nominal supplies: codes at 0 and 300 mV through VTINJ."""
+    import trim
+
+    plan = Plan([Conversion(0.0, 256), Conversion(0.3, 1088)], ts=trim.procedure.READ_TS, to=trim.procedure.READ_TO)
+    results, _ = convert(name, plan, nominal=True)
+    words = trim.solve([(0, results[0].code), (300, results[1].code)])
+    spice.figure("trim_code_0mv", results[0].code)
+    spice.figure("trim_code_300mv", results[1].code)
+    spice.figure("ts_word", words.ts)
+    spice.figure("to_word", words.to)
+    return words
