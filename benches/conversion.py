@@ -4,7 +4,7 @@ import dataclasses
 import os
 from pathlib import Path
 
-from . import spice
+from . import devices, spice
 
 PERIOD = 5e-9
 BEFORE_RUN = 620          # SEL 200, SHS 150, RST 100, SHR 150, STEP 20
@@ -25,6 +25,7 @@ CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
 class Conversion:
     dv: float = 0.0             # tester step on VTINJ in V; None in pixel mode
     run_length: int = 128
+    start: float = None         # START edge in s; by default right after the one before
 
 
 @dataclasses.dataclass
@@ -34,17 +35,23 @@ class Plan:
     to: int = 16
     iphoto: float = 0.0
     crossing: bool = True       # measure the comparator's rise in each conversion
+    power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
+    tail: float = 0.0           # simulated time after the last conversion
 
     @property
     def inject(self):
-        return self.conversions[0].dv is not None
+        return bool(self.conversions) and self.conversions[0].dv is not None
 
     def starts(self):
         time, found = SETTLE, []
         for conversion in self.conversions:
+            if conversion.start is not None:
+                if conversion.start < time:
+                    raise ValueError(f"a conversion starts at {conversion.start} s, before the one ahead ends")
+                time = conversion.start
             found.append(time)
             time += (BEFORE_RUN + conversion.run_length + GAP) * PERIOD
-        return found, time
+        return found, time + self.tail
 
     def run_start(self, index):
         return self.starts()[0][index] + (LATENCY + BEFORE_RUN) * PERIOD
@@ -65,6 +72,15 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
+def _pdn(plan):
+    if not plan.power_down:
+        return "0"
+    points = [(0, plan.power_down[0][1])]
+    for time, level in plan.power_down:
+        points += [(time, points[-1][1]), (time + 0.2e-9, level)]
+    return "pwl(" + " ".join(f"{time:.6e} {{vddl*{level}}}" for time, level in points) + ")"
+
+
 def _inject_points(plan):
     """VTINJ: the signal level (1.4 V - dV) until the middle of RST, then the reset level."""
     starts, _ = plan.starts()
@@ -77,7 +93,7 @@ def _inject_points(plan):
     return points
 
 
-def body(plan, extra=""):
+def body(plan, extra="", save=()):
     starts, end = plan.starts()
     arguments = [_vvp(), f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
     arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]
@@ -107,7 +123,8 @@ def body(plan, extra=""):
         "rrstn rstn_s rst_n 1k",
         f"vstart start_s 0 {start_wave}",
         "rstart start_s start 1k",
-        "vpdn pdn 0 0",
+        f"vpdn pdn_s 0 {_pdn(plan)}",
+        "rpdn pdn_s pdn 1k",
         "",
         "* tester on VTINJ, photodiode on PD",
         f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else INJECT_LEVEL}",
@@ -119,7 +136,7 @@ def body(plan, extra=""):
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
         "",
         f".tran 1n {end:.6e}",
-        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col"]),
+        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", *save]),
     ]
     for index, conversion in enumerate(plan.conversions):
         read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + GAP - 4) * PERIOD
@@ -167,10 +184,24 @@ def codes(plan, values, vddl):
     return found
 
 
-def convert(name, plan, nominal=False, extra=""):
-    values = spice.run(name, f"bioslope {name}", body(plan, extra), nominal=nominal)
+def convert(name, plan, nominal=False, extra="", save=()):
+    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal)
     vddl = 1.2 if nominal else float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     return codes(plan, values, vddl), values
+
+
+def gate_voltages(plan):
+    """Measures of the largest gate voltage of every MOS in the channel, and the nodes they need."""
+    parts = devices.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (Path.cwd() / "spice" / "channel.spice").read_text())
+    channel = next(line for line in body(plan).split("\n") if line.startswith("xch ")).split()
+    found = list(devices.flatten(parts, "channel", "xch", [node.lower() for node in channel[1:-1]]))
+    return found, "\n".join(devices.gate_measures(found)) + "\n", [f"{node}" for node in devices.nodes(found)]
+
+
+def print_gate_voltages(found, values):
+    for kind, (value, path) in sorted(devices.worst(found, values).items()):
+        spice.figure(f"vgs_max_{kind}_v", value)
+        print(f"* largest gate voltage of class {kind}: {path}")
 
 
 def trim_words(name="trim"):
