@@ -5,9 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel3t colload storage rampgen comparator bias lsup
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists clean
+LOGIC := $(wildcard rtl/*.sv) benches/cosim/cosim_top.sv
 
-all: netlists
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+rtl: build/logic/cosim.vvp
 
 netlists: $(NETLISTS)
 
@@ -18,6 +22,10 @@ build/cells/%.spice: cells/%.sch
 		-o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+
+build/logic/cosim.vvp: $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ -s cosim_top $(LOGIC)
 
 clean:
 	rm -rf build

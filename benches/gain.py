@@ -1,0 +1,34 @@
+"""Full-scale gain after trim at 27 C, through the inject path over one full ramp, with the bow at 75 and 150 mV (schematic)."""
+
+from . import conversion, spice
+
+# dV in V and the run that it needs
+POINTS = [(0.0, 128), (0.075, 256), (0.150, 512), (0.400, 1088)]
+
+
+def gain_error_pct(zero, full):
+    return ((full - zero) / 1024 - 1) * 100
+
+
+def bow_lsb(zero, full, dv, code):
+    """Code minus the straight line through the codes at 0 and 400 mV."""
+    return code - (zero + (full - zero) * dv / 0.4)
+
+
+def main():
+    words = conversion.trim_words()
+    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS], ts=words.ts, to=words.to)
+    results, _ = conversion.convert("gain", plan)
+    codes = [result.code for result in results]
+    if any(result.overflow for result in results):
+        raise spice.SimulationError(f"a conversion overflowed: codes {codes}")
+    zero, full = codes[0], codes[-1]
+    spice.figure("code_0mv", zero)
+    spice.figure("code_400mv", full)
+    spice.figure("bow_75mv_lsb", bow_lsb(zero, full, 0.075, codes[1]))
+    spice.figure("bow_150mv_lsb", bow_lsb(zero, full, 0.150, codes[2]))
+    spice.figure("gain_error_pct", gain_error_pct(zero, full))
+
+
+if __name__ == "__main__":
+    main()
