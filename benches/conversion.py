@@ -9,8 +9,11 @@ from . import devices, spice
 PERIOD = 5e-9
 BEFORE_RUN = 620          # SEL 200, SHS 150, RST 100, SHR 150, STEP 20
 GAP = 24                  # cycles between the end of RUN and the next start
+READ_AFTER = 8            # cycles from the end of RUN to reading the code (DONE comes at 2)
 SETTLE = 2.0e-6           # power-up to the first start
-LATENCY = 3               # START edge to the first cycle of SEL, in cycles
+RAMP_UP = 100e-9          # supply rise from 0
+RESET_END = 200e-9        # logic reset released
+LATENCY = 2.5             # START edge to SEL rising, in cycles; START moves half a period from the clock edges
 INJECT_LEVEL = 1.4        # tester's reset level on VTINJ
 LSB = 0.4 / 1024
 CODE_BITS = 11
@@ -110,16 +113,16 @@ def body(plan, extra="", save=()):
         f'.model bioslope_vvp d_cosim simulation="ivlng" delay=100p sim_args=[{" ".join(chr(34) + word + chr(34) for word in arguments)}]',
         "",
         "* supplies and the bias reference",
-        "vdda vdda_s 0 {vdd}",
+        "* The transient starts from rest (uic) and ramps the supplies up: the logic's outputs",
+        "* all read 0 at an operating point, which leaves the ramp and storage nodes floating.",
+        f"vdda vdda_s 0 pwl(0 0 {RAMP_UP:.3e} {{vdd}})",
         "rdda vdda_s vdda 1",
-        "vddl vddl_s 0 {vddl}",
+        f"vddl vddl_s 0 pwl(0 0 {RAMP_UP:.3e} {{vddl}})",
         "rddl vddl_s vddl 1",
         "xref vdda ibias reference",
         "",
-        "* clock, reset, start through driver impedances",
-        "vclk clk_s 0 pulse(0 {vddl} 0 0.2n 0.2n 2.3n 5n)",
-        "rclk clk_s clk 50",
-        "vrstn rstn_s 0 pwl(0 0 20n 0 20.2n {vddl})",
+        "* reset, start and power-down through driver impedances (the clock is inside the logic)",
+        f"vrstn rstn_s 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + 0.2e-9:.4e} {{vddl}})",
         "rrstn rstn_s rst_n 1k",
         f"vstart start_s 0 {start_wave}",
         "rstart start_s start 1k",
@@ -132,14 +135,14 @@ def body(plan, extra="", save=()):
         f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
         ".ic v(pd)=2.0",
         "",
-        "xlogic vddl 0 clk rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
+        "xlogic vddl 0 rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
         "",
-        f".tran 1n {end:.6e}",
+        f".tran 1n {end:.6e} uic",
         ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", *save]),
     ]
     for index, conversion in enumerate(plan.conversions):
-        read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + GAP - 4) * PERIOD
+        read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + READ_AFTER) * PERIOD
         lines += [f".meas tran c{index}_{node} find v({node}) at={read:.6e}" for node in CODE + ["ovf"]]
         lines.append(f".meas tran c{index}_trun when v(run)={{vddl/2}} rise={index + 1}")
         if plan.crossing:

@@ -71,16 +71,19 @@ def _voltage(node):
 
 
 def gate_measures(devices, prefix="vg"):
-    """A .meas line for each device: the largest gate voltage against either channel end."""
+    """For each device, a behavioural source that follows its largest gate voltage against
+    either channel end, and a .meas of its peak. The sources drive nodes of their own and
+    load nothing; ngspice allows too few par() calls to write this as .meas expressions."""
     lines = []
     for index, device in enumerate(devices):
         gate, drain, source = map(_voltage, (device.gate, device.drain, device.source))
-        lines.append(f".meas tran {prefix}{index} max par('max(abs({gate}-{source}),abs({gate}-{drain}))')")
+        lines.append(f"b{prefix}{index} {prefix}_{index} 0 v=max(abs({gate}-{source}),abs({gate}-{drain}))")
+        lines.append(f".meas tran {prefix}{index} max v({prefix}_{index})")
     return lines
 
 
-def nodes(devices):
-    return sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0", "gnd"})
+def nodes(devices, prefix="vg"):
+    return [f"{prefix}_{index}" for index in range(len(devices))]
 
 
 def worst(devices, values, prefix="vg"):

@@ -11,8 +11,37 @@ ERRORS = re.compile(r"(?mi)^(?:error\b.*|.*timestep too small.*|.*simulation\(s\
                     r"\s*measure .* failed.*|.*no such vector.*|.*meas\w* .*out of interval.*)$")
 
 
+# ngspice's Icarus shim cannot roll the logic back when the analog solver rejects a step
+# taken past a logic event: it prints this line and holds the logic until the analog time
+# catches up. An input edge inside that window reaches the logic late by at most the gap.
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.M)
+REVERSAL_LIMIT = 5e-9       # one clock period: a late CMP edge then moves a code by one count at most
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def reversals(text, limit=REVERSAL_LIMIT):
+    """The logic's time reversals in a log, as (count, largest gap in s), and the log without them.
+
+    A gap over the limit, or a reversal line that does not read as two times, raises."""
+    gaps = []
+    for line in re.findall(r"(?m)^.*time reversal.*$", text):
+        match = REVERSAL.match(line)
+        if not match:
+            raise SimulationError(f"unread time reversal line: {line.strip()}")
+        try:
+            ahead, behind = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"unread time reversal line: {line.strip()}") from None
+        if behind > ahead:
+            raise SimulationError(f"a time reversal that goes forward: {line.strip()}")
+        gaps.append(ahead - behind)
+    largest = max(gaps, default=0.0)
+    if largest > limit:
+        raise SimulationError(f"the logic ran {largest * 1e9:.3g} ns ahead of the analog time, over {limit * 1e9:.3g} ns")
+    return len(gaps), largest, REVERSAL.sub("", text)
 
 
 def folder():
@@ -52,6 +81,10 @@ def run(name, title, body, nominal=False, minutes=20):
     if done.returncode:
         raise SimulationError(f"ngspice exit {done.returncode} on {path.name}: {text[-400:]}")
     temperature = 27.0 if nominal else float(os.environ["SIGNOFF_TEMP"])
+    count, largest, text = reversals(text)
+    if count:
+        print(f"* {name}: the logic ran ahead of a rejected analog step {count} times, at most "
+              f"{largest * 1e9:.3g} ns; an input edge there reaches it that much late", flush=True)
     return parse(text, temperature)
 
 

@@ -1,5 +1,6 @@
 import pytest
 
+from benches import spice
 from benches.gain import bow_lsb, gain_error_pct
 from benches.wakeup import awake, wake_time
 
@@ -33,3 +34,30 @@ def test_wake_time_is_the_first_delay_from_which_all_pass():
     assert wake_time(delays, [True, False, True, True]) == 1.0
     assert wake_time(delays, [True, True, True, True]) == 0.0
     assert wake_time(delays, [True, True, True, False]) is None
+
+
+REVERSAL_LOG = """Error: time reversal (5.0125e-06->5.012370849e-06) in Icarus Shim VPI!
+c0_code0 = 1.2
+Error: time reversal (5.1325e-06->5.132457798e-06) in Icarus Shim VPI!
+"""
+
+
+def test_reversals_counted_with_the_largest_gap():
+    count, largest, rest = spice.reversals(REVERSAL_LOG)
+    assert count == 2
+    assert largest == pytest.approx(0.129151e-9, rel=1e-3)
+    assert "reversal" not in rest and "c0_code0" in rest
+
+
+def test_reversal_over_the_limit_fails():
+    with pytest.raises(spice.SimulationError, match="ahead"):
+        spice.reversals("Error: time reversal (5.0125e-06->5.0065e-06) in Icarus Shim VPI!\n")
+
+
+def test_forward_or_garbled_reversal_fails():
+    with pytest.raises(spice.SimulationError, match="forward"):
+        spice.reversals("Error: time reversal (5.0115e-06->5.0125e-06) in Icarus Shim VPI!\n")
+    with pytest.raises(spice.SimulationError, match="unread"):
+        spice.reversals("Error: time reversal (5.0115e-06->) in Icarus Shim VPI!\n")
+    with pytest.raises(spice.SimulationError, match="unread"):
+        spice.reversals("Error: time reversal (a->b) in Icarus Shim VPI!\n")

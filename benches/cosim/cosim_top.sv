@@ -3,14 +3,20 @@
 
 // ivlng moves each port as one 32-bit word and hangs on a wider one, so the 35 outputs
 // are split over two ports. d_cosim still sees a single output vector, in port order.
+//
+// The 200 MHz clock is made here, not in the analog deck: an analog clock with real edges
+// costs the transient some 60 time points a period, where an event clock costs two. The
+// analog blocks never see the clock; only the logic's outputs and CMP cross over.
 module cosim_top (
-    input  logic [4:0]  inputs,
+    input  logic [3:0]  inputs,
     output logic [21:0] controls,
     output logic [12:0] results
 );
 
-    logic clk, rst_n, start_in, pdn, cmp;
-    assign {clk, rst_n, start_in, pdn, cmp} = inputs;
+    logic clk = 1'b0, rst_n, start_in, pdn, cmp;
+    assign {rst_n, start_in, pdn, cmp} = inputs;
+
+    always #2.5 clk = !clk;
 
     logic        pd, sel, rst, shs, shr, tinj, rrst, step, run, lrst, eq, ovf, done;
     logic [5:0]  ts;
@@ -19,18 +25,27 @@ module cosim_top (
     assign controls = {pd, sel, rst, shs, shr, tinj, rrst, step, run, lrst, eq, ts, to};
     assign results  = {code, ovf, done};
 
-    // register values from plusargs
+    // register values from plusargs; +rlK is the run length of conversion K (K < 8),
+    // +rl the one of every conversion without its own
+    localparam int CONVERSIONS = 8;
     int unsigned ts_value = 32, to_value = 16, rl_value = 1088, inject_value = 0;
+    int unsigned rl_values [CONVERSIONS];
+    int unsigned conversion = 0, value;
 
     initial begin
         void'($value$plusargs("ts=%d", ts_value));
         void'($value$plusargs("to=%d", to_value));
         void'($value$plusargs("rl=%d", rl_value));
         void'($value$plusargs("inject=%d", inject_value));
+        for (int k = 0; k < CONVERSIONS; k++) begin
+            value = rl_value;
+            void'($value$plusargs($sformatf("rl%0d=%%d", k), value));
+            rl_values[k] = value;
+        end
     end
 
     // register load after reset, then mode rewrites whenever PDN moves
-    logic        cfg_we, start, start_previous, pd_written;
+    logic        cfg_we, start, start_previous, start_edge, pd_written;
     logic [1:0]  cfg_addr;
     logic [10:0] cfg_wdata;
     logic [2:0]  load_step;
@@ -47,6 +62,7 @@ module cosim_top (
             pd_written     <= 1'b1;
             start          <= 1'b0;
             start_previous <= 1'b0;
+            start_edge     <= 1'b0;
         end else begin
             cfg_we <= 1'b0;
             if (!loaded) begin
@@ -62,17 +78,25 @@ module cosim_top (
                         pd_written <= pdn;
                     end
                 endcase
-            end else if (pdn != pd_written) begin
+            end else if (pdn != pd_written && !start_edge) begin
                 cfg_we     <= 1'b1;
                 cfg_addr   <= 2'd3;
                 cfg_wdata  <= {9'd0, pdn, inject_value[0]};
                 pd_written <= pdn;
             end
 
-            // One-cycle start pulse from the rising edge of START. The conversion begins
-            // on the second clock edge after START rises.
+            // The rising edge of START first writes the run length of the coming conversion,
+            // then gives a one-cycle start pulse. The conversion begins on the third clock
+            // edge after START rises.
             start_previous <= start_in;
-            start          <= start_in && !start_previous && loaded;
+            start_edge     <= start_in && !start_previous && loaded;
+            start          <= start_edge;
+            if (start_edge) begin
+                cfg_we     <= 1'b1;
+                cfg_addr   <= 2'd2;
+                cfg_wdata  <= 11'(rl_values[conversion % CONVERSIONS]);
+                conversion <= conversion + 1;
+            end
         end
     end
 

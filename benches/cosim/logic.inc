@@ -1,27 +1,27 @@
-* ports: VDDL VSS CLK RST_N START PDN CMP PD SEL RST SHS SHR TINJ RRST STEP RUN LRST EQ TS5..TS0 TO4..TO0 CODE10..CODE0 OVF DONE
-* The deck supplies the Icarus model with the register plusargs (+ts= +to= +rl= +inject=), as in
+* ports: VDDL VSS RST_N START PDN CMP PD SEL RST SHS SHR TINJ RRST STEP RUN LRST EQ TS5..TS0 TO4..TO0 CODE10..CODE0 OVF DONE
+* The deck supplies the Icarus model with the register plusargs (+ts= +to= +rl= +rl0= .. +rl7= +inject=), as in
 * .model bioslope_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/cosim.vvp" "+rl=128"]
 * Output levels follow the parameter vddl, not the VDDL pin. At the operating point every output
 * reads 0 (PD included), and the reset values arrive about 0.2 ns into the transient.
 
-.subckt logic VDDL VSS CLK RST_N START PDN CMP PD SEL RST SHS SHR TINJ RRST STEP RUN LRST
+.subckt logic VDDL VSS RST_N START PDN CMP PD SEL RST SHS SHR TINJ RRST STEP RUN LRST
 + EQ TS5 TS4 TS3 TS2 TS1 TS0 TO4 TO3 TO2 TO1 TO0 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5
 + CODE4 CODE3 CODE2 CODE1 CODE0 OVF DONE
 
 * input pins
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(START VSS) %vd(PDN VSS) %vd(CMP VSS)]
-+ [clk_d rst_n_d start_d pdn_d cmp_d] input_bridge
-* One threshold at mid-supply, so an input never passes through X: a clock edge of
-* 0 -> X -> 1 would be two posedges in Icarus.
+ain [%vd(RST_N VSS) %vd(START VSS) %vd(PDN VSS) %vd(CMP VSS)]
++ [rst_n_d start_d pdn_d cmp_d] input_bridge
+* One threshold at mid-supply, so an input never passes through X: an edge of
+* 0 -> X -> 1 would be two edges in Icarus. The 200 MHz clock is made inside the logic's
+* bench top (cosim_top), as an event clock.
 .model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
-cpin_clk CLK VSS 5f
 cpin_rst_n RST_N VSS 5f
 cpin_start START VSS 5f
 cpin_pdn PDN VSS 5f
 cpin_cmp CMP VSS 5f
 
 * counter and control
-acore [clk_d rst_n_d start_d pdn_d cmp_d]
+acore [rst_n_d start_d pdn_d cmp_d]
 + [pd_d sel_d rst_d shs_d shr_d tinj_d rrst_d step_d run_d lrst_d eq_d ts5_d ts4_d ts3_d
 + ts2_d ts1_d ts0_d to4_d to3_d to2_d to1_d to0_d code10_d code9_d code8_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d ovf_d done_d] bioslope_vvp
