@@ -7,7 +7,10 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 LOGIC := $(wildcard rtl/*.sv) benches/cosim/cosim_top.sv
 
-.PHONY: all netlists rtl clean
+.PHONY: all netlists rtl test conversion clean
+
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists rtl
 
@@ -26,6 +29,19 @@ build/cells/%.spice: cells/%.sch
 build/logic/cosim.vvp: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s cosim_top $(LOGIC)
+
+# the trim tests, then the whole sign-off on each configuration
+test: all $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
+
+# one whole conversion at typical: trim, then pixel to code
+conversion: all
+	signoff sim signoff/bioslope.toml channel --corner tt --samples 0
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@ rlrst_lo lrst_in lrsta_lo 200
 xeq_lo vdrive vddl eqa_lo eq_lo 0 lsup
 xlrst_lo vdrive vddl lrsta_lo lrst_lo 0 lsup
 ibc_lo ibc_lo 0 5u
-xdut_lo vdda_lo vddl inp_lo inn_lo ibc_lo eq_lo lrst_lo out_lo 0 comparator
+xdut_lo vdda_lo vddl inp_lo inn_lo ibc_lo eq_lo lrst_lo 0 out_lo 0 comparator
 xflop_lo q_lo qn_lo 0 out_lo vddl vddl 0 sg13g2_dfrbp_1
 
 * high end of the input range
@@ -45,7 +45,7 @@ rlrst_hi lrst_in lrsta_hi 200
 xeq_hi vdrive vddl eqa_hi eq_hi 0 lsup
 xlrst_hi vdrive vddl lrsta_hi lrst_hi 0 lsup
 ibc_hi ibc_hi 0 5u
-xdut_hi vdda_hi vddl inp_hi inn_hi ibc_hi eq_hi lrst_hi out_hi 0 comparator
+xdut_hi vdda_hi vddl inp_hi inn_hi ibc_hi eq_hi lrst_hi 0 out_hi 0 comparator
 xflop_hi q_hi qn_hi 0 out_hi vddl vddl 0 sg13g2_dfrbp_1
 
 * probes: input difference, preamp output and input-pair V_SD

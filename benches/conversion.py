@@ -13,6 +13,7 @@ READ_AFTER = 8            # cycles from the end of RUN to reading the code (DONE
 SETTLE = 2.0e-6           # power-up to the first start
 RAMP_UP = 100e-9          # supply rise from 0
 RESET_END = 200e-9        # logic reset released
+POWERED = 1.0e-6          # supplies, logic reset and level shifters settled
 LATENCY = 2.5             # START edge to SEL rising, in cycles; START moves half a period from the clock edges
 INJECT_LEVEL = 1.4        # tester's reset level on VTINJ
 LSB = 0.4 / 1024
@@ -198,7 +199,7 @@ def gate_voltages(plan):
     parts = devices.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (Path.cwd() / "spice" / "channel.spice").read_text())
     channel = next(line for line in body(plan).split("\n") if line.startswith("xch ")).split()
     found = list(devices.flatten(parts, "channel", "xch", [node.lower() for node in channel[1:-1]]))
-    return found, "\n".join(devices.gate_measures(found)) + "\n", [f"{node}" for node in devices.nodes(found)]
+    return found, "\n".join(devices.gate_measures(found, start=POWERED)) + "\n", [f"{node}" for node in devices.nodes(found)]
 
 
 def print_gate_voltages(found, values):

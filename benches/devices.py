@@ -70,15 +70,15 @@ def _voltage(node):
     return "0" if node in ("0", "gnd") else f"v({node})"
 
 
-def gate_measures(devices, prefix="vg"):
+def gate_measures(devices, prefix="vg", start=0.0):
     """For each device, a behavioural source that follows its largest gate voltage against
-    either channel end, and a .meas of its peak. The sources drive nodes of their own and
+    either channel end, and a .meas of its peak from START on. The sources drive nodes of their own and
     load nothing; ngspice allows too few par() calls to write this as .meas expressions."""
     lines = []
     for index, device in enumerate(devices):
         gate, drain, source = map(_voltage, (device.gate, device.drain, device.source))
         lines.append(f"b{prefix}{index} {prefix}_{index} 0 v=max(abs({gate}-{source}),abs({gate}-{drain}))")
-        lines.append(f".meas tran {prefix}{index} max v({prefix}_{index})")
+        lines.append(f".meas tran {prefix}{index} max v({prefix}_{index}) from={start:.6e}")
     return lines
 
 

@@ -55,7 +55,7 @@ rinp inp_level cmp_inp 1t noisy=0
 rinn inn_level cmp_inn 1t noisy=0
 req eq 0 1k
 rlrst lrst 0 1k
-xcmp vdda vddl cmp_inp cmp_inn ibc eq lrst cmp_out 0 comparator
+xcmp vdda vddl cmp_inp cmp_inn ibc eq lrst 0 cmp_out 0 comparator
 xflop q qn 0 cmp_out vddl vddl 0 sg13g2_dfrbp_1
 
 * ramp sink during RUN: TS = 32, TO = 16, STEP and RRST off
@@ -75,7 +75,7 @@ rto3 to3 0 1k
 rto2 to2 0 1k
 rto1 to1 0 1k
 rto0 to0 0 1k
-xramp vdda ibr rrst step run ts5 ts4 ts3 ts2 ts1 ts0 to4 to3 to2 to1 to0 ramp 0 rampgen
+xramp vdda ibr rrst step run 0 ts5 ts4 ts3 ts2 ts1 ts0 to4 to3 to2 to1 to0 ramp 0 rampgen
 
 * RAMP held at its mid-run level; the sink current becomes a voltage for .noise
 vmid ramp_level 0 dc 1 ac 1

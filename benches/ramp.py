@@ -104,7 +104,7 @@ def copy_lines(k, slope_word, start_word):
         f"vsb{k} vdda vddb{k} 0",
         f"xref{k} vddb{k} ibias{k} reference",
         f"xbias{k} vddb{k} ibias{k} lo vbn{k} vbc{k} ibr{k} ibc{k} 0 bias",
-        f"xramp{k} vddr{k} ibr{k} rrst{k} step{k} run{k} {' '.join(trim)} ramp{k} 0 rampgen",
+        f"xramp{k} vddr{k} ibr{k} rrst{k} step{k} run{k} lo {' '.join(trim)} ramp{k} 0 rampgen",
         f"xstore{k} col{k} shs shr{k} ramp{k} inp{k} inn{k} 0 storage",
     ]
     for name in ("rrst", "shr", "step", "run"):

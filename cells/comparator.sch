@@ -12,6 +12,7 @@ C {ipin.sym} -2400 -820 0 0 {name=p4 lab=INN}
 C {ipin.sym} -2400 -790 0 0 {name=p5 lab=IBC}
 C {ipin.sym} -2400 -760 0 0 {name=p6 lab=EQ}
 C {ipin.sym} -2400 -730 0 0 {name=p7 lab=LRST}
+C {ipin.sym} -2400 -640 0 0 {name=p10 lab=PD}
 C {opin.sym} -2320 -700 0 0 {name=p8 lab=OUT}
 C {iopin.sym} -2400 -670 0 0 {name=p9 lab=VSS}
 T {bias mirror} -2400 -610 0 0 0.3 0.3 {}
@@ -353,3 +354,12 @@ C {lab_pin.sym} 500 640 0 0 {name=l166 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 590 610 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 590 580 0 0 {name=l167 lab=OUT}
 C {lab_pin.sym} 590 640 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1500 0 0 {name=M33 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3020 1470 0 0 {name=l200 lab=SETB}
+C {lab_pin.sym} 3020 1530 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 2980 1500 0 0 {name=l202 lab=PD}
+C {lab_pin.sym} 3020 1500 0 0 {name=l203 lab=VSS}
+T {power-down clamp: with IBC off SETB floats mid-rail
+and M18, M19 draw crowbar current} 3060 1440 0 0 0.2 0.2 {}

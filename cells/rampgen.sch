@@ -74,6 +74,7 @@ C {ipin.sym} -380 -330 0 0 {name=p2 lab=IBR}
 C {ipin.sym} -380 -300 0 0 {name=p3 lab=RRST}
 C {ipin.sym} -380 -270 0 0 {name=p4 lab=STEP}
 C {ipin.sym} -380 -240 0 0 {name=p5 lab=RUN}
+C {ipin.sym} -380 180 0 0 {name=p19 lab=PD}
 C {ipin.sym} -380 -210 0 0 {name=p6 lab=TS5}
 C {ipin.sym} -380 -180 0 0 {name=p7 lab=TS4}
 C {ipin.sym} -380 -150 0 0 {name=p8 lab=TS3}
@@ -533,3 +534,19 @@ C {lab_pin.sym} 640 1130 0 0 {name=l256 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 720 1100 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 0 {name=l257 lab=VA}
 C {lab_pin.sym} 720 1130 0 0 {name=l258 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1500 0 0 {name=MPDF l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3020 1470 0 0 {name=l900 lab=VGA}
+C {lab_pin.sym} 3020 1530 0 0 {name=l901 lab=VSS}
+C {lab_pin.sym} 2980 1500 0 0 {name=l902 lab=PD}
+C {lab_pin.sym} 3020 1500 0 0 {name=l903 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1500 0 0 {name=MPDS l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3320 1470 0 0 {name=l910 lab=NS}
+C {lab_pin.sym} 3320 1530 0 0 {name=l911 lab=VSS}
+C {lab_pin.sym} 3280 1500 0 0 {name=l912 lab=PD}
+C {lab_pin.sym} 3320 1500 0 0 {name=l913 lab=VSS}
+T {power-down clamps: with IBR off, VGA and NS float
+and the follower leaks through the dump path} 3000 1580 0 0 0.2 0.2 {}

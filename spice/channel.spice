@@ -10,9 +10,9 @@
 xpix VDDA rst_h sel_h PD COL VSS pixel3t
 xload VDDA COL VTINJ tinj_h VBN VBC VSS colload
 xstore COL shs_h shr_h RAMP INP INN VSS storage
-xramp VDDA IBR rrst_h step_h run_h ts5_h ts4_h ts3_h ts2_h ts1_h ts0_h
+xramp VDDA IBR rrst_h step_h run_h pdown_h ts5_h ts4_h ts3_h ts2_h ts1_h ts0_h
 + to4_h to3_h to2_h to1_h to0_h RAMP VSS rampgen
-xcmp VDDA VDDL INP INN IBC eq_h lrst_h CMP VSS comparator
+xcmp VDDA VDDL INP INN IBC eq_h lrst_h pdown_h CMP VSS comparator
 xbias VDDA IBIAS pdown_h VBN VBC IBR IBC VSS bias
 
 * controls
