@@ -31,7 +31,9 @@ T {cascode replica} 1250 -260 0 0 0.2 0.2 {}
 T {21 sink units: I_RAMP =
 I_T x 10/20 x 20/21, so one
 pedestal unit is 0.105 I_RAMP} 1250 -40 0 0 0.2 0.2 {}
-T {sink, 20 units} 1550 -40 0 0 0.2 0.2 {}
+T {sink, 20 units;
+2 um by 4 um each, for the
+ramp's 1/f noise} 1550 -40 0 0 0.2 0.2 {}
 T {sink cascode} 1550 -260 0 0 0.2 0.2 {}
 T {RUN steers the sink
 onto RAMP; L = 0.6 um} 1850 -260 0 0 0.2 0.2 {}
@@ -235,16 +237,16 @@ C {lab_pin.sym} 1220 -250 0 0 {name=l81 lab=VCN}
 C {lab_pin.sym} 1180 -220 0 0 {name=l82 lab=VCN}
 C {lab_pin.sym} 1220 -190 0 0 {name=l83 lab=NS}
 C {lab_pin.sym} 1220 -220 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNS l=2u w=1u ng=1 m=21 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNS l=4u w=2u ng=1 m=21 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1220 -30 0 0 {name=l85 lab=NS}
 C {lab_pin.sym} 1180 0 0 0 {name=l86 lab=NS}
 C {lab_pin.sym} 1220 30 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MSK l=2u w=1u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MSK l=4u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1520 -30 0 0 {name=l89 lab=XS}
 C {lab_pin.sym} 1480 0 0 0 {name=l90 lab=NS}
 C {lab_pin.sym} 1520 30 0 0 {name=l91 lab=VSS}

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, and again after a second rea
 the plan. Each row below is a failing case that the reviewers could show, with the fix
 that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
 the second reading; they were worked on paper first and then simulated as the last column
-says. Every result quoted in the README names its run.
+says. Row D1 was found in simulation and changed two blocks' ports, so it went through the
+same review. Every result quoted in the README names its run.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,12 @@ says. Every result quoted in the README names its run.
      - A separate EQ control: EQ falls at the start of RUN and LRST 4 T later. That
        adds one level shifter (22 in all) and one comparator port.
      - ``comp_delay`` releases LRST 4 T after EQ; ``zero`` with mismatch.
+   * - D1
+     - In power-down, with IBC and IBR off, the comparator's SETB node and the ramp
+       generator's follower gate float. SETB rests mid-rail and its inverter draws about
+       23 uA; the follower leaks 0.4 uA through the dump path (18.7 uA in all at tt).
+     - high
+     - The comparator and the ramp generator each take the level-shifted power-down on a
+       PD port. NMOS clamps hold SETB, the follower gate VGA and the sink mirror gate NS
+       low.
+     - ``powerdown`` at every corner (0.78 nA at tt after the fix).

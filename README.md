@@ -1,0 +1,104 @@
+# bioslope
+
+bioslope is a 10-bit single-slope column readout channel on IHP SG13G2. It digitizes one
+column of a scintillator-coupled x-ray line sensor for step-and-shoot mammography. A 3T
+pixel's signal and reset levels are held on two 1 pF MIM capacitors, and the ramp drives the
+bottom plate of the reset capacitor, so the comparator subtracts the two samples in the
+analog domain while a 200 MHz counter measures the crossing. A 6-bit slope trim and a 5-bit
+start trim are set once on the production tester, so gain and offset come off the tester
+already right for each die.
+
+Full scale is 400 mV at the pixel output (1 LSB = 0.39 mV), zero input reads code 32, and
+codes are 11 bits wide so that full scale (1056) fits. The analog supply VDDA is 3.15 to
+3.45 V, the logic supply VDDL 1.08 to 1.32 V, over 0 to 85 C.
+
+```
+ VDDA 3.3 V                                                 VDDL 1.2 V
+  pixel3t ──COL──┬──────────── storage ──INP──┐
+  (RST SEL PD)   │  colload    SHS  C_S 1p    ├─ comparator ── CMP ──── logic (rtl/)
+                 │  (sink +    SHR  C_R 1p    │  2 preamp stages,         synchroniser,
+  VTINJ ─TINJ────┘   inject)   RAMP─┴─INN─────┘  EQ, latch, LS            11-bit counter,
+                               rampgen: sink I_RAMP (TS), pedestal (TO)    sequencer, registers
+  IBIAS ── bias ── VBN VBC (colload), IBR (rampgen), IBC (comparator); opened in power-down
+  control: logic (1.2 V) ── lsup x22 ── 3.3 V gates of every switch and trim bit
+```
+
+## How a conversion runs
+
+The sequencer walks one conversion in clock periods T of 5 ns:
+
+| Phase | Length | What happens |
+|---|---|---|
+| SEL | 200 T | the column settles to the pixel's signal level |
+| SHS | 150 T | the signal is sampled onto C_S; the comparator's first stage is equalized |
+| RST | 100 T | soft reset of the photodiode |
+| SHR | 150 T | the reset level is sampled onto C_R with RAMP held; RRST opens 1 T before SHR |
+| STEP | 20 T | the pedestal: a current packet from the trimmed reference charges C_RAMP |
+| RUN | run length (1088 T) | RAMP falls at about 78 uV/ns and the counter runs until CMP rises |
+
+INN follows the reset level plus the pedestal minus the ramp, and INP holds the signal
+level, so CMP rises when the ramp has covered the pedestal plus the pixel's swing dV. The
+code is 32 + dV / LSB. EQ falls as RUN starts and the latch is released 4 T later. With no
+crossing the code is 1087 and the overflow flag is set.
+
+Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0 and by
+300 mV, two codes are read at TO = 24, and `trim/` returns both words in one pass (`python3
+-m trim CODE0 CODE300`).
+
+## Blocks
+
+| Block | Source | Ports |
+|---|---|---|
+| pixel3t | `cells/pixel3t.sch` | VDDA RST SEL PD COL VSS |
+| colload | `cells/colload.sch` | VDDA COL VTINJ TINJ VBN VBC VSS |
+| storage | `cells/storage.sch` | COL SHS SHR RAMP INP INN VSS |
+| rampgen | `cells/rampgen.sch` | VDDA IBR RRST STEP RUN PD TS[5:0] TO[4:0] RAMP VSS |
+| comparator | `cells/comparator.sch` | VDDA VDDL INP INN IBC EQ LRST PD OUT VSS |
+| bias | `cells/bias.sch` | VDDA IBIAS PDA VBN VBC IBR IBC VSS |
+| lsup | `cells/lsup.sch` | VDDA VDDL A Y VSS |
+| channel | `spice/channel.spice` | VDDA VDDL VSS IBIAS VTINJ PD, the 1.2 V controls, TS, TO, CMP |
+| logic | `rtl/*.sv` | clock, reset, start, CMP in; controls, trim bits, code, overflow, done out |
+
+The clock, the 5 uA bias reference and the test-inject voltage come from the bench. The
+logic runs in the benches through ngspice's d_cosim with Icarus (`benches/cosim/`), and its
+200 MHz clock is made inside the logic's bench top.
+
+## Results
+
+Every figure below is from the schematic (`signoff sim`, no layout exists yet), at the
+typical corner unless the row says otherwise, with the run that made it. Rows not yet met
+are listed in `signoff/pending` with their best figure.
+
+RESULTS_TABLE
+
+The noise figure is a `.noise` estimate with the storage capacitors' kT/C added by hand,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Using it
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
+with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, xschem, GNU make and Python 3.
+`signoff` is the project's sign-off and only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+```
+make conversion     # builds netlists and logic, trims at 27 C, then converts a pixel at typical
+make test           # the trim and measurement tests, then signoff run on each configuration
+```
+
+Both commands do their own set-up in `build/` (netlists from the schematics, the logic's
+Icarus image, a Python environment with pytest). `.ci/run` installs any missing system
+package, builds everything from a clean tree, runs `make test` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, with sizing reasons beside the devices |
+| `spice/` | the channel subcircuit |
+| `rtl/` | counter, synchroniser, sequencer and registers |
+| `trim/` | the production trim procedure |
+| `benches/` | ngspice decks and command benches, one for each specification row |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design failure notes |
+| `tests/` | tests of the trim procedure and of the benches' measurements |

@@ -1,0 +1,19 @@
+# Whole-channel transients of 100 s per microsecond
+
+**Seen in:** the first conversion decks with the logic in d_cosim. The analog clock (a pulse
+source with 0.2 ns edges, through an adc_bridge into the logic) cost about 60 time points a
+clock period at about 10 ms each with the PSP models, so one 1088 T conversion took over
+15 minutes.
+
+**Cause:** every clock edge is a sharp analog event that the solver has to resolve, although
+no analog block uses the clock.
+
+**Fix:** the 200 MHz clock is made inside the logic's bench top (`benches/cosim/cosim_top.sv`)
+as an event clock. Only the logic's outputs and CMP cross between the domains. A trim run of
+two conversions (256 T and 1088 T) now takes about 70 s.
+
+**Side effect:** when the solver rejects a step taken past a logic event, ngspice's Icarus
+shim cannot roll the logic back and prints a time reversal. An input edge inside that window
+reaches the logic late by the gap. `benches/spice.py` counts these lines and fails the run if
+a gap exceeds one clock period, so a late CMP edge can move a code by one count at most. The
+gaps seen so far are below 0.7 ns.
