@@ -9,7 +9,7 @@ def main():
     words = conversion.trim_words()
     # the first conversion takes the photodiode from its start level; the second is measured
     plan = conversion.Plan([conversion.Conversion(None, 128), conversion.Conversion(None, 128)],
-                           ts=words.ts, to=words.to, iphoto=0.4e-9)
+                           ts=words.ts, to=words.to, iphoto=0.4e-9, warm_up=False)
     found, gates, nodes = conversion.gate_voltages(plan)
     start = plan.starts()[0][1] + conversion.LATENCY * conversion.PERIOD
     end = plan.run_start(1) + 128 * conversion.PERIOD

@@ -9,7 +9,7 @@ PHOTO_CURRENT = 0.4e-9
 def main():
     words = conversion.trim_words()
     plan = conversion.Plan([conversion.Conversion(None, 128), conversion.Conversion(None, 128)],
-                           ts=words.ts, to=words.to, iphoto=PHOTO_CURRENT)
+                           ts=words.ts, to=words.to, iphoto=PHOTO_CURRENT, warm_up=False)
     results, _ = conversion.convert("channel", plan)
     result = results[1]
     spice.figure("column_signal_v", result.signal)

@@ -41,6 +41,17 @@ class Plan:
     crossing: bool = True       # measure the comparator's rise in each conversion
     power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
     tail: float = 0.0           # simulated time after the last conversion
+    # A conversion of the same kind runs first and is not read. It sets the stores and the
+    # ramp from their levels at rest, which move the first conversion after power-up by
+    # about 3 LSB (see the wakeup bench's cold start).
+    warm_up: bool = True
+
+    @property
+    def runs(self):
+        """Every conversion simulated, the warm-up first."""
+        if self.warm_up and self.conversions:
+            return [Conversion(None if self.conversions[0].dv is None else 0.0, 128)] + self.conversions
+        return self.conversions
 
     @property
     def inject(self):
@@ -48,7 +59,7 @@ class Plan:
 
     def starts(self):
         time, found = SETTLE, []
-        for conversion in self.conversions:
+        for conversion in self.runs:
             if conversion.start is not None:
                 if conversion.start < time:
                     raise ValueError(f"a conversion starts at {conversion.start} s, before the one ahead ends")
@@ -88,8 +99,8 @@ def _pdn(plan):
 def _inject_points(plan):
     """VTINJ: the signal level (1.4 V - dV) until the middle of RST, then the reset level."""
     starts, _ = plan.starts()
-    points, edge = [(0, INJECT_LEVEL - plan.conversions[0].dv)], 20e-9
-    for start, conversion in zip(starts, plan.conversions):
+    points, edge = [(0, INJECT_LEVEL - plan.runs[0].dv)], 20e-9
+    for start, conversion in zip(starts, plan.runs):
         low = INJECT_LEVEL - conversion.dv
         points += [(start, points[-1][1]), (start + edge, low)]
         middle = start + (LATENCY + 400) * PERIOD
@@ -100,7 +111,7 @@ def _inject_points(plan):
 def body(plan, extra="", save=()):
     starts, end = plan.starts()
     arguments = [_vvp(), f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
-    arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]
+    arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.runs)]
     start_points = [(0, 0)]
     for start in starts:
         start_points += [(start, 0), (start + 0.2e-9, "vddl"), (start + 20 * PERIOD, "vddl"), (start + 20 * PERIOD + 0.2e-9, 0)]
@@ -142,7 +153,7 @@ def body(plan, extra="", save=()):
         f".tran 1n {end:.6e} uic",
         ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", *save]),
     ]
-    for index, conversion in enumerate(plan.conversions):
+    for index, conversion in enumerate(plan.runs):
         read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + READ_AFTER) * PERIOD
         lines += [f".meas tran c{index}_{node} find v({node}) at={read:.6e}" for node in CODE + ["ovf"]]
         lines.append(f".meas tran c{index}_trun when v(run)={{vddl/2}} rise={index + 1}")
@@ -171,7 +182,7 @@ class Result:
 def codes(plan, values, vddl):
     """The code of each conversion, from the logic's output levels at its read time."""
     found = []
-    for index, conversion in enumerate(plan.conversions):
+    for index, conversion in enumerate(plan.runs):
         level = {node: values[f"c{index}_{node}"] for node in CODE + ["ovf"]}
         if any(vddl * 0.1 < value < vddl * 0.9 for value in level.values()):
             raise spice.SimulationError(f"conversion {index}: a code bit sits between the rails: {level}")
@@ -185,7 +196,7 @@ def codes(plan, values, vddl):
         if conversion.dv is None:
             result.signal, result.reset = values[f"c{index}_vsig"], values[f"c{index}_vrst"]
         found.append(result)
-    return found
+    return found[len(plan.runs) - len(plan.conversions):]
 
 
 def convert(name, plan, nominal=False, extra="", save=()):

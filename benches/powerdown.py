@@ -5,7 +5,7 @@ from . import conversion, spice
 
 def main():
     words = conversion.trim_words()
-    plan = conversion.Plan([], ts=words.ts, to=words.to, power_down=[(0, 1)], tail=2e-6)
+    plan = conversion.Plan([], ts=words.ts, to=words.to, power_down=[(0, 1)], tail=2e-6, warm_up=False)
     found, gates, nodes = conversion.gate_voltages(plan)
     _, end = plan.starts()
     extra = gates + f".meas tran idda avg i(vdda) from={end - 1e-6:.6e} to={end:.6e}\n"

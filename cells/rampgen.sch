@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Ramp generator: trimmed sink on RAMP, pedestal packet, rest level} -400 -960 0 0 0.4 0.4 {}
-T {input diode, 88 DAC units;
-IBR = 1 uA gives 11.4 nA a unit} 50 180 0 0 0.2 0.2 {}
+T {input diode, 93 DAC units;
+IBR = 1 uA gives 10.8 nA a unit, which
+puts the whole channel's tt trim near mid-code} 50 180 0 0 0.2 0.2 {}
 T {16 units for the rest-level stack} 50 400 0 0 0.2 0.2 {}
 T {124 fixed units} 350 180 0 0 0.2 0.2 {}
 T {TS0: 1 unit} 650 620 0 0 0.2 0.2 {}
@@ -90,7 +91,7 @@ C {ipin.sym} -380 60 0 0 {name=p15 lab=TO1}
 C {ipin.sym} -380 90 0 0 {name=p16 lab=TO0}
 C {iopin.sym} -380 120 0 0 {name=p17 lab=RAMP}
 C {iopin.sym} -380 150 0 0 {name=p18 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MNB l=2u w=0.5u ng=1 m=88 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MNB l=2u w=0.5u ng=1 m=93 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 190 0 0 {name=l1 lab=IBR}
@@ -552,3 +553,15 @@ C {lab_pin.sym} 3280 1500 0 0 {name=l912 lab=PD}
 C {lab_pin.sym} 3320 1500 0 0 {name=l913 lab=VSS}
 T {power-down clamps: with IBR off, VGA and NS float
 and the follower leaks through the dump path} 3000 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1500 0 0 {name=MVB l=0.6u w=10u ng=1 m=24 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 3620 1470 0 0 {name=l920 lab=VA}
+C {lab_pin.sym} 3620 1530 0 0 {name=l921 lab=VSS}
+C {lab_pin.sym} 3580 1500 0 0 {name=l922 lab=IBR}
+C {lab_pin.sym} 3620 1500 0 0 {name=l923 lab=VSS}
+T {follower pull-down, about 6 uA: the follower only
+sources, and a store that was floating kicks RAMP
+at SHR; with the sink's 0.8 uA alone it takes 0.5 us
+a time constant to recover} 3660 1440 0 0 0.2 0.2 {}
+

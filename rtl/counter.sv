@@ -20,21 +20,9 @@ module counter (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run_delayed <= 1'b0;
-            window      <= 1'b0;
-            captured    <= 1'b0;
-            count       <= 11'd0;
-            code        <= 11'd0;
-            ovf         <= 1'b0;
-            done        <= 1'b0;
+            {run_delayed, window, captured, count, code, ovf, done} <= '0;
         end else if (clear) begin
-            run_delayed <= 1'b0;
-            window      <= 1'b0;
-            captured    <= 1'b0;
-            count       <= 11'd0;
-            code        <= 11'd0;
-            ovf         <= 1'b0;
-            done        <= 1'b0;
+            {run_delayed, window, captured, count, code, ovf, done} <= '0;
         end else begin
             run_delayed <= run;
             window      <= run_delayed;

@@ -1,6 +1,7 @@
 import pytest
 
 from trim import TrimError, solve
+from trim.procedure import Words
 
 
 def test_slow_slope_needs_more_current():
@@ -27,6 +28,14 @@ def test_early_crossing_adds_pedestal():
 def test_offset_follows_the_new_slope():
     # 10 codes of offset read at a slope 10 % low are 8.9 codes at the trimmed slope
     assert solve([(0, 61), (300, 914)]).to == 11
+
+
+def test_dies_at_the_trim_range_corners():
+    # slope 16 % low with -12 mV: at TO = 24 zero reads 50.8 - 36.6 = 14, clear of the
+    # counter's start, where TO = 16 would have put it at -3
+    assert solve([(0, 14), (300, 928)]) == Words(62, 30)
+    # slope 20 % high with +12 mV: 50.8 + 25.6 = 76, and 300 mV stays far below overflow
+    assert solve([(0, 76), (300, 716)]) == Words(6, 1)
 
 
 def test_order_of_readings_does_not_matter():

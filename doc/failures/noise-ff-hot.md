@@ -3,11 +3,16 @@
 **Seen in:** `signoff sim signoff/bioslope.toml noise --corner ff_hot`, schematic: 435 uV
 against 400 uV (tt 396 uV, ss_cold 367 uV).
 
-**Cause:** the ramp term is 363 uV, where the plan budgets 60 uV. The ramp's sink current is
-copied through three mirrors (the trimmed NMOS bank, a PMOS mirror and an NMOS output mirror)
-and the bias cell before them. Their small gate areas (1 to 2 um2 a unit) give 1/f noise that
-the integration over a full-scale run of 1056 T keeps from 1 Hz up.
+**Cause:** the ramp term was 363 uV, where the plan budgets 60 uV. The ramp's sink current is
+copied through the bias cell's mirrors and then three mirrors in the ramp generator (the
+trimmed NMOS bank, a PMOS mirror and the NMOS output mirror). Their small gate areas (1 to
+4 um2 a unit) give 1/f noise, and the integration over a full-scale run of 1056 T keeps it
+from 1 Hz up. The share of each group was found by scaling its W and L by 4 in a copy of the
+ff_hot deck, one group at a time: the bias mirrors about 200 uV, the output mirror (MNS, MSK)
+about 160 uV, the trimmed bank and the PMOS mirror about 120 uV each, the cascodes nothing.
 
-**Fix to try:** longer and larger mirror devices in the ramp generator and the bias cell,
-which lower the relative current noise roughly as 1/L at a fixed current, checked against
-the ramp bench's trim ranges and the headroom of the sink.
+**Fix:** W and L doubled in the bias cell's mirrors and in MNS and MSK (same W/L, four times
+the area). The same bench then gave 366 uV at ff_hot, with the ramp term at 284 uV. The ramp
+bench's four trim rows and the headroom row still hold at ff_hot. The stretch row (250 uV)
+would need the trimmed bank and the PMOS mirror enlarged too; scaling every group by 2 gave
+335 uV in the same copy.
