@@ -76,7 +76,7 @@ def main():
         raise spice.SimulationError(f"the conversion {COLD_DELAY * 1e6:g} us after enable from rest reads {results[0].code}, "
                                     f"against the settled {settled_code}")
     # the cold case is simulated at COLD_DELAY only, so it bounds the figure from below
-    spice.figure("wake_us", max(found, COLD_DELAY))
+    spice.figure("wake_us", max(found, COLD_DELAY) * 1e6)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,8 @@ T {DAC cascode, gate on the
 rest-level stack: holds XD
 near V(IBR) for the units} 350 -40 0 0 0.2 0.2 {}
 T {trimmed reference,
-20 units of I_T / 20} 950 -700 0 0 0.2 0.2 {}
+20 units of I_T / 20; every PMOS unit
+on PG is 1 um by 4 um for matching} 950 -700 0 0 0.2 0.2 {}
 T {stacked diode sets VCP:
 every PMOS unit then sees
 the V_SD of MPT} 950 -480 0 0 0.2 0.2 {}
@@ -203,9 +204,9 @@ C {lab_pin.sym} 320 -30 0 0 {name=l61 lab=VCP}
 C {lab_pin.sym} 280 0 0 0 {name=l62 lab=QA}
 C {lab_pin.sym} 320 30 0 0 {name=l63 lab=XD}
 C {lab_pin.sym} 320 0 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -660 0 0 {name=MPT l=2u w=0.5u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -660 0 0 {name=MPT l=4u w=1u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 920 -690 0 0 {name=l65 lab=VDDA}
 C {lab_pin.sym} 880 -660 0 0 {name=l66 lab=PG}
 C {lab_pin.sym} 920 -630 0 0 {name=l67 lab=PG}
@@ -217,9 +218,9 @@ C {lab_pin.sym} 920 -470 0 0 {name=l69 lab=PG}
 C {lab_pin.sym} 880 -440 0 0 {name=l70 lab=VCP}
 C {lab_pin.sym} 920 -410 0 0 {name=l71 lab=VCP}
 C {lab_pin.sym} 920 -440 0 0 {name=l72 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -660 0 0 {name=MPS l=2u w=0.5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -660 0 0 {name=MPS l=4u w=1u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1220 -690 0 0 {name=l73 lab=VDDA}
 C {lab_pin.sym} 1180 -660 0 0 {name=l74 lab=PG}
 C {lab_pin.sym} 1220 -630 0 0 {name=l75 lab=PS}
@@ -287,16 +288,16 @@ C {lab_pin.sym} 3920 190 0 0 {name=l109 lab=RUNB}
 C {lab_pin.sym} 3880 220 0 0 {name=l110 lab=RUN}
 C {lab_pin.sym} 3920 250 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 3920 220 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -660 0 0 {name=MPF l=10.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -660 0 0 {name=MPF l=21u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2120 -690 0 0 {name=l113 lab=VDDA}
 C {lab_pin.sym} 2080 -660 0 0 {name=l114 lab=PG}
 C {lab_pin.sym} 2120 -630 0 0 {name=l115 lab=WP}
 C {lab_pin.sym} 2120 -660 0 0 {name=l116 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -660 0 0 {name=MPO0 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -660 0 0 {name=MPO0 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2420 -690 0 0 {name=l117 lab=VDDA}
 C {lab_pin.sym} 2380 -660 0 0 {name=l118 lab=PG}
 C {lab_pin.sym} 2420 -630 0 0 {name=l119 lab=PO0}
@@ -322,9 +323,9 @@ C {lab_pin.sym} 2420 190 0 0 {name=l129 lab=TOB0}
 C {lab_pin.sym} 2380 220 0 0 {name=l130 lab=TO0}
 C {lab_pin.sym} 2420 250 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 2420 220 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -660 0 0 {name=MPO1 l=2u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -660 0 0 {name=MPO1 l=4u w=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2720 -690 0 0 {name=l133 lab=VDDA}
 C {lab_pin.sym} 2680 -660 0 0 {name=l134 lab=PG}
 C {lab_pin.sym} 2720 -630 0 0 {name=l135 lab=PO1}
@@ -350,9 +351,9 @@ C {lab_pin.sym} 2720 190 0 0 {name=l145 lab=TOB1}
 C {lab_pin.sym} 2680 220 0 0 {name=l146 lab=TO1}
 C {lab_pin.sym} 2720 250 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 2720 220 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -660 0 0 {name=MPO2 l=2u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -660 0 0 {name=MPO2 l=4u w=1u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 3020 -690 0 0 {name=l149 lab=VDDA}
 C {lab_pin.sym} 2980 -660 0 0 {name=l150 lab=PG}
 C {lab_pin.sym} 3020 -630 0 0 {name=l151 lab=PO2}
@@ -378,9 +379,9 @@ C {lab_pin.sym} 3020 190 0 0 {name=l161 lab=TOB2}
 C {lab_pin.sym} 2980 220 0 0 {name=l162 lab=TO2}
 C {lab_pin.sym} 3020 250 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 3020 220 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -660 0 0 {name=MPO3 l=2u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -660 0 0 {name=MPO3 l=4u w=1u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 3320 -690 0 0 {name=l165 lab=VDDA}
 C {lab_pin.sym} 3280 -660 0 0 {name=l166 lab=PG}
 C {lab_pin.sym} 3320 -630 0 0 {name=l167 lab=PO3}
@@ -406,9 +407,9 @@ C {lab_pin.sym} 3320 190 0 0 {name=l177 lab=TOB3}
 C {lab_pin.sym} 3280 220 0 0 {name=l178 lab=TO3}
 C {lab_pin.sym} 3320 250 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 3320 220 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -660 0 0 {name=MPO4 l=2u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -660 0 0 {name=MPO4 l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 3620 -690 0 0 {name=l181 lab=VDDA}
 C {lab_pin.sym} 3580 -660 0 0 {name=l182 lab=PG}
 C {lab_pin.sym} 3620 -630 0 0 {name=l183 lab=PO4}

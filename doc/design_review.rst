@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, and again after a second rea
 the plan. Each row below is a failing case that the reviewers could show, with the fix
 that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
 the second reading; they were worked on paper first and then simulated as the last column
-says. Row D1 was found in simulation and changed two blocks' ports, so it went through the
-same review. Every result quoted in the README names its run.
+says. Rows D1 and D2 were found in simulation; D1 changed two blocks' ports, so both went
+through the same review. Every result quoted in the README names its run.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,14 @@ same review. Every result quoted in the README names its run.
        PD port. NMOS clamps hold SETB, the follower gate VGA and the sink mirror gate NS
        low.
      - ``powerdown`` at every corner (0.78 nA at tt after the fix).
+   * - D2
+     - After a power-down from rest, the first SHR moves the floating INN store by about
+       0.3 V, and the input pair couples 0.5 % of that step onto INP. The first
+       conversion reads 3 LSB high at tt, so a wake-up test at zero input fails, and a
+       trim read on that conversion is off by as much.
+     - high
+     - Open. A 6 uA pull-down on V_A (MVB) removed the ramp node's part of the error.
+       Test programs and benches discard the first conversion after power-up. Holding
+       INN near its working level through power-down is the fix to try.
+     - ``wakeup`` (its first conversion wakes from rest); ``zero``, ``gain`` and the trim
+       run a warm-up conversion first.

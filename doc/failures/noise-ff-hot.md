@@ -12,7 +12,8 @@ ff_hot deck, one group at a time: the bias mirrors about 200 uV, the output mirr
 about 160 uV, the trimmed bank and the PMOS mirror about 120 uV each, the cascodes nothing.
 
 **Fix:** W and L doubled in the bias cell's mirrors and in MNS and MSK (same W/L, four times
-the area). The same bench then gave 366 uV at ff_hot, with the ramp term at 284 uV. The ramp
-bench's four trim rows and the headroom row still hold at ff_hot. The stretch row (250 uV)
-would need the trimmed bank and the PMOS mirror enlarged too; scaling every group by 2 gave
-335 uV in the same copy.
+the area). The same bench then gave 366 uV at ff_hot, with the ramp term at 284 uV, and the
+ramp bench's four trim rows and the headroom row still held at ff_hot. The PMOS units on PG
+(the reference, the sink's PMOS mirror and the pedestal sources) were then doubled the same
+way for the ramp current's matching, which brought the bench to 341 uV at ff_hot (ramp term
+251 uV). The stretch row (250 uV) would need the trimmed NMOS bank enlarged too.
