@@ -43,7 +43,8 @@ crossing the code is 1087 and the overflow flag is set.
 
 Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0 and by
 300 mV, two codes are read at TO = 24, and `trim/` returns both words in one pass (`python3
--m trim CODE0 CODE300`).
+-m trim CODE0 CODE300`). The test program discards the first conversion after power-up,
+because it reads a few LSB off (see the wake-up row below).
 
 ## Blocks
 
@@ -65,11 +66,32 @@ logic runs in the benches through ngspice's d_cosim with Icarus (`benches/cosim/
 
 ## Results
 
-Every figure below is from the schematic (`signoff sim`, no layout exists yet), at the
-typical corner unless the row says otherwise, with the run that made it. Rows not yet met
-are listed in `signoff/pending` with their best figure.
+No layout exists yet, so every figure comes from the schematic. Rows not yet met are listed
+in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+Figures from the CI run of `signoff run signoff/bioslope.toml` on a clean clone of commit
+5f2df9f (2026-12-23, 20 minutes on 8 cores), all on the schematic:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Full-scale gain error, trimmed at 27 C | +-1.5 % | +0.29 % | ss_cold, 0 C, 3.15 V |
+| Zero-input code, eight mismatch samples | 29 to 35 | 30 to 33 | every corner |
+| Comparator delay | 20 ns | 15.5 ns | ss_cold, 85 C |
+| Wake-up | 2 us | 2 us at tt; no figure at ss_cold and ff_hot | open |
+| Power-down current | 100 nA | 4.0 nA | ff_hot |
+| Active power | 0.6 mW | 0.217 mW | tt |
+| Readout noise (estimate) | 400 uV | 341 uV | ff_hot |
+| Whole channel, code minus ideal, tt | +-4 LSB | -0.61 LSB | tt |
+| Whole channel, code minus ideal | +-4 LSB | +1.64 LSB | ss_cold |
+| Column load headroom | 0.35 V | 0.47 V | ss_cold |
+| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.39 % / +19.71 % | ss_cold |
+| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.32 mV / +12.43 mV | tt / ff_hot |
+
+INL and the model's agreement wait for the real-number model, and the logic's bench, reset
+test and flow rows wait for those parts. The wake-up row misses at ss_cold and ff_hot because
+the first conversion after a power-down from rest reads 3 to 4 LSB off (see
+`doc/failures/cold-start.md`); after a short power-down every corner converts within 1 LSB at
+once.
 
 The noise figure is a `.noise` estimate with the storage capacitors' kT/C added by hand,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
