@@ -3,9 +3,8 @@
 from pathlib import Path
 
 from benches import spice
+from benches.conversion import LSB, PERIOD
 
-PERIOD = 5e-9
-LSB = 0.4 / 1024
 TARGET_SLOPE = LSB / PERIOD * 1e-3          # uV/ns: one LSB a clock on INN
 SLOPE_BITS, START_BITS = 6, 5
 SLOPE_LOW, SLOPE_MID, SLOPE_HIGH = 0, 32, 63
@@ -67,7 +66,9 @@ def trim_word(slopes, target=TARGET_SLOPE, width=SLOPE_BITS):
     if gain <= 0:
         raise ValueError("the slope does not rise with the trim word")
     word = round(mean_word + (target - mean_value) / gain)
-    return min(max(word, 0), 2 ** width - 1)
+    if not 0 <= word < 2 ** width:
+        raise ValueError(f"the slope needs trim word {word}, outside the {width}-bit range")
+    return word
 
 
 def measure(values, k):

@@ -75,8 +75,10 @@ def main():
     if not cold:
         raise spice.SimulationError(f"the conversion {COLD_DELAY * 1e6:g} us after enable from rest reads {results[0].code}, "
                                     f"against the settled {settled_code}")
-    # the cold case is simulated at COLD_DELAY only, so it bounds the figure from below
-    spice.figure("wake_us", max(found, COLD_DELAY) * 1e6)
+    # The cold start is simulated at COLD_DELAY alone, and every warm delay is at most that,
+    # so COLD_DELAY is the wake-up time shown.
+    spice.figure("warm_wake_us", found * 1e6)
+    spice.figure("wake_us", COLD_DELAY * 1e6)
 
 
 if __name__ == "__main__":

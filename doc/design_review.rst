@@ -122,12 +122,14 @@ through the same review. Every result quoted in the README names its run.
      - The comparator and the ramp generator each take the level-shifted power-down on a
        PD port. NMOS clamps hold SETB, the follower gate VGA and the sink mirror gate NS
        low.
-     - ``powerdown`` at every corner (0.78 nA at tt after the fix).
+     - ``powerdown`` at every corner (0.78 nA at tt after the fix, from
+       ``signoff sim signoff/bioslope.toml powerdown --corner tt`` on the schematic).
    * - D2
      - After a power-down from rest, the first SHR moves the floating INN store by about
        0.3 V, and the input pair couples 0.5 % of that step onto INP. The first
-       conversion reads 3 LSB high at tt, so a wake-up test at zero input fails, and a
-       trim read on that conversion is off by as much.
+       conversion reads 3 LSB high at tt (``signoff sim signoff/bioslope.toml wakeup
+       --corner tt``, schematic), so a wake-up test at zero input fails, and a trim read
+       on that conversion is off by as much.
      - high
      - Open. A 6 uA pull-down on V_A (MVB) removed the ramp node's part of the error.
        Test programs and benches discard the first conversion after power-up. Holding

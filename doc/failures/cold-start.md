@@ -15,7 +15,8 @@ V_A can only source current, and its only pull-down was the ramp sink's 0.8 uA, 
 
 **Fix so far:** MVB in the ramp generator adds a pull-down of about 6 uA on V_A, so the ramp
 node is back within 0.2 mV before SHR opens (hand run of five conversions at tt). The INP
-kick remains. The wakeup bench's cold start then read +2 LSB at tt, +3 LSB at ss_cold and
+kick remains. The wakeup bench's cold start (`signoff sim signoff/bioslope.toml wakeup`, one
+run a corner, schematic) then read +2 LSB at tt, +3 LSB at ss_cold and
 -4 LSB at ff_hot against the settled code, so the wake-up row stays open. The benches that trim or read a zero code now
 run one conversion first and do not read it, as a test program does after power-up.
 

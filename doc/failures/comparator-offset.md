@@ -1,7 +1,8 @@
 # Comparator offset above its budget
 
-**Seen in:** the comparator's mismatch runs during its design: sigma of about 3.9 mV at the
-input, where the offset budget allows 5 mV for three sigma (about 1.7 mV for one).
+**Seen in:** a mismatch run of the comparator's delay bench in an earlier session, on the
+schematic: sigma of about 3.9 mV at the input, where the offset budget allows 5 mV for three
+sigma (about 1.7 mV for one). That run's record was not kept and it has not been repeated.
 
 **Cause:** the first stage's pair and its rppd loads are sized for speed and input range
 (7 um by 0.4 um a device, two devices a side), and the second stage's offset divided by the

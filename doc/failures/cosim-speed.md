@@ -10,10 +10,11 @@ no analog block uses the clock.
 
 **Fix:** the 200 MHz clock is made inside the logic's bench top (`benches/cosim/cosim_top.sv`)
 as an event clock. Only the logic's outputs and CMP cross between the domains. A trim run of
-two conversions (256 T and 1088 T) now takes about 70 s.
+two conversions (256 T and 1088 T) now takes about 70 s (`signoff sim signoff/bioslope.toml
+zero --corner tt`, schematic).
 
 **Side effect:** when the solver rejects a step taken past a logic event, ngspice's Icarus
 shim cannot roll the logic back and prints a time reversal. An input edge inside that window
 reaches the logic late by the gap. `benches/spice.py` counts these lines and fails the run if
 a gap exceeds one clock period, so a late CMP edge can move a code by one count at most. The
-gaps seen so far are below 0.7 ns.
+largest gap seen was 0.72 ns, in the wakeup bench's trim run at tt.

@@ -1,0 +1,13 @@
+# Bench slips found by their own runs
+
+Each of these made a bench fail or print a wrong figure. All were seen in `signoff sim` runs
+at tt on the schematic, and each is fixed in the bench.
+
+| Seen | Cause | Fix |
+|---|---|---|
+| `$value$plusargs's second argument must be a variable` | Icarus will not read a plusarg into an array element | read into a variable, then copy |
+| `measure c1_code10 ... out of interval` | the code was read after the end of the transient once the logic's start latency grew | read a fixed 8 cycles after RUN ends (`READ_AFTER`) |
+| `RUN rose at 5.1127e-06 s, not 5.1200e-06 s` | the event clock's rising edges fall at 2.5 ns + k 5 ns, so the latency from START is 2.5 cycles | `LATENCY = 2.5` |
+| gain: `unknown subckt ... pixel3t` | the bench's cell list left out the cells of the whole channel | list every cell |
+| active: `c0_tcmp ... out of interval` | the only conversion read the photodiode from its start level, above the reset level, so CMP never rose | two conversions, the second measured |
+| wakeup: `wake_us is 2e-06` | the figure was printed in seconds | printed in us |
