@@ -70,7 +70,7 @@ No layout exists yet, so every figure comes from the schematic. Rows not yet met
 in `signoff/pending` with their best figure.
 
 Figures from the CI run of `signoff run signoff/bioslope.toml` on a clean clone of commit
-5f2df9f (2026-12-23, 20 minutes on 8 cores), all on the schematic:
+6b19d82 (2026-12-23, 19 minutes on 8 cores), all on the schematic:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
