@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 LOGIC := $(wildcard rtl/*.sv) benches/cosim/cosim_top.sv
 
-.PHONY: all netlists rtl test conversion clean
+.PHONY: all netlists rtl test conversion mismatch crossings clean
 
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -42,6 +42,21 @@ conversion: all
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
+
+# Sweeps outside CI, recorded in doc/: 30 dies a corner, and the crossings of the ranges.
+JOBS ?= 8
+CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+
+mismatch: all
+	signoff sim benches/sweeps/mismatch.toml zero --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/mismatch/zero
+	signoff sim benches/sweeps/mismatch.toml gain --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/mismatch/gain
+	python3 -m benches.sweeps.dies build/mismatch/zero build/mismatch/gain
+
+# each block's shortest bench once at every crossing
+crossings: all
+	signoff sim benches/sweeps/crossings.toml headroom ramp comp_delay noise powerdown zero \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

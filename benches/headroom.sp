@@ -1,15 +1,21 @@
 headroom: column load saturation against the lowest column level (schematic)
 .include benches/lib/photodiode.sp
 .include benches/lib/reference.sp
-.param vddl=1.2
 
 vdda vdda 0 {vdd}
 xref vdda ibias reference
 xbias vdda ibias 0 vbn vbc ibr ibc 0 bias
 
-* the ramp reference and the comparator mirror as loads on the bias outputs
-xibr ibr ibr 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xibc ibc ibc vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the ramp generator and the comparator load IBR and IBC, held idle
+* RRST holds RAMP at its rest level, TS = 32 and TO = 16, EQ and LRST on.
+vddl vddl 0 {vddl}
+rhigh vdda high 1k
+rlow low 0 1k
+xramp vdda ibr high low low low high low low low low low high low low low low ramp 0 rampgen
+vlevel level 0 1.4
+rinp level inp_cmp 20k
+rinn level inn_cmp 20k
+xcmp vdda vddl inp_cmp inn_cmp ibc high high low cmp_out 0 comparator
 
 * pixel from a discharged photodiode: soft reset for 100 T, then row select
 vrst rst0 0 pwl(0 0 100n 0 100.2n {vdd} 600n {vdd} 600.2n 0)

@@ -3,5 +3,6 @@
 .subckt photodiode PD VSS iphoto=0
 xjunction PD VSS ddnwpsub w=20u l=20u
 iphoto PD VSS {iphoto}
-bdark PD VSS i={400e-12*1e-8*pow(2,(temper-27)/7)*tanh(max(v(PD,VSS),0)/0.1)}
+* 400 um2 is 4e-6 cm2, so 10 pA/cm2 gives 4e-17 A at 27 C
+bdark PD VSS i={10e-12*4e-6*pow(2,(temper-27)/7)*tanh(max(v(PD,VSS),0)/0.1)}
 .ends photodiode
