@@ -151,6 +151,13 @@ let vn_ramp_uv = sqrt(vecmax(power)) * $share * 1e6
 set vn_ramp = $&vn_ramp_uv
 print vn_ramp_uv
 
+* the same at zero input, where the ramp crosses after the 32 T of its pedestal
+let transfer_zero = sin(omega * 32 * 5n) / (omega * $c_node)
+let power_zero = integ(onoise_spectrum * onoise_spectrum * transfer_zero * transfer_zero)
+let vn_ramp_zero_uv = sqrt(vecmax(power_zero)) * $share * 1e6
+set vn_ramp_zero = $&vn_ramp_zero_uv
+print vn_ramp_zero_uv
+
 * kT/C of C_S and C_R, at the run's temperature
 let vn_ktc_uv = sqrt(2 * 1.380649e-23 * ($temp + 273.15) / 1p) * 1e6
 set vn_ktc = $&vn_ktc_uv
@@ -159,5 +166,7 @@ print vn_ktc_uv
 * total: the column path is sampled twice (signal and reset)
 let vn_uv = sqrt(2 * ($vn_col)^2 + ($vn_cmp)^2 + ($vn_ramp)^2 + ($vn_ktc)^2)
 print vn_uv
+let vn_zero_uv = sqrt(2 * ($vn_col)^2 + ($vn_cmp)^2 + ($vn_ramp_zero)^2 + ($vn_ktc)^2)
+print vn_zero_uv
 .endc
 .end

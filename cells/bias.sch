@@ -69,9 +69,9 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=RT}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=PDAB}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=RB}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN0 l=4u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN0 l=12u w=3u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 20 190 0 0 {name=l9 lab=RB}
 C {lab_pin.sym} -20 220 0 0 {name=l10 lab=RB}
 C {lab_pin.sym} 20 250 0 0 {name=l11 lab=VSS}
@@ -90,9 +90,9 @@ C {lab_pin.sym} -280 -30 0 0 {name=l17 lab=PDAB}
 C {lab_pin.sym} -320 0 0 0 {name=l18 lab=PDA}
 C {lab_pin.sym} -280 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} -280 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 220 0 0 {name=MIC l=4u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 220 0 0 {name=MIC l=12u w=3u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 320 190 0 0 {name=l21 lab=XC}
 C {lab_pin.sym} 280 220 0 0 {name=l22 lab=RB}
 C {lab_pin.sym} 320 250 0 0 {name=l23 lab=VSS}
@@ -104,9 +104,9 @@ C {lab_pin.sym} 320 -30 0 0 {name=l25 lab=IBC}
 C {lab_pin.sym} 280 0 0 0 {name=l26 lab=IBIAS}
 C {lab_pin.sym} 320 30 0 0 {name=l27 lab=XC}
 C {lab_pin.sym} 320 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 220 0 0 {name=MN1 l=4u w=4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 220 0 0 {name=MN1 l=12u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 620 190 0 0 {name=l29 lab=X1}
 C {lab_pin.sym} 580 220 0 0 {name=l30 lab=RB}
 C {lab_pin.sym} 620 250 0 0 {name=l31 lab=VSS}
@@ -118,9 +118,9 @@ C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=PB}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=IBIAS}
 C {lab_pin.sym} 620 30 0 0 {name=l35 lab=X1}
 C {lab_pin.sym} 620 0 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 220 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 220 0 0 {name=MN2 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 920 190 0 0 {name=l37 lab=X2}
 C {lab_pin.sym} 880 220 0 0 {name=l38 lab=RB}
 C {lab_pin.sym} 920 250 0 0 {name=l39 lab=VSS}
@@ -132,9 +132,9 @@ C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=VCP}
 C {lab_pin.sym} 880 0 0 0 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 920 30 0 0 {name=l43 lab=X2}
 C {lab_pin.sym} 920 0 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -660 0 0 {name=MP0 l=4u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -660 0 0 {name=MP0 l=6u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 620 -690 0 0 {name=l45 lab=VDDA}
 C {lab_pin.sym} 580 -660 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 620 -630 0 0 {name=l47 lab=SP0}
@@ -160,23 +160,23 @@ C {lab_pin.sym} 920 -470 0 0 {name=l57 lab=SBP}
 C {lab_pin.sym} 880 -440 0 0 {name=l58 lab=VCP}
 C {lab_pin.sym} 920 -410 0 0 {name=l59 lab=VCP}
 C {lab_pin.sym} 920 -440 0 0 {name=l60 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -660 0 0 {name=MP1 l=4u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -660 0 0 {name=MP1 l=6u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1220 -690 0 0 {name=l61 lab=VDDA}
 C {lab_pin.sym} 1180 -660 0 0 {name=l62 lab=PB}
 C {lab_pin.sym} 1220 -630 0 0 {name=l63 lab=SP1}
 C {lab_pin.sym} 1220 -660 0 0 {name=l64 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -440 0 0 {name=MP1C l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -440 0 0 {name=MP1C l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1220 -470 0 0 {name=l65 lab=SP1}
 C {lab_pin.sym} 1180 -440 0 0 {name=l66 lab=VCP}
 C {lab_pin.sym} 1220 -410 0 0 {name=l67 lab=IBR}
 C {lab_pin.sym} 1220 -440 0 0 {name=l68 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -660 0 0 {name=MP2 l=4u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -660 0 0 {name=MP2 l=6u w=3u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1520 -690 0 0 {name=l69 lab=VDDA}
 C {lab_pin.sym} 1480 -660 0 0 {name=l70 lab=PB}
 C {lab_pin.sym} 1520 -630 0 0 {name=l71 lab=SP2}
@@ -202,9 +202,9 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l81 lab=RS}
 C {lab_pin.sym} 1480 0 0 0 {name=l82 lab=VBN}
 C {lab_pin.sym} 1520 30 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -660 0 0 {name=MP3 l=4u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -660 0 0 {name=MP3 l=6u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1820 -690 0 0 {name=l85 lab=VDDA}
 C {lab_pin.sym} 1780 -660 0 0 {name=l86 lab=PB}
 C {lab_pin.sym} 1820 -630 0 0 {name=l87 lab=SP3}
@@ -293,3 +293,11 @@ C {lab_pin.sym} 400 690 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 660 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 480 630 0 0 {name=l137 lab=IBC}
 C {lab_pin.sym} 480 690 0 0 {name=l138 lab=VSS}
+T {wake-up kicks: RB and PB jump most of the way
+on the PDA edge instead of slewing on 5 uA and 2 uA} 2400 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 660 0 0 {name=CK0 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 630 0 0 {name=lck0a lab=RB}
+C {lab_pin.sym} 2400 690 0 0 {name=lck0b lab=PDAB}
+C {sg13g2_pr/cap_cmim.sym} 2600 660 0 0 {name=CK1 model=cap_cmim w=13.9e-6 l=13.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 630 0 0 {name=lck1a lab=PB}
+C {lab_pin.sym} 2600 690 0 0 {name=lck1b lab=PDA}
