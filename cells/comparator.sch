@@ -33,71 +33,71 @@ C {lab_pin.sym} -2380 -270 0 0 {name=l6 lab=TAIL1}
 C {lab_pin.sym} -2420 -300 0 0 {name=l7 lab=IBC}
 C {lab_pin.sym} -2380 -300 0 0 {name=l8 lab=VDDA}
 T {first-stage tail, 20 uA} -2360 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} -2380 -130 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
 C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
 T {second-stage tail, 10 uA} -2360 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
 C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
 T {decision tail, 5 uA} -2360 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
 C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
 T {SETB pull-up, 2.5 uA} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
 C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
 T {A half, body to tail for
 tail room at 1.98 V input} -1860 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} -1440 -530 0 0 {name=l25 lab=TAIL1}
 C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=OUT1P}
 C {lab_pin.sym} -1480 -500 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} -1440 -500 0 0 {name=l28 lab=TAIL1}
 T {B half} -1420 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} -1000 -530 0 0 {name=l29 lab=TAIL1}
 C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=OUT1P}
 C {lab_pin.sym} -1040 -500 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} -1000 -500 0 0 {name=l32 lab=TAIL1}
 T {B half} -980 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
 C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves load each
 input with under 20 fF} -540 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=138e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 -310 0 0 {name=l37 lab=OUT1N}
 C {lab_pin.sym} -1900 -250 0 0 {name=l38 lab=VSS}
 T {I R near 0.35 V keeps the pair
 saturated down to 0.88 V input} -1870 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=138e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 -310 0 0 {name=l39 lab=OUT1P}
 C {lab_pin.sym} -1460 -250 0 0 {name=l40 lab=VSS}
 T {matched load} -1430 -305 0 0 0.2 0.2 {}
@@ -110,68 +110,68 @@ C {lab_pin.sym} -1040 -280 0 0 {name=l43 lab=EQ}
 C {lab_pin.sym} -1000 -280 0 0 {name=l44 lab=VSS}
 T {equalizer, gate at 3.3 V} -980 -305 0 0 0.2 0.2 {}
 T {second stage} -1900 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 0 0 0 {name=M11 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 0 0 0 {name=M11 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} -1880 -30 0 0 {name=l45 lab=TAIL2}
 C {lab_pin.sym} -1880 30 0 0 {name=l46 lab=OUT2N}
 C {lab_pin.sym} -1920 0 0 0 {name=l47 lab=OUT1P}
 C {lab_pin.sym} -1880 0 0 0 {name=l48 lab=TAIL2}
 T {wide for gm/Id, body to tail} -1860 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1460 0 0 0 {name=M12 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1460 0 0 0 {name=M12 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} -1440 -30 0 0 {name=l49 lab=TAIL2}
 C {lab_pin.sym} -1440 30 0 0 {name=l50 lab=OUT2P}
 C {lab_pin.sym} -1480 0 0 0 {name=l51 lab=OUT1N}
 C {lab_pin.sym} -1440 0 0 0 {name=l52 lab=TAIL2}
 T {matched pair} -1420 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=233e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 190 0 0 {name=l53 lab=OUT2N}
 C {lab_pin.sym} -1900 250 0 0 {name=l54 lab=VSS}
 T {I R near 0.6 V for a gain near 7} -1870 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=233e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 190 0 0 {name=l55 lab=OUT2P}
 C {lab_pin.sym} -1460 250 0 0 {name=l56 lab=VSS}
 T {matched load} -1430 195 0 0 0.2 0.2 {}
 T {decision stage} -1900 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 450 0 0 {name=M13 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 450 0 0 {name=M13 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} -1880 420 0 0 {name=l57 lab=TAIL3}
 C {lab_pin.sym} -1880 480 0 0 {name=l58 lab=DA}
 C {lab_pin.sym} -1920 450 0 0 {name=l59 lab=OUT2P}
 C {lab_pin.sym} -1880 450 0 0 {name=l60 lab=TAIL3}
 T {small pair, light load
 on the second stage} -1860 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1460 450 0 0 {name=M14 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1460 450 0 0 {name=M14 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} -1440 420 0 0 {name=l61 lab=TAIL3}
 C {lab_pin.sym} -1440 480 0 0 {name=l62 lab=DB}
 C {lab_pin.sym} -1480 450 0 0 {name=l63 lab=OUT2N}
 C {lab_pin.sym} -1440 450 0 0 {name=l64 lab=TAIL3}
 T {matched pair} -1420 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1900 670 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1900 670 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -1880 640 0 0 {name=l65 lab=DA}
 C {lab_pin.sym} -1880 700 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -1920 670 0 0 {name=l67 lab=DA}
 C {lab_pin.sym} -1880 670 0 0 {name=l68 lab=VSS}
 T {mirror kept small,
 DB slews on few fF} -1860 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1460 670 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1460 670 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -1440 640 0 0 {name=l69 lab=DB}
 C {lab_pin.sym} -1440 700 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -1480 670 0 0 {name=l71 lab=DA}
 C {lab_pin.sym} -1440 670 0 0 {name=l72 lab=VSS}
 T {matched mirror} -1420 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
