@@ -271,6 +271,23 @@ C {lab_pin.sym} 1740 -250 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1700 -280 0 0 {name=l119 lab=QB}
 C {lab_pin.sym} 1740 -280 0 0 {name=l120 lab=VSS}
 T {hold} 1760 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1300 -30 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 1300 30 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 1260 0 0 0 {name=l212 lab=Q}
+C {lab_pin.sym} 1300 0 0 0 {name=l213 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M36 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1740 -30 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 1740 30 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 1700 0 0 0 {name=l216 lab=QB}
+C {lab_pin.sym} 1740 0 0 0 {name=l217 lab=VSS}
+T {gate capacitance on Q and QB: the other
+node's full swing through the cross-coupled
+devices' C_gd pushed them 0.15 V below VSS} 1300 -60 0 0 0.2 0.2 {}
 T {3.3 V to 1.2 V} -40 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -40 0 0 0 {name=M28 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -305,6 +322,16 @@ C {lab_pin.sym} 420 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l135 lab=QL}
 C {lab_pin.sym} 420 220 0 0 {name=l136 lab=VSS}
 T {drives one flop input} 440 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {lab_pin.sym} 860 190 0 0 {name=l204 lab=VSS}
+C {lab_pin.sym} 860 250 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 820 220 0 0 {name=l206 lab=QL}
+C {lab_pin.sym} 860 220 0 0 {name=l207 lab=VSS}
+T {gate capacitance on QL, so the 3.3 V
+edges of Q through M28 and M29 move it
+by under 0.1 V beyond its rails} 880 195 0 0 0.2 0.2 {}
 T {wire loads} -40 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -40 450 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -40 420 0 0 {name=l137 lab=IBC}
