@@ -45,3 +45,10 @@ $(VENV)/bin/pytest:
 
 clean:
 	rm -rf build
+
+# comparator: input offset over 100 dies at tt, on the schematic
+.PHONY: offset
+offset: netlists
+	rm -rf build/offset
+	signoff sim signoff/comparator.toml offset --corner tt --schematic --samples 100 --seed 1 -j 2 --out build/offset
+	python3 -m benches.comparator.offset build/offset/spec/offset

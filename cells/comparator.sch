@@ -58,34 +58,34 @@ C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
 T {SETB pull-up, 2.5 uA} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
 C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
 T {A half, body to tail for
 tail room at 1.98 V input} -1860 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1440 -530 0 0 {name=l25 lab=TAIL1}
 C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=OUT1P}
 C {lab_pin.sym} -1480 -500 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} -1440 -500 0 0 {name=l28 lab=TAIL1}
 T {B half} -1420 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1000 -530 0 0 {name=l29 lab=TAIL1}
 C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=OUT1P}
 C {lab_pin.sym} -1040 -500 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} -1000 -500 0 0 {name=l32 lab=TAIL1}
 T {B half} -980 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
 C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}

@@ -14,8 +14,8 @@ COLUMN = {
     "ff_hot": (1.667, 1.267),
 }
 
-FIGURES = ("delay_lo_ns", "delay_hi_ns", "delay_ns", "gain_preamp", "vsd_pair_lo_v", "vsd_pair_hi_v", "idd_ua",
-           "rail_excess_v")
+FIGURES = ("delay_lo_ns", "delay_hi_ns", "delay_ns", "gain_preamp", "vsd_pair_lo_v", "vsd_pair_hi_v", "idd_ua")
+EXTRA = ("rail_excess_v",)         # printed where the deck measures it
 
 
 def column_levels(corner):
@@ -46,8 +46,9 @@ def main(argv):
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise spice.SimulationError(f"{template} measured no {', '.join(missing)}")
-    for name in FIGURES:
-        spice.figure(name, values[name])
+    for name in FIGURES + EXTRA:
+        if name in values:
+            spice.figure(name, values[name])
 
 
 if __name__ == "__main__":
