@@ -40,7 +40,7 @@ C {lab_pin.sym} -2380 -130 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
 C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
-T {second-stage tail, 10 uA} -2360 -125 0 0 0.2 0.2 {}
+T {second-stage tail, 20 uA} -2360 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -48,7 +48,7 @@ C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
 C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
-T {decision tail, 5 uA} -2360 75 0 0 0.2 0.2 {}
+T {decision tail, 10 uA} -2360 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -56,7 +56,7 @@ C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
 C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
-T {SETB pull-up, 2.5 uA} -2360 275 0 0 0.2 0.2 {}
+T {SETB pull-up, 5 uA} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -65,8 +65,8 @@ C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
 C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
-T {A half, body to tail for
-tail room at 1.98 V input} -1860 -525 0 0 0.2 0.2 {}
+T {A half, body to tail for tail room
+at the top of the input range} -1860 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
@@ -90,13 +90,14 @@ C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
 C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
-T {A half. Two halves load each
-input with under 20 fF} -540 -525 0 0 0.2 0.2 {}
+T {A half. Two halves, 29 um2 a side, give
+1.5 mV offset sigma; C_gs is about 43 fF a side} -540 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 -310 0 0 {name=l37 lab=OUT1N}
 C {lab_pin.sym} -1900 -250 0 0 {name=l38 lab=VSS}
-T {I R near 0.35 V keeps the pair
-saturated down to 0.88 V input} -1870 -305 0 0 0.2 0.2 {}
+T {I R near 0.5 V raises the first-stage gain, so
+the later stages add less offset; the pair stays
+saturated down to 0.76 V input} -1870 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 -310 0 0 {name=l39 lab=OUT1P}
 C {lab_pin.sym} -1460 -250 0 0 {name=l40 lab=VSS}
@@ -142,8 +143,8 @@ C {lab_pin.sym} -1880 420 0 0 {name=l57 lab=TAIL3}
 C {lab_pin.sym} -1880 480 0 0 {name=l58 lab=DA}
 C {lab_pin.sym} -1920 450 0 0 {name=l59 lab=OUT2P}
 C {lab_pin.sym} -1880 450 0 0 {name=l60 lab=TAIL3}
-T {small pair, light load
-on the second stage} -1860 425 0 0 0.2 0.2 {}
+T {4 um2 a device: its offset
+is 1/(A1 A2) at the input} -1860 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1460 450 0 0 {name=M14 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -176,7 +177,7 @@ C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
 C {lab_pin.sym} -1000 670 0 0 {name=l76 lab=VSS}
-T {twice the mirror against the 4.5 uA pull-up,
+T {twice the mirror against the 7 uA pull-up,
 so it trips just before DB reaches balance
 (0.1 to 0.2 mV early at the input)} -980 645 0 0 0.2 0.2 {}
 T {set-reset latch, reset wins} -40 -610 0 0 0.3 0.3 {}
