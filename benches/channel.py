@@ -7,10 +7,10 @@ PHOTO_CURRENT = 0.4e-9
 
 
 def main():
-    words = conversion.trim_words()
+    words, trimmed = conversion.trim_words()
     plan = conversion.Plan([conversion.Conversion(None, 128), conversion.Conversion(None, 128)],
-                           ts=words.ts, to=words.to, iphoto=PHOTO_CURRENT, warm_up=False)
-    results, _ = conversion.convert("channel", plan)
+                           ts=words.ts, to=words.to, iphoto=PHOTO_CURRENT)
+    results, _ = conversion.convert("channel", plan, trimmed=trimmed)
     result = results[1]
     spice.figure("column_signal_v", result.signal)
     spice.figure("column_reset_v", result.reset)

@@ -41,17 +41,7 @@ class Plan:
     crossing: bool = True       # measure the comparator's rise in each conversion
     power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
     tail: float = 0.0           # simulated time after the last conversion
-    # A conversion of the same kind runs first and is not read. It sets the stores and the
-    # ramp from their levels at rest, which move the first conversion after power-up by
-    # about 3 LSB (see the wakeup bench's cold start).
-    warm_up: bool = True
-
-    @property
-    def runs(self):
-        """Every conversion simulated, the warm-up first."""
-        if self.warm_up and self.conversions:
-            return [Conversion(None if self.conversions[0].dv is None else 0.0, 128)] + self.conversions
-        return self.conversions
+    level: float = INJECT_LEVEL # reset level on VTINJ; the signal level is dV below it
 
     @property
     def inject(self):
@@ -59,7 +49,7 @@ class Plan:
 
     def starts(self):
         time, found = SETTLE, []
-        for conversion in self.runs:
+        for conversion in self.conversions:
             if conversion.start is not None:
                 if conversion.start < time:
                     raise ValueError(f"a conversion starts at {conversion.start} s, before the one ahead ends")
@@ -97,21 +87,25 @@ def _pdn(plan):
 
 
 def _inject_points(plan):
-    """VTINJ: the signal level (1.4 V - dV) until the middle of RST, then the reset level."""
+    """VTINJ: the signal level (reset level - dV) until the middle of RST, then the reset level."""
     starts, _ = plan.starts()
-    points, edge = [(0, INJECT_LEVEL - plan.runs[0].dv)], 20e-9
-    for start, conversion in zip(starts, plan.runs):
-        low = INJECT_LEVEL - conversion.dv
+    points, edge = [(0, plan.level - plan.conversions[0].dv)], 20e-9
+    for start, conversion in zip(starts, plan.conversions):
+        low = plan.level - conversion.dv
         points += [(start, points[-1][1]), (start + edge, low)]
         middle = start + (LATENCY + 400) * PERIOD
-        points += [(middle, low), (middle + edge, INJECT_LEVEL)]
+        points += [(middle, low), (middle + edge, plan.level)]
     return points
 
 
 def body(plan, extra="", save=()):
+    return "\n".join(body_lines(plan, _vvp(), save)) + "\n" + extra
+
+
+def body_lines(plan, image="./cosim.vvp", save=()):
     starts, end = plan.starts()
-    arguments = [_vvp(), f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
-    arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.runs)]
+    arguments = [image, f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
+    arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]
     start_points = [(0, 0)]
     for start in starts:
         start_points += [(start, 0), (start + 0.2e-9, "vddl"), (start + 20 * PERIOD, "vddl"), (start + 20 * PERIOD + 0.2e-9, 0)]
@@ -142,7 +136,7 @@ def body(plan, extra="", save=()):
         "rpdn pdn_s pdn 1k",
         "",
         "* tester on VTINJ, photodiode on PD",
-        f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else INJECT_LEVEL}",
+        f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else plan.level}",
         "rinj vtinj_s vtinj 1k",
         f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
         ".ic v(pd)=2.0",
@@ -151,9 +145,9 @@ def body(plan, extra="", save=()):
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
         "",
         f".tran 1n {end:.6e} uic",
-        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", *save]),
+        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", "vdda", "vddl", *save]),
     ]
-    for index, conversion in enumerate(plan.runs):
+    for index, conversion in enumerate(plan.conversions):
         read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + READ_AFTER) * PERIOD
         lines += [f".meas tran c{index}_{node} find v({node}) at={read:.6e}" for node in CODE + ["ovf"]]
         lines.append(f".meas tran c{index}_trun when v(run)={{vddl/2}} rise={index + 1}")
@@ -162,7 +156,8 @@ def body(plan, extra="", save=()):
         if conversion.dv is None:
             lines.append(f".meas tran c{index}_vsig find v(xch.col) when v(shs)={{vddl/2}} fall={index + 1}")
             lines.append(f".meas tran c{index}_vrst find v(xch.col) when v(shr)={{vddl/2}} fall={index + 1}")
-    return "\n".join(lines) + "\n" + extra
+    lines += [f".meas tran supply_vdda find v(vdda) at={POWERED:.6e}", f".meas tran supply_vddl find v(vddl) at={POWERED:.6e}"]
+    return lines
 
 
 @dataclasses.dataclass
@@ -182,7 +177,7 @@ class Result:
 def codes(plan, values, vddl):
     """The code of each conversion, from the logic's output levels at its read time."""
     found = []
-    for index, conversion in enumerate(plan.runs):
+    for index, conversion in enumerate(plan.conversions):
         level = {node: values[f"c{index}_{node}"] for node in CODE + ["ovf"]}
         if any(vddl * 0.1 < value < vddl * 0.9 for value in level.values()):
             raise spice.SimulationError(f"conversion {index}: a code bit sits between the rails: {level}")
@@ -196,38 +191,110 @@ def codes(plan, values, vddl):
         if conversion.dv is None:
             result.signal, result.reset = values[f"c{index}_vsig"], values[f"c{index}_vrst"]
         found.append(result)
-    return found[len(plan.runs) - len(plan.conversions):]
+    return found
 
 
-def convert(name, plan, nominal=False, extra="", save=()):
+def corner_supplies():
+    """VDDA and VDDL of the corner; a missing or unreadable one is an error."""
+    found = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDL"):
+        text = os.environ.get(name)
+        if text is None:
+            raise spice.SimulationError(f"{name} is not set: the corner gives no supply")
+        try:
+            found.append(float(text))
+        except ValueError:
+            raise spice.SimulationError(f"{name} is not a number: {text!r}") from None
+    return tuple(found)
+
+
+def check_supplies(values, vdda, vddl, tolerance=0.01):
+    """Both supplies at the channel, read once powered, against the levels that the deck must run at."""
+    for name, wanted in (("supply_vdda", vdda), ("supply_vddl", vddl)):
+        if name not in values:
+            raise spice.SimulationError(f"no {name} measured")
+        if abs(values[name] - wanted) > tolerance:
+            raise spice.SimulationError(f"{name} is {values[name]:.4g} V, not {wanted:.4g} V")
+
+
+def channel_devices():
+    """Every kit MOS of the channel, as the conversion decks instantiate it."""
+    parts = devices.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+                                + (Path.cwd() / "spice" / "channel.spice").read_text())
+    channel = next(line for line in body_lines(Plan([])) if line.startswith("xch ")).split()
+    return list(devices.flatten(parts, "channel", "xch", [node.lower() for node in channel[1:-1]]))
+
+
+def die_lines(found):
+    """A control block that prints each device's threshold draw, which tells one die from another."""
+    return [".control"] + [f"print {devices.mismatch_vector(device)}" for device in found] + [".endc"]
+
+
+def die(values):
+    """{device: threshold draw} of a run; a run that printed none fails."""
+    found = {key: value for key, value in values.items() if key.startswith("@")}
+    if not found:
+        raise spice.SimulationError("the run printed no threshold draws")
+    return found
+
+
+def die_probe_mv(draws):
+    """The rms threshold draw over the channel's devices, in mV: zero without mismatch."""
+    return (sum(value * value for value in draws.values()) / len(draws)) ** 0.5 * 1e3
+
+
+def same_die(trimmed, measured, name):
+    """Fail unless a measure deck drew exactly the die that was trimmed."""
+    if trimmed.keys() != measured.keys():
+        raise spice.SimulationError(f"{name} has other devices than the trim deck")
+    differ = [key for key in trimmed if trimmed[key] != measured[key]]
+    if differ:
+        raise spice.SimulationError(f"{name} drew another die than the trim deck: {len(differ)} devices differ, "
+                                    f"first {differ[0]}")
+
+
+def convert(name, plan, nominal=False, extra="", save=(), trimmed=None):
+    """Simulate a plan and read its codes. The run's supplies are checked, and against the draws
+    of the trim deck (TRIMMED) the die too."""
+    vdda, vddl = (3.3, 1.2) if nominal else corner_supplies()
+    found = channel_devices()
+    extra = "\n".join(die_lines(found)) + "\n" + extra
     values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal)
-    vddl = 1.2 if nominal else float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+    check_supplies(values, vdda, vddl)
+    draws = die(values)
+    if trimmed is not None:
+        same_die(trimmed, draws, name)
+    spice.figure(f"{name}_die_mv", die_probe_mv(draws))
     return codes(plan, values, vddl), values
 
 
-def gate_voltages(plan):
-    """Measures of the largest gate voltage of every MOS in the channel, and the nodes they need."""
-    parts = devices.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (Path.cwd() / "spice" / "channel.spice").read_text())
-    channel = next(line for line in body(plan).split("\n") if line.startswith("xch ")).split()
-    found = list(devices.flatten(parts, "channel", "xch", [node.lower() for node in channel[1:-1]]))
-    return found, "\n".join(devices.gate_measures(found, start=POWERED)) + "\n", [f"{node}" for node in devices.nodes(found)]
+def voltage_measures(plan):
+    """Measures of the largest |V_GS| and |V_DS| of every MOS in the channel, and the nodes they need."""
+    found = channel_devices()
+    pairs = devices.pairs(found)
+    return found, pairs, "\n".join(devices.pair_measures(pairs, start=POWERED)) + "\n", devices.pair_nodes(pairs)
 
 
-def print_gate_voltages(found, values):
-    for kind, (value, path) in sorted(devices.worst(found, values).items()):
-        spice.figure(f"vgs_max_{kind}_v", value)
-        print(f"* largest gate voltage of class {kind}: {path}")
+def print_voltages(found, pairs, values):
+    """Per class, the largest |V_GS| and |V_DS| and how far the larger goes beyond the class's supply."""
+    vdda, vddl = corner_supplies()
+    for kind, (gate, drain, gate_path, drain_path) in sorted(devices.worst_voltages(found, pairs, values).items()):
+        spice.figure(f"vgs_max_{kind}_v", gate)
+        spice.figure(f"vds_max_{kind}_v", drain)
+        spice.figure(f"beyond_{kind}_v", devices.beyond(kind, gate, drain, vdda, vddl))
+        print(f"* class {kind}: largest |V_GS| on {gate_path}, largest |V_DS| on {drain_path}")
 
 
 def trim_words(name="trim"):
-    """The production trim at 27 C and nominal supplies: codes at 0 and 300 mV through VTINJ."""
+    """The production trim at 27 C and nominal supplies: codes at 0 and 300 mV through VTINJ.
+    Returns the words and the die's threshold draws, which every measure deck must repeat."""
     import trim
 
     plan = Plan([Conversion(0.0, 256), Conversion(0.3, 1088)], ts=trim.procedure.READ_TS, to=trim.procedure.READ_TO)
-    results, _ = convert(name, plan, nominal=True)
+    results, values = convert(name, plan, nominal=True)
     words = trim.solve([(0, results[0].code), (300, results[1].code)])
     spice.figure("trim_code_0mv", results[0].code)
     spice.figure("trim_code_300mv", results[1].code)
     spice.figure("ts_word", words.ts)
     spice.figure("to_word", words.to)
-    return words
+    return words, die(values)

@@ -1,9 +1,22 @@
 """Full-scale gain after trim at 27 C, through the inject path over one full ramp, with the bow at 75 and 150 mV (schematic)."""
 
+import os
+
 from . import conversion, spice
 
 # dV in V and the run that it needs
 POINTS = [(0.0, 128), (0.075, 256), (0.150, 512), (0.400, 1088)]
+
+# The column's reset level at each corner, so that the conversions span the corner's own column
+# range down to full scale, 400 mV lower. Taken from the headroom bench (vcol_reset_v, schematic):
+# signoff sim signoff/bioslope.toml headroom --corner CORNER
+RESET_LEVELS = {"tt": 1.3943, "ss_cold": 1.1576, "ff_hot": 1.6671}
+
+
+def reset_level(corner):
+    if corner not in RESET_LEVELS:
+        raise spice.SimulationError(f"no column reset level for corner {corner!r}")
+    return RESET_LEVELS[corner]
 
 
 def gain_error_pct(zero, full):
@@ -16,13 +29,16 @@ def bow_lsb(zero, full, dv, code):
 
 
 def main():
-    words = conversion.trim_words()
-    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS], ts=words.ts, to=words.to)
-    results, _ = conversion.convert("gain", plan)
+    level = reset_level(os.environ.get("SIGNOFF_CORNER"))
+    words, trimmed = conversion.trim_words()
+    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS], ts=words.ts, to=words.to,
+                           level=level)
+    results, _ = conversion.convert("gain", plan, trimmed=trimmed)
     codes = [result.code for result in results]
     if any(result.overflow for result in results):
         raise spice.SimulationError(f"a conversion overflowed: codes {codes}")
     zero, full = codes[0], codes[-1]
+    spice.figure("column_reset_v", level)
     spice.figure("code_0mv", zero)
     spice.figure("code_400mv", full)
     spice.figure("bow_75mv_lsb", bow_lsb(zero, full, 0.075, codes[1]))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", re.M)
+DEVICE_VALUE = re.compile(rf"^(@[\w.]+\[\w+\])\s*=\s*({NUMBER})\s*$", re.M)
 ERRORS = re.compile(r"(?mi)^(?:error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|"
                     r"\s*measure .* failed.*|.*no such vector.*|.*meas\w* .*out of interval.*)$")
 
@@ -58,7 +59,8 @@ def deck(title, body, nominal=False):
 
 
 def parse(text, temperature=None):
-    """The measured values of an ngspice log; any error, failed measure or wrong temperature raises."""
+    """The measured values of an ngspice log, with device parameters printed as @dev[param] = value;
+    any error, failed measure or wrong temperature raises."""
     if errors := ERRORS.findall(text):
         raise SimulationError("; ".join(line.strip() for line in errors[:3]))
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
@@ -66,7 +68,9 @@ def parse(text, temperature=None):
         raise SimulationError("the deck ran no analysis")
     if temperature is not None and any(abs(value - temperature) > 0.01 for value in temperatures):
         raise SimulationError(f"the run was at {sorted(temperatures)} C, not {temperature} C")
-    return {name.lower(): float(value) for name, value in MEASURE.findall(text)}
+    values = {name.lower(): float(value) for name, value in MEASURE.findall(text)}
+    values.update((name.lower(), float(value)) for name, value in DEVICE_VALUE.findall(text))
+    return values
 
 
 def run(name, title, body, nominal=False, minutes=20):

@@ -3,82 +3,144 @@
 A conversion counts as awake when its code is within 2 LSB of the settled code and the
 full-scale code implied by its ramp slope is within 2 LSB too. The pedestal and the slope
 scale with the same current, so a code near zero alone would pass while the slope settles.
-The first conversion wakes from rest, where every store and the ramp have run down, as after
-a long power-down; the others follow a power-down of 1 us.
+A cold start wakes from rest, where every store and the ramp have run down, as after a long
+power-down, so each cold delay needs a deck of its own. The warm starts follow a power-down
+of 1 us and share one deck, which ends with the settled conversion.
 """
+
+import concurrent.futures
+import dataclasses
 
 from . import conversion, spice
 
-DELAYS = [0.0, 0.5e-6, 1.0e-6, 2.0e-6]
+COLD_DELAYS = [0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6]
+# Tried only when the cold start misses at 2 us, so that a miss prints a delay above the limit.
+COLD_LATE = 2.5e-6
+WARM_DELAYS = [0.0, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6]
 OFF = 1.0e-6
-COLD_DELAY = 2.0e-6
+SETTLED_AFTER = 2.5e-6
 FULL_SCALE = 1024
 LIMIT = 2
 SLOPE_FROM, SLOPE_TO = 10, 110      # clock periods into RUN
+RUN_LENGTH = 128
+# The warm deck and the cold decks run side by side, two at a time.
+WORKERS = 2
 
 
-def schedule(words):
-    """A cold wake-up first: powered down from rest, enabled, and converting COLD_DELAY later.
-    Then a short power-down before each warm conversion, enable, and START after the delay.
-    The last conversion is the settled one."""
+@dataclasses.dataclass
+class Start:
+    kind: str                   # "cold" or "warm"
+    delay: float                # enable to START, in s
+    code: int
+    slope: float                # V/s, falling
+
+
+def conversion_time():
+    return (conversion.BEFORE_RUN + RUN_LENGTH + conversion.GAP) * conversion.PERIOD
+
+
+def cold_plan(words, delay):
+    """Powered down from rest, enabled at SETTLE, START after the delay."""
     enable = conversion.SETTLE
-    power_down = [(0, 1), (enable, 0)]
-    conversions = [conversion.Conversion(0.0, 128, start=enable + COLD_DELAY)]
-    time = enable + COLD_DELAY + (conversion.BEFORE_RUN + 128 + conversion.GAP) * conversion.PERIOD
-    for delay in DELAYS:
+    return conversion.Plan([conversion.Conversion(0.0, RUN_LENGTH, start=enable + delay)], ts=words.ts, to=words.to,
+                           power_down=[(0, 1), (enable, 0)])
+
+
+def warm_plan(words):
+    """A first conversion, then before each warm one a short power-down, enable and START after
+    the delay. The last conversion, after a pause with no power-down, is the settled one."""
+    time = conversion.SETTLE
+    conversions = [conversion.Conversion(0.0, RUN_LENGTH, start=time)]
+    time += conversion_time()
+    power_down = [(0, 0)]
+    for delay in WARM_DELAYS:
         power_down += [(time, 1), (time + OFF, 0)]
         enable = time + OFF
-        conversions.append(conversion.Conversion(0.0, 128, start=enable + delay))
-        time = enable + delay + (conversion.BEFORE_RUN + 128 + conversion.GAP) * conversion.PERIOD
-    conversions.append(conversion.Conversion(0.0, 128, start=time + 2.5e-6))
-    return conversion.Plan(conversions, ts=words.ts, to=words.to, power_down=power_down, warm_up=False)
+        conversions.append(conversion.Conversion(0.0, RUN_LENGTH, start=enable + delay))
+        time = enable + delay + conversion_time()
+    conversions.append(conversion.Conversion(0.0, RUN_LENGTH, start=time + SETTLED_AFTER))
+    return conversion.Plan(conversions, ts=words.ts, to=words.to, power_down=power_down)
+
+
+def slope_measures(plan):
+    lines = []
+    for index in range(len(plan.conversions)):
+        begin = plan.run_start(index)
+        lines += [f".meas tran s{index}_a find v(xch.ramp) at={begin + SLOPE_FROM * conversion.PERIOD:.6e}",
+                  f".meas tran s{index}_b find v(xch.ramp) at={begin + SLOPE_TO * conversion.PERIOD:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, plan, trimmed):
+    """Codes and ramp slopes of a plan's conversions."""
+    results, values = conversion.convert(name, plan, extra=slope_measures(plan), save=["xch.ramp", "pdn"], trimmed=trimmed)
+    span = (SLOPE_TO - SLOPE_FROM) * conversion.PERIOD
+    return [(result.code, (values[f"s{index}_a"] - values[f"s{index}_b"]) / span) for index, result in enumerate(results)]
 
 
 def awake(code, slope, settled_code, settled_slope):
     return abs(code - settled_code) <= LIMIT and abs(FULL_SCALE * (settled_slope / slope - 1)) <= LIMIT
 
 
-def wake_time(delays, flags):
-    """The shortest delay from which every conversion is awake; None if the last one is not."""
+def wake_time(entries):
+    """The shortest delay tried from which every conversion is awake, from (delay, awake) pairs in
+    any order; None when one at the largest delay is not."""
+    if not entries:
+        raise ValueError("no conversions to judge")
     found = None
-    for delay, flag in reversed(list(zip(delays, flags))):
-        if not flag:
+    for delay in sorted({delay for delay, _ in entries}, reverse=True):
+        if not all(flag for other, flag in entries if other == delay):
             break
         found = delay
     return found
 
 
+def code_error(starts, settled_code, since):
+    """The largest code error, with its sign, of the conversions started at SINCE or later."""
+    errors = [start.code - settled_code for start in starts if start.delay >= since]
+    return max(errors, key=abs)
+
+
 def main():
-    words = conversion.trim_words()
-    plan = schedule(words)
-    extra = ""
-    for index in range(len(plan.conversions)):
-        begin = plan.run_start(index)
-        extra += (f".meas tran s{index}_a find v(xch.ramp) at={begin + SLOPE_FROM * conversion.PERIOD:.6e}\n"
-                  f".meas tran s{index}_b find v(xch.ramp) at={begin + SLOPE_TO * conversion.PERIOD:.6e}\n")
-    results, values = conversion.convert("wakeup", plan, extra=extra, save=["xch.ramp", "pdn"])
-    span = (SLOPE_TO - SLOPE_FROM) * conversion.PERIOD
-    slopes = [(values[f"s{index}_a"] - values[f"s{index}_b"]) / span for index in range(len(results))]
-    settled_code, settled_slope = results[-1].code, slopes[-1]
-    cold = awake(results[0].code, slopes[0], settled_code, settled_slope)
-    print(f"* cold start {COLD_DELAY * 1e6:.1f} us after enable: code {results[0].code}, slope {slopes[0] * 1e-3:.3f} uV/ns")
+    words, trimmed = conversion.trim_words()
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        warm = pool.submit(simulate, "wakeup_warm", warm_plan(words), trimmed)
+        cold = {delay: pool.submit(simulate, f"wakeup_cold_{index}", cold_plan(words, delay), trimmed)
+                for index, delay in enumerate(COLD_DELAYS)}
+        warm_runs = warm.result()
+        cold_runs = {delay: future.result()[0] for delay, future in cold.items()}
+
+    settled_code, settled_slope = warm_runs[-1]
+    starts = [Start("warm", delay, code, slope) for delay, (code, slope) in zip(WARM_DELAYS, warm_runs[1:-1])]
+    starts += [Start("cold", delay, code, slope) for delay, (code, slope) in cold_runs.items()]
+    last_cold = starts[-1]
+    if not awake(last_cold.code, last_cold.slope, settled_code, settled_slope):
+        (code, slope), = simulate("wakeup_cold_late", cold_plan(words, COLD_LATE), trimmed)
+        starts.append(Start("cold", COLD_LATE, code, slope))
+
     flags = []
-    for delay, result, slope in zip(DELAYS, results[1:], slopes[1:]):
-        flags.append(awake(result.code, slope, settled_code, settled_slope))
-        print(f"* start {delay * 1e6:.1f} us after a {OFF * 1e6:.0f} us power-down: code {result.code}, slope {slope * 1e-3:.3f} uV/ns")
+    for start in sorted(starts, key=lambda start: (start.kind, start.delay)):
+        flag = awake(start.code, start.slope, settled_code, settled_slope)
+        flags.append((start.delay, flag))
+        before = "from rest" if start.kind == "cold" else f"after a {OFF * 1e6:.0f} us power-down"
+        print(f"* {start.kind} start {start.delay * 1e6:.1f} us after enable {before}: code {start.code} "
+              f"({start.code - settled_code:+d}), slope {start.slope * 1e-3:.3f} uV/ns, {'awake' if flag else 'not awake'}")
     spice.figure("settled_code", settled_code)
     spice.figure("settled_slope_uv_ns", settled_slope * 1e-3)
-    spice.figure("cold_code_error_lsb", results[0].code - settled_code)
-    found = wake_time(DELAYS, flags)
+    for kind in ("cold", "warm"):
+        found = wake_time([(start.delay, awake(start.code, start.slope, settled_code, settled_slope))
+                           for start in starts if start.kind == kind])
+        if found is not None:
+            spice.figure(f"{kind}_wake_us", found * 1e6)
+
+    # A miss at the largest delay tried prints that delay, above the limit, with its error.
+    found = wake_time(flags)
     if found is None:
-        raise spice.SimulationError(f"no conversion up to {DELAYS[-1] * 1e6:g} us after a short power-down is within {LIMIT} LSB")
-    if not cold:
-        raise spice.SimulationError(f"the conversion {COLD_DELAY * 1e6:g} us after enable from rest reads {results[0].code}, "
-                                    f"against the settled {settled_code}")
-    # The cold start is simulated at COLD_DELAY alone, and every warm delay is at most that,
-    # so COLD_DELAY is the wake-up time shown.
-    spice.figure("warm_wake_us", found * 1e6)
-    spice.figure("wake_us", COLD_DELAY * 1e6)
+        found = max(start.delay for start in starts)
+        print(f"* no delay tried gives conversions all within {LIMIT} LSB")
+    spice.figure("wake_code_error_lsb", code_error(starts, settled_code, found))
+    spice.figure("wake_us", found * 1e6)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@ from . import conversion, spice
 
 
 def main():
-    words = conversion.trim_words()
+    words, trimmed = conversion.trim_words()
     plan = conversion.Plan([conversion.Conversion(0.0, 128)], ts=words.ts, to=words.to)
-    (result,), _ = conversion.convert("zero", plan)
+    (result,), _ = conversion.convert("zero", plan, trimmed=trimmed)
     spice.figure("code", result.code)
     spice.figure("crossing_t", result.crossing)
 

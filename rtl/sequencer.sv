@@ -1,8 +1,9 @@
 // Conversion sequencer. A start pulse, taken only when idle and powered up, walks the
 // phases SEL, SHS, RST, SHR, STEP and RUN on one phase timer, then waits two cycles while
-// the last comparator edge comes through the synchroniser. Every control is a flop loaded
-// from the next state, so the analog switches never see a decode glitch, and setting pd
-// drops a conversion at once.
+// the last comparator edge comes through the synchroniser. SHR closes with SHS, so both
+// stores sit at the column level with the comparator equalized when the signal is taken,
+// whatever they held before. Every control is a flop loaded from the next state, so the
+// analog switches never see a decode glitch, and setting pd drops a conversion at once.
 `timescale 1ns / 1ps
 
 module sequencer (
@@ -89,8 +90,9 @@ module sequencer (
     end
 
     // state and controls
-    logic pixel_phase, hold_phase;
+    logic pixel_phase, store_phase, hold_phase;
     assign pixel_phase = phase_next >= SELECT && phase_next <= SAMPLE_RESET;
+    assign store_phase = phase_next >= SAMPLE_SIGNAL && phase_next <= SAMPLE_RESET;
     assign hold_phase  = phase_next >= SAMPLE_SIGNAL && phase_next <= PEDESTAL;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -116,7 +118,7 @@ module sequencer (
             tinj        <= pixel_phase && inject_next;
             rst         <= (phase_next == PIXEL_RESET) && !inject_next;
             shs         <= phase_next == SAMPLE_SIGNAL;
-            shr         <= phase_next == SAMPLE_RESET;
+            shr         <= store_phase;
             step        <= phase_next == PEDESTAL;
             run         <= phase_next == RAMP;
             eq          <= hold_phase;

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.devices import Device, NetlistError, flatten, subcircuits, worst
+from benches.devices import Device, NetlistError, flatten, subcircuits
 
 NETLIST = """
 .subckt inner A B VSS
@@ -24,12 +24,6 @@ def test_flattened_names_follow_ngspice():
     assert len(devices) == 4
 
 
-def test_worst_takes_the_largest_in_either_order():
-    devices = [Device("a", "hvn", "d", "g", "s"), Device("b", "hvn", "d", "g", "s")]
-    assert worst(devices, {"vg0": 3.4, "vg1": 1.2})["hvn"] == (3.4, "a")
-    assert worst(devices, {"vg0": 1.2, "vg1": 3.4})["hvn"] == (3.4, "b")
-
-
 def test_unknown_cell_fails():
     with pytest.raises(NetlistError, match="neither"):
         list(flatten(subcircuits(NETLIST.replace("x2 mid Q VSS inner", "x2 mid Q VSS other")), "outer", "x", ["p", "q", "0"]))
@@ -38,8 +32,3 @@ def test_unknown_cell_fails():
 def test_wrong_port_count_fails():
     with pytest.raises(NetlistError, match="ports"):
         list(flatten(subcircuits(NETLIST), "outer", "x", ["p", "q"]))
-
-
-def test_missing_measure_fails():
-    with pytest.raises(NetlistError, match="no measured"):
-        worst([Device("a", "hvn", "d", "g", "s")], {})

@@ -2,7 +2,6 @@ import pytest
 
 from benches import spice
 from benches.gain import bow_lsb, gain_error_pct
-from benches.wakeup import awake, wake_time
 
 
 def test_gain_error_sign_and_size():
@@ -16,24 +15,6 @@ def test_bow_against_the_end_point_line():
     assert bow_lsb(32, 1056, 0.075, 224) == pytest.approx(0.0)
     assert bow_lsb(32, 1056, 0.150, 419) == pytest.approx(3.0)
     assert bow_lsb(32, 1056, 0.150, 413) == pytest.approx(-3.0)
-
-
-def test_awake_needs_code_and_slope():
-    assert awake(33, 78.1e3, 32, 78.1e3)
-    assert not awake(35, 78.1e3, 32, 78.1e3)
-    assert not awake(29, 78.1e3, 32, 78.1e3)
-    # 0.3 % slow: the full-scale code is 3 LSB off though zero is right
-    assert not awake(32, 78.1e3 * 0.997, 32, 78.1e3)
-    assert not awake(32, 78.1e3 * 1.003, 32, 78.1e3)
-    assert awake(32, 78.1e3 * 0.999, 32, 78.1e3)
-
-
-def test_wake_time_is_the_first_delay_from_which_all_pass():
-    delays = [0.0, 0.5, 1.0, 2.0]
-    assert wake_time(delays, [False, True, True, True]) == 0.5
-    assert wake_time(delays, [True, False, True, True]) == 1.0
-    assert wake_time(delays, [True, True, True, True]) == 0.0
-    assert wake_time(delays, [True, True, True, False]) is None
 
 
 REVERSAL_LOG = """Error: time reversal (5.0125e-06->5.012370849e-06) in Icarus Shim VPI!
@@ -101,21 +82,6 @@ def test_start_level_and_pedestal():
     assert pedestal_mv(1.2, 1.2078) == pytest.approx(-7.8)
 
 
-# worst gate voltage of each device class
-
-def test_worst_gate_voltage_in_both_orders():
-    from benches.devices import Device, worst
-    first, second = Device("x.m1", "hvn", "d", "g", "s"), Device("x.m2", "hvn", "d", "g", "s")
-    assert worst([first, second], {"vg0": 3.3, "vg1": 3.5}) == {"hvn": (3.5, "x.m2")}
-    assert worst([first, second], {"vg0": 3.5, "vg1": 3.3}) == {"hvn": (3.5, "x.m1")}
-
-
-def test_worst_gate_voltage_missing_measure_fails():
-    from benches.devices import Device, NetlistError, worst
-    with pytest.raises(NetlistError):
-        worst([Device("x.m1", "hvn", "d", "g", "s")], {})
-
-
 # codes read from the logic's output levels
 
 def _levels(plan, code, overflow=False, vddl=1.2):
@@ -129,7 +95,7 @@ def _levels(plan, code, overflow=False, vddl=1.2):
 
 def test_code_from_output_levels():
     from benches import conversion
-    plan = conversion.Plan([conversion.Conversion(0.0, 1088)], warm_up=False)
+    plan = conversion.Plan([conversion.Conversion(0.0, 1088)])
     (result,) = conversion.codes(plan, _levels(plan, 1056), 1.2)
     assert (result.code, result.overflow) == (1056, False)
     assert result.crossing == pytest.approx(33.0)
@@ -139,7 +105,7 @@ def test_code_from_output_levels():
 
 def test_code_bit_between_rails_or_late_run_fails():
     from benches import conversion, spice
-    plan = conversion.Plan([conversion.Conversion(0.0, 128)], warm_up=False)
+    plan = conversion.Plan([conversion.Conversion(0.0, 128)])
     values = _levels(plan, 32)
     values["c0_code3"] = 0.6
     with pytest.raises(spice.SimulationError, match="between the rails"):
@@ -154,12 +120,12 @@ def test_code_bit_between_rails_or_late_run_fails():
         conversion.codes(plan, values, 1.2)
 
 
-def test_warm_up_conversion_is_not_read():
+def test_every_conversion_is_read():
     from benches import conversion
-    plan = conversion.Plan([conversion.Conversion(0.3, 1088)])
-    assert [run.dv for run in plan.runs] == [0.0, 0.3]
+    plan = conversion.Plan([conversion.Conversion(0.0, 128), conversion.Conversion(0.3, 1088)])
     values = _levels(plan, 40)
     values.update({key.replace("c0_", "c1_"): value for key, value in _levels(plan, 800).items()})
     values["c1_trun"] = plan.run_start(1)
-    (result,) = conversion.codes(plan, values, 1.2)
-    assert result.code == 800
+    values["c1_tcmp"] = plan.run_start(1) + 768 * conversion.PERIOD
+    first, second = conversion.codes(plan, values, 1.2)
+    assert (first.code, second.code) == (40, 800)
