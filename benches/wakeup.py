@@ -14,9 +14,9 @@ import dataclasses
 from . import conversion, spice
 
 COLD_DELAYS = [0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6]
-# Tried only when the cold start misses at 2 us, so that a miss prints a delay above the limit.
-COLD_LATE = 2.5e-6
-WARM_DELAYS = [0.0, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6]
+WARM_DELAYS = [0.0, 0.5e-6, 1.0e-6, 2.0e-6]
+# Tried only when a start misses at 2 us, so that a miss prints a delay above the limit.
+LATE = 2.5e-6
 OFF = 1.0e-6
 SETTLED_AFTER = 2.5e-6
 FULL_SCALE = 1024
@@ -46,14 +46,14 @@ def cold_plan(words, delay):
                            power_down=[(0, 1), (enable, 0)])
 
 
-def warm_plan(words):
+def warm_plan(words, delays=WARM_DELAYS):
     """A first conversion, then before each warm one a short power-down, enable and START after
     the delay. The last conversion, after a pause with no power-down, is the settled one."""
     time = conversion.SETTLE
     conversions = [conversion.Conversion(0.0, RUN_LENGTH, start=time)]
     time += conversion_time()
     power_down = [(0, 0)]
-    for delay in WARM_DELAYS:
+    for delay in delays:
         power_down += [(time, 1), (time + OFF, 0)]
         enable = time + OFF
         conversions.append(conversion.Conversion(0.0, RUN_LENGTH, start=enable + delay))
@@ -95,6 +95,15 @@ def wake_time(entries):
     return found
 
 
+def wake_up(picks):
+    """The wake-up time from the pick of each sweep: the latest, or None when a sweep has none."""
+    if not picks:
+        raise ValueError("no sweeps to judge")
+    if any(pick is None for pick in picks.values()):
+        return None
+    return max(picks.values())
+
+
 def code_error(starts, settled_code, since):
     """The largest code error, with its sign, of the conversions started at SINCE or later."""
     errors = [start.code - settled_code for start in starts if start.delay >= since]
@@ -114,28 +123,32 @@ def main():
     settled_code, settled_slope = warm_runs[-1]
     starts = [Start("warm", delay, code, slope) for delay, (code, slope) in zip(WARM_DELAYS, warm_runs[1:-1])]
     starts += [Start("cold", delay, code, slope) for delay, (code, slope) in cold_runs.items()]
-    last_cold = starts[-1]
-    if not awake(last_cold.code, last_cold.slope, settled_code, settled_slope):
-        (code, slope), = simulate("wakeup_cold_late", cold_plan(words, COLD_LATE), trimmed)
-        starts.append(Start("cold", COLD_LATE, code, slope))
 
-    flags = []
-    for start in sorted(starts, key=lambda start: (start.kind, start.delay)):
-        flag = awake(start.code, start.slope, settled_code, settled_slope)
-        flags.append((start.delay, flag))
-        before = "from rest" if start.kind == "cold" else f"after a {OFF * 1e6:.0f} us power-down"
-        print(f"* {start.kind} start {start.delay * 1e6:.1f} us after enable {before}: code {start.code} "
-              f"({start.code - settled_code:+d}), slope {start.slope * 1e-3:.3f} uV/ns, {'awake' if flag else 'not awake'}")
+    def is_awake(start):
+        return awake(start.code, start.slope, settled_code, settled_slope)
+
+    for kind, plan in (("cold", lambda: cold_plan(words, LATE)), ("warm", lambda: warm_plan(words, [LATE]))):
+        latest = max((start for start in starts if start.kind == kind), key=lambda start: start.delay)
+        if not is_awake(latest):
+            code, slope = simulate(f"wakeup_{kind}_late", plan(), trimmed)[-2 if kind == "warm" else 0]
+            starts.append(Start(kind, LATE, code, slope))
+
+    picks = {}
+    for kind in ("cold", "warm"):
+        mine = sorted((start for start in starts if start.kind == kind), key=lambda start: start.delay)
+        before = "from rest" if kind == "cold" else f"after a {OFF * 1e6:.0f} us power-down"
+        for start in mine:
+            print(f"* {kind} start {start.delay * 1e6:.1f} us after enable {before}: code {start.code} "
+                  f"({start.code - settled_code:+d}), slope {start.slope * 1e-3:.3f} uV/ns, "
+                  f"{'awake' if is_awake(start) else 'not awake'}")
+        picks[kind] = wake_time([(start.delay, is_awake(start)) for start in mine])
+        if picks[kind] is not None:
+            spice.figure(f"{kind}_wake_us", picks[kind] * 1e6)
     spice.figure("settled_code", settled_code)
     spice.figure("settled_slope_uv_ns", settled_slope * 1e-3)
-    for kind in ("cold", "warm"):
-        found = wake_time([(start.delay, awake(start.code, start.slope, settled_code, settled_slope))
-                           for start in starts if start.kind == kind])
-        if found is not None:
-            spice.figure(f"{kind}_wake_us", found * 1e6)
 
     # A miss at the largest delay tried prints that delay, above the limit, with its error.
-    found = wake_time(flags)
+    found = wake_up(picks)
     if found is None:
         found = max(start.delay for start in starts)
         print(f"* no delay tried gives conversions all within {LIMIT} LSB")

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.wakeup import Start, awake, code_error, wake_time
+from benches.wakeup import Start, awake, code_error, wake_time, wake_up
 
 
 def test_awake_needs_code_and_slope():
@@ -42,3 +42,13 @@ def test_code_error_keeps_the_sign_of_the_largest():
     assert code_error(starts[::-1], 32, 0.5) == 4
     with pytest.raises(ValueError):
         code_error(starts, 32, 2.0)
+
+
+def test_wake_up_is_the_later_sweep():
+    assert wake_up({"cold": 0.5, "warm": 0.0}) == 0.5
+    assert wake_up({"warm": 0.0, "cold": 0.5}) == 0.5
+    assert wake_up({"cold": 1.0, "warm": 1.5}) == 1.5
+    assert wake_up({"cold": None, "warm": 0.0}) is None
+    assert wake_up({"warm": 0.0, "cold": None}) is None
+    with pytest.raises(ValueError):
+        wake_up({})
