@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from benches import spice
@@ -216,9 +217,23 @@ def body():
     return "\n".join(lines)
 
 
-def deck(title):
-    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      body(), ".end"]) + "\n"
+def deck(title, header=None):
+    header = header or os.environ["SIGNOFF_HEADER"]
+    return "\n".join([title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", body(), ".end"]) + "\n"
+
+
+def mismatch_header(text, seed):
+    """A corner's header turned to the kit's mismatch libraries with its own seed, as signoff writes a sample's."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".lib ") and "cornerDIO" not in line and not line.endswith("_mismatch"):
+            line += "_mismatch"
+        elif line.startswith(".option "):
+            if not re.search(r"\bseed=\d+", line):
+                raise ValueError("the header sets no seed")
+            line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 class Session:
@@ -315,7 +330,35 @@ def wake(session, state, slope, start, folder):
             error_at(times, values, final, ENABLE + WAKE_CHECK), final)
 
 
+def dies(count, first_seed):
+    """Slope at TS = 32 and trim word of count dies at 27 C and nominal supplies, each with its own mismatch seed."""
+    folder = spice.folder()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    for seed in range(first_seed, first_seed + count):
+        die_header = folder / f"header_die{seed}.spice"
+        die_header.write_text(mismatch_header(header, seed))
+        path = folder / f"ramp_die{seed}.sp"
+        path.write_text(deck(f"ramp: slope trim of die {seed}", die_header))
+        session = Session(path, folder / f"ramp_die{seed}.log")
+        try:
+            found = {word: conversion(session, NOMINAL, word, START_MID)["inn_slope"]
+                     for word in (SLOPE_MID, SLOPE_LOW, SLOPE_HIGH)}
+            ts_word = trim_word(found)
+            trimmed = conversion(session, NOMINAL, ts_word, START_MID)["inn_slope"]
+            again = conversion(session, NOMINAL, SLOPE_MID, START_MID)["inn_slope"]
+        finally:
+            session.close()
+        drift = change_pct(again, found[SLOPE_MID])
+        if abs(drift) > 0.01:
+            raise spice.SimulationError(f"die {seed}: the slope at TS = {SLOPE_MID} moved by {drift:.4f} % between two steps")
+        print(f"die {seed}: slope_ts32_uv_ns = {found[SLOPE_MID]:.4f}, ts_word = {ts_word}, "
+              f"slope_trimmed_uv_ns = {trimmed:.4f}", flush=True)
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--dies":
+        dies(int(sys.argv[2]), int(sys.argv[3]))
+        return
     folder = spice.folder()
     path = folder / "ramp.sp"
     path.write_text(deck("ramp: slope trim at 27 C, trim ranges and wake-up at the corner, on one die"))

@@ -4,7 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {Ramp generator: trimmed sink on RAMP, pedestal packet, rest level} -400 -1060 0 0 0.4 0.4 {}
+T {Ramp generator: trimmed sink on RAMP, pedestal packet, rest level} -400 -1400 0 0 0.4 0.4 {}
+T {The trim runs at I_T = 3.9 uA (mid-code), five times I_RAMP, and is divided down by 4/10 in the PMOS mirror and 2/4
+in the NMOS sink, so every ratio from IBR to RAMP runs near gm/I = 7 /V on units of 15 to 47 um2. At the ramp's own
+0.78 uA a 156-unit bank in strong inversion would need 5 nA units hundreds of um long. Three mirror stages stay:
+the pedestal needs a PMOS gate carrying the trimmed current, and RAMP needs an NMOS sink.} -400 -1300 0 0 0.25 0.25 {}
+T {V_A is two NMOS V_GS (QA): about 1.35 V at tt. VCN, one long diode at four times the units' current density, holds
+XD and XS near 0.45 V, 0.2 V above the units' V_DSAT, at every corner.} -400 -1160 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=VDDA}
 C {ipin.sym} -380 -330 0 0 {name=p2 lab=IBR}
 C {ipin.sym} -380 -300 0 0 {name=p3 lab=RRST}
@@ -33,8 +39,9 @@ C {lab_pin.sym} 20 -830 0 0 {name=l1 lab=IBR}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=IBR}
 C {lab_pin.sym} 20 -770 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -800 0 0 {name=l4 lab=VSS}
-T {every DAC unit is
-1 um by 15 um} 60 -850 0 0 0.2 0.2 {}
+T {DAC unit 1 um by 15 um: 1.8 mV sigma
+of V_T, 0.3 % of W; 0.5 % sigma of
+the fixed part against MNB} 60 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -580 0 0 {name=MK l=15u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -50,7 +57,9 @@ C {lab_pin.sym} 20 -390 0 0 {name=l9 lab=VA}
 C {lab_pin.sym} -20 -360 0 0 {name=l10 lab=IBR}
 C {lab_pin.sym} 20 -330 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -360 0 0 {name=l12 lab=VSS}
-T {follower pull-down, about 6 uA} 60 -410 0 0 0.2 0.2 {}
+T {follower pull-down, about 6 uA: the follower
+only sources, and a store that was floating
+kicks RAMP at SHR} 60 -410 0 0 0.2 0.2 {}
 T {fixed part: 15.5 units = 124 / 8} 350 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -800 0 0 {name=MDF l=15u w=1u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -60,14 +69,15 @@ C {lab_pin.sym} 280 -800 0 0 {name=l14 lab=IBR}
 C {lab_pin.sym} 320 -770 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -800 0 0 {name=l16 lab=VSS}
 T {15 units} 360 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -580 0 0 {name=MDH l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -580 0 0 {name=MDH l=13.8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 320 -610 0 0 {name=l17 lab=XD}
 C {lab_pin.sym} 280 -580 0 0 {name=l18 lab=IBR}
 C {lab_pin.sym} 320 -550 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 -580 0 0 {name=l20 lab=VSS}
-T {half unit: half the width} 360 -630 0 0 0.2 0.2 {}
+T {half unit: half the width, a little
+shorter for the narrow-width effect} 360 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -800 0 0 {name=MS5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -121,14 +131,14 @@ C {lab_pin.sym} 1520 -830 0 0 {name=l45 lab=XD}
 C {lab_pin.sym} 1480 -800 0 0 {name=l46 lab=TS2}
 C {lab_pin.sym} 1520 -770 0 0 {name=l47 lab=DT2}
 C {lab_pin.sym} 1520 -800 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -580 0 0 {name=MD2 l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -580 0 0 {name=MD2 l=13.8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1520 -610 0 0 {name=l49 lab=DT2}
 C {lab_pin.sym} 1480 -580 0 0 {name=l50 lab=IBR}
 C {lab_pin.sym} 1520 -550 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1520 -580 0 0 {name=l52 lab=VSS}
-T {TS2: half width} 1560 -630 0 0 0.2 0.2 {}
+T {TS2: as the half unit} 1560 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -800 0 0 {name=MS1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -136,14 +146,14 @@ C {lab_pin.sym} 1820 -830 0 0 {name=l53 lab=XD}
 C {lab_pin.sym} 1780 -800 0 0 {name=l54 lab=TS1}
 C {lab_pin.sym} 1820 -770 0 0 {name=l55 lab=DT1}
 C {lab_pin.sym} 1820 -800 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -580 0 0 {name=MD1 l=30u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -580 0 0 {name=MD1 l=26.9u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1820 -610 0 0 {name=l57 lab=DT1}
 C {lab_pin.sym} 1780 -580 0 0 {name=l58 lab=IBR}
 C {lab_pin.sym} 1820 -550 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1820 -580 0 0 {name=l60 lab=VSS}
-T {TS1: half width, twice the length} 1860 -630 0 0 0.2 0.2 {}
+T {TS1: a quarter unit} 1860 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -800 0 0 {name=MS0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -151,7 +161,7 @@ C {lab_pin.sym} 2120 -830 0 0 {name=l61 lab=XD}
 C {lab_pin.sym} 2080 -800 0 0 {name=l62 lab=TS0}
 C {lab_pin.sym} 2120 -770 0 0 {name=l63 lab=DT0}
 C {lab_pin.sym} 2120 -800 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -580 0 0 {name=MD0 l=42u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -580 0 0 {name=MD0 l=35.6u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.119p ad=0.119p ps=1.38u pd=1.38u}
 C {lab_pin.sym} 2120 -610 0 0 {name=l65 lab=DT0}
@@ -168,8 +178,8 @@ C {lab_pin.sym} 2420 -830 0 0 {name=l69 lab=VCP}
 C {lab_pin.sym} 2380 -800 0 0 {name=l70 lab=VCN}
 C {lab_pin.sym} 2420 -770 0 0 {name=l71 lab=XD}
 C {lab_pin.sym} 2420 -800 0 0 {name=l72 lab=VSS}
-T {trimmed reference: 10 units
-of 3 um by 7.5 um, gm/I near 7 /V} 2750 -880 0 0 0.2 0.2 {}
+T {trimmed reference: 10 units of 3 um by 7.5 um,
+gm/I near 7 /V; 0.4 % sigma against MPS} 2750 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -800 0 0 {name=MPT l=7.5u w=3u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -201,8 +211,8 @@ C {lab_pin.sym} 2980 -580 0 0 {name=l86 lab=VCP}
 C {lab_pin.sym} 3020 -550 0 0 {name=l87 lab=NG}
 C {lab_pin.sym} 3020 -580 0 0 {name=l88 lab=VDDA}
 T {cascode} 3060 -630 0 0 0.2 0.2 {}
-T {sink input, 4 units of 2.5 um by 19 um:
-low-voltage cascode, so ND sits at XS} 3350 -880 0 0 0.2 0.2 {}
+T {sink input, 4 units of 2.5 um by 19 um, gm/I
+near 7 /V; low-voltage cascode, so ND sits at XS} 3350 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -800 0 0 {name=MNSC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -217,7 +227,9 @@ C {lab_pin.sym} 3320 -610 0 0 {name=l93 lab=ND}
 C {lab_pin.sym} 3280 -580 0 0 {name=l94 lab=NG}
 C {lab_pin.sym} 3320 -550 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 3320 -580 0 0 {name=l96 lab=VSS}
-T {sink, 2 units: I_RAMP = I_T x 4/10 x 2/4} 3650 -880 0 0 0.2 0.2 {}
+T {sink, 2 units: I_RAMP = I_T x 4/10 x 2/4;
+0.6 % sigma against MNS, and its 1/f noise
+falls with the area} 3650 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -800 0 0 {name=MSC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -281,11 +293,11 @@ C {lab_pin.sym} 4220 -170 0 0 {name=l125 lab=RUNB}
 C {lab_pin.sym} 4180 -140 0 0 {name=l126 lab=RUN}
 C {lab_pin.sym} 4220 -110 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 4220 -140 0 0 {name=l128 lab=VSS}
-T {pedestal: one unit is 0.105 I_RAMP
-(1 um by 11.9 um)} 4550 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -800 0 0 {name=MPF l=31.25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {pedestal: one unit is 0.105 I_RAMP, 1 um by 12.4 um;
+narrower units lose 5 % of their share at ff_hot} 4550 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -800 0 0 {name=MPF l=65u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 4520 -830 0 0 {name=l129 lab=VDDA}
 C {lab_pin.sym} 4480 -800 0 0 {name=l130 lab=PG}
 C {lab_pin.sym} 4520 -770 0 0 {name=l131 lab=WP}
@@ -316,9 +328,9 @@ C {lab_pin.sym} 4520 -110 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 4520 -140 0 0 {name=l144 lab=VDDA}
 T {otherwise to VSS} 4560 -190 0 0 0.2 0.2 {}
 T {TO0: 1 unit} 4850 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -800 0 0 {name=MPO0 l=5.95u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -800 0 0 {name=MPO0 l=12.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 4820 -830 0 0 {name=l145 lab=VDDA}
 C {lab_pin.sym} 4780 -800 0 0 {name=l146 lab=PG}
 C {lab_pin.sym} 4820 -770 0 0 {name=l147 lab=PO0}
@@ -347,9 +359,9 @@ C {lab_pin.sym} 4780 -140 0 0 {name=l158 lab=TO0}
 C {lab_pin.sym} 4820 -110 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 4820 -140 0 0 {name=l160 lab=VSS}
 T {TO1: 2 units} 5150 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -800 0 0 {name=MPO1 l=5.95u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -800 0 0 {name=MPO1 l=12.4u w=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 5120 -830 0 0 {name=l161 lab=VDDA}
 C {lab_pin.sym} 5080 -800 0 0 {name=l162 lab=PG}
 C {lab_pin.sym} 5120 -770 0 0 {name=l163 lab=PO1}
@@ -376,9 +388,9 @@ C {lab_pin.sym} 5080 -140 0 0 {name=l174 lab=TO1}
 C {lab_pin.sym} 5120 -110 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 5120 -140 0 0 {name=l176 lab=VSS}
 T {TO2: 4 units} 5450 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -800 0 0 {name=MPO2 l=5.95u w=0.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -800 0 0 {name=MPO2 l=12.4u w=1u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 5420 -830 0 0 {name=l177 lab=VDDA}
 C {lab_pin.sym} 5380 -800 0 0 {name=l178 lab=PG}
 C {lab_pin.sym} 5420 -770 0 0 {name=l179 lab=PO2}
@@ -405,9 +417,9 @@ C {lab_pin.sym} 5380 -140 0 0 {name=l190 lab=TO2}
 C {lab_pin.sym} 5420 -110 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 5420 -140 0 0 {name=l192 lab=VSS}
 T {TO3: 8 units} 5750 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -800 0 0 {name=MPO3 l=5.95u w=0.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -800 0 0 {name=MPO3 l=12.4u w=1u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 5720 -830 0 0 {name=l193 lab=VDDA}
 C {lab_pin.sym} 5680 -800 0 0 {name=l194 lab=PG}
 C {lab_pin.sym} 5720 -770 0 0 {name=l195 lab=PO3}
@@ -434,9 +446,9 @@ C {lab_pin.sym} 5680 -140 0 0 {name=l206 lab=TO3}
 C {lab_pin.sym} 5720 -110 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 5720 -140 0 0 {name=l208 lab=VSS}
 T {TO4: 16 units} 6050 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -800 0 0 {name=MPO4 l=5.95u w=0.5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -800 0 0 {name=MPO4 l=12.4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 6020 -830 0 0 {name=l209 lab=VDDA}
 C {lab_pin.sym} 5980 -800 0 0 {name=l210 lab=PG}
 C {lab_pin.sym} 6020 -770 0 0 {name=l211 lab=PO4}

@@ -95,3 +95,24 @@ def test_trim_bits_most_significant_first():
         ramp.bits(64, 6)
     with pytest.raises(ValueError):
         ramp.bits(-1, 6)
+
+
+HEADER = """* tt
+.lib /pdk/cornerMOShv.lib mos_tt
+.lib /pdk/cornerRES.lib res_typ
+.lib /pdk/cornerDIO.lib dio_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+"""
+
+
+def test_mismatch_header_as_a_sample():
+    text = ramp.mismatch_header(HEADER, 50003)
+    assert ".lib /pdk/cornerMOShv.lib mos_tt_mismatch\n" in text
+    assert ".lib /pdk/cornerRES.lib res_typ_mismatch\n" in text
+    assert ".lib /pdk/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=50003 method=gear reltol=1e-4\n" in text
+    # applied twice it changes nothing more
+    assert ramp.mismatch_header(text, 50003) == text
+    with pytest.raises(ValueError, match="seed"):
+        ramp.mismatch_header(HEADER.replace("seed=1 ", ""), 50003)
