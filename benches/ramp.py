@@ -157,9 +157,9 @@ def control(name, edges, high=False, levels=("0", "{vddl}")):
     return f"v{name} {name}_in 0 pwl({wave})"
 
 
-def shifted(name, source="{name}_in"):
-    source = source.format(name=name)
-    return [f"r{name} {source} a{name} 200", f"xls{name} vdda vddl a{name} {name} 0 lsup"]
+def shifted(name):
+    """The 1.2 V control NAME_in through a driver's 200 Ohm and a level shifter onto NAME."""
+    return [f"r{name} {name}_in a{name} 200", f"xls{name} vdda vddl a{name} {name} 0 lsup"]
 
 
 TRIM = [f"ts{bit}" for bit in range(SLOPE_BITS - 1, -1, -1)] + [f"to{bit}" for bit in range(START_BITS - 1, -1, -1)]

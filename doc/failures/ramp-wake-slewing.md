@@ -16,8 +16,11 @@ sized to move its node about 80 % of the way at tt, and a diode node that is kic
 returns quickly on its own current. The same bench then gave -0.95 LSB at 1.5 us and -0.02 LSB
 at 2 us after enable.
 
-The brief's 1.5 us to 0.1 LSB is still not met: the ramp bench prints `wake_us` (0.1 LSB) of
-1.75 to 1.9 us and `wake_1lsb_us` near 1.5 us. What is left is small-signal settling with a
-time constant of about 0.15 us on IBR and VCN. Raising IBR or shrinking the DAC units would
-shorten it, at the cost of supply current or matching. The channel's wake-up row (a conversion
-within 2 LSB, its RUN phase 3.1 us after START) is not at risk from it.
+The 0.1 LSB in 1.5 us aimed for is still not met. With the final cells the ramp bench's wake-up
+step prints `wake_us` (0.1 LSB) of 1.95 us at tt, 1.84 us at ss_cold and 2.12 us at ff_hot,
+`wake_1lsb_us` of 1.64, 1.57 and 1.76 us, and an error 1.5 us after enable of -2.6, -1.8 and
+-5.1 LSB (`build/sim-r5tt`, `build/sim-f-ramp-ss`, `build/sim-r5ff`). What is left is
+small-signal settling with a time constant of about 0.15 us on IBR, VCN and PG. A kick on PG
+from PD was tried and did not help. Raising IBR or shrinking the DAC units would shorten it, at
+the cost of supply current or matching. The channel's wake-up row (a conversion within 2 LSB,
+its RUN phase 3.1 us after START) is not at risk from it.
