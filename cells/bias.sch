@@ -9,9 +9,10 @@ T {cascode replica, top of the input stack;
 IBIAS goes to VDDA in power-down} 50 -260 0 0 0.2 0.2 {}
 T {series switch: opens the
 reference in power-down} 50 -40 0 0 0.2 0.2 {}
-T {input diode, 10 units of 0.5 uA;
-units 4 um by 4 um here and 2 um by 4 um
-in the PMOS mirror, for IBR's 1/f noise} 50 180 0 0 0.2 0.2 {}
+T {input diode, 10 units of 0.5 uA, 3 um by 12 um:
+gm/I near 8 /V, 0.56 % sigma of IBR against MN1;
+PMOS units 3 um by 6 um at gm/I near 7 /V, 0.5 %
+against MP1, and small enough to wake in time} 50 180 0 0 0.2 0.2 {}
 T {PDA inverter} -250 -260 0 0 0.2 0.2 {}
 T {IBC: 5 uA} 350 180 0 0 0.2 0.2 {}
 T {cascode} 350 -40 0 0 0.2 0.2 {}
@@ -27,7 +28,8 @@ outputs keep their room} 650 -480 0 0 0.2 0.2 {}
 T {long device in triode
 sets V_SD of the units} 950 -700 0 0 0.2 0.2 {}
 T {cascode replica} 950 -480 0 0 0.2 0.2 {}
-T {IBR: 1 uA} 1250 -700 0 0 0.2 0.2 {}
+T {IBR: 2 uA, so the ramp's DAC units
+run in strong inversion} 1250 -700 0 0 0.2 0.2 {}
 T {cascode: IBR must not
 move with VDDA (gain)} 1250 -480 0 0 0.2 0.2 {}
 T {3 uA replica branch} 1550 -700 0 0 0.2 0.2 {}
