@@ -52,3 +52,15 @@ offset: netlists
 	rm -rf build/offset
 	signoff sim signoff/comparator.toml offset --corner tt --schematic --samples 100 --seed 1 -j 2 --out build/offset
 	python3 -m benches.comparator.offset build/offset/spec/offset
+
+# comparator layout: Magic with the kit's generators, then EXTBlock over the rppd bodies
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p build/layout/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl >build/layout/magic.log 2>&1 </dev/null
+	@test -s build/layout/magic/comparator.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/magic/comparator.gds $@

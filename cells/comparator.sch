@@ -189,9 +189,9 @@ C {lab_pin.sym} -20 -470 0 0 {name=l78 lab=SET}
 C {lab_pin.sym} -60 -500 0 0 {name=l79 lab=SETB}
 C {lab_pin.sym} -20 -500 0 0 {name=l80 lab=VDDA}
 T {set inverter} 0 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -500 0 0 {name=M32 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -500 0 0 {name=M32 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1740 -530 0 0 {name=l81 lab=VDDA}
 C {lab_pin.sym} 1740 -470 0 0 {name=l82 lab=SETB}
 C {lab_pin.sym} 1700 -500 0 0 {name=l83 lab=SET}
@@ -307,17 +307,17 @@ C {lab_pin.sym} -20 250 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} -60 220 0 0 {name=l127 lab=Q}
 C {lab_pin.sym} -20 220 0 0 {name=l128 lab=VSS}
 T {L = 0.6 um, gate at 3.3 V} 0 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 420 -30 0 0 {name=l129 lab=VDDL}
 C {lab_pin.sym} 420 30 0 0 {name=l130 lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=l131 lab=QL}
 C {lab_pin.sym} 420 0 0 0 {name=l132 lab=VDDL}
 T {output buffer} 440 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 420 190 0 0 {name=l133 lab=OUT}
 C {lab_pin.sym} 420 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l135 lab=QL}
@@ -333,55 +333,6 @@ C {lab_pin.sym} 860 220 0 0 {name=l207 lab=VSS}
 T {gate capacitance on QL, so the 3.3 V
 edges of Q through M28 and M29 move it
 by under 0.1 V beyond its rails} 880 195 0 0 0.2 0.2 {}
-T {wire loads} -40 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -40 450 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -40 420 0 0 {name=l137 lab=IBC}
-C {lab_pin.sym} -40 480 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 50 450 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 50 420 0 0 {name=l139 lab=TAIL1}
-C {lab_pin.sym} 50 480 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 140 450 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 140 420 0 0 {name=l141 lab=OUT1P}
-C {lab_pin.sym} 140 480 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 230 450 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 230 420 0 0 {name=l143 lab=OUT1N}
-C {lab_pin.sym} 230 480 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 450 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 320 420 0 0 {name=l145 lab=TAIL2}
-C {lab_pin.sym} 320 480 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 410 450 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 410 420 0 0 {name=l147 lab=OUT2P}
-C {lab_pin.sym} 410 480 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 450 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 420 0 0 {name=l149 lab=OUT2N}
-C {lab_pin.sym} 500 480 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 590 450 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 590 420 0 0 {name=l151 lab=TAIL3}
-C {lab_pin.sym} 590 480 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -40 610 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -40 580 0 0 {name=l153 lab=DA}
-C {lab_pin.sym} -40 640 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 50 610 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 50 580 0 0 {name=l155 lab=DB}
-C {lab_pin.sym} 50 640 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 140 610 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 140 580 0 0 {name=l157 lab=SETB}
-C {lab_pin.sym} 140 640 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 230 610 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 230 580 0 0 {name=l159 lab=SET}
-C {lab_pin.sym} 230 640 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 610 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 580 0 0 {name=l161 lab=QB}
-C {lab_pin.sym} 320 640 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 410 610 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 410 580 0 0 {name=l163 lab=Q}
-C {lab_pin.sym} 410 640 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 610 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 580 0 0 {name=l165 lab=QL}
-C {lab_pin.sym} 500 640 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 590 610 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 590 580 0 0 {name=l167 lab=OUT}
-C {lab_pin.sym} 590 640 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1500 0 0 {name=M33 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
