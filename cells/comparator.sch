@@ -32,23 +32,30 @@ C {lab_pin.sym} -2380 -330 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} -2380 -270 0 0 {name=l6 lab=TAIL1}
 C {lab_pin.sym} -2420 -300 0 0 {name=l7 lab=IBC}
 C {lab_pin.sym} -2380 -300 0 0 {name=l8 lab=VDDA}
-T {first-stage tail, 20 uA} -2360 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 -300 0 0 {name=M37 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {lab_pin.sym} -2180 -330 0 0 {name=l305 lab=VDDA}
+C {lab_pin.sym} -2180 -270 0 0 {name=l306 lab=TAIL1}
+C {lab_pin.sym} -2220 -300 0 0 {name=l307 lab=IBC}
+C {lab_pin.sym} -2180 -300 0 0 {name=l308 lab=VDDA}
+T {first-stage tail, 40 uA in two copies} -2360 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 -130 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
 C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
-T {second-stage tail, 20 uA} -2360 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {second-stage tail, 30 uA} -2360 -125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
 C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
-T {decision tail, 10 uA} -2360 75 0 0 0.2 0.2 {}
+T {decision tail, 20 uA} -2360 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -56,7 +63,14 @@ C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
 C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
-T {SETB pull-up, 5 uA} -2360 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 300 0 0 {name=M38 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -2180 270 0 0 {name=l317 lab=VDDA}
+C {lab_pin.sym} -2180 330 0 0 {name=l318 lab=SETB}
+C {lab_pin.sym} -2220 300 0 0 {name=l319 lab=IBC}
+C {lab_pin.sym} -2180 300 0 0 {name=l320 lab=VDDA}
+T {SETB pull-up, 10 uA in two copies} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -92,13 +106,13 @@ C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves, 29 um2 a side, give
 1.5 mV offset sigma; C_gs is about 43 fF a side} -540 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 -310 0 0 {name=l37 lab=OUT1N}
 C {lab_pin.sym} -1900 -250 0 0 {name=l38 lab=VSS}
 T {I R near 0.5 V raises the first-stage gain, so
 the later stages add less offset; the pair stays
 saturated down to 0.76 V input} -1870 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 -310 0 0 {name=l39 lab=OUT1P}
 C {lab_pin.sym} -1460 -250 0 0 {name=l40 lab=VSS}
 T {matched load} -1430 -305 0 0 0.2 0.2 {}
@@ -127,11 +141,11 @@ C {lab_pin.sym} -1440 30 0 0 {name=l50 lab=OUT2P}
 C {lab_pin.sym} -1480 0 0 0 {name=l51 lab=OUT1N}
 C {lab_pin.sym} -1440 0 0 0 {name=l52 lab=TAIL2}
 T {matched pair} -1420 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=77.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 190 0 0 {name=l53 lab=OUT2N}
 C {lab_pin.sym} -1900 250 0 0 {name=l54 lab=VSS}
 T {I R near 0.6 V for a gain near 7} -1870 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=77.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 190 0 0 {name=l55 lab=OUT2P}
 C {lab_pin.sym} -1460 250 0 0 {name=l56 lab=VSS}
 T {matched load} -1430 195 0 0 0.2 0.2 {}
@@ -177,7 +191,7 @@ C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
 C {lab_pin.sym} -1000 670 0 0 {name=l76 lab=VSS}
-T {twice the mirror against the 7 uA pull-up,
+T {twice the mirror against the 12 uA pull-up,
 so it trips just before DB reaches balance
 (0.1 to 0.2 mV early at the input)} -980 645 0 0 0.2 0.2 {}
 T {set-reset latch, reset wins} -40 -610 0 0 0.3 0.3 {}
@@ -272,16 +286,16 @@ C {lab_pin.sym} 1740 -250 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1700 -280 0 0 {name=l119 lab=QB}
 C {lab_pin.sym} 1740 -280 0 0 {name=l120 lab=VSS}
 T {hold} 1760 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M35 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1300 -30 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 1300 30 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l212 lab=Q}
 C {lab_pin.sym} 1300 0 0 0 {name=l213 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M36 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M36 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1740 -30 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1740 30 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 1700 0 0 0 {name=l216 lab=QB}
@@ -323,9 +337,9 @@ C {lab_pin.sym} 420 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l135 lab=QL}
 C {lab_pin.sym} 420 220 0 0 {name=l136 lab=VSS}
 T {drives one flop input} 440 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 860 190 0 0 {name=l204 lab=VSS}
 C {lab_pin.sym} 860 250 0 0 {name=l205 lab=VSS}
 C {lab_pin.sym} 820 220 0 0 {name=l206 lab=QL}
