@@ -337,9 +337,9 @@ C {lab_pin.sym} 420 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l135 lab=QL}
 C {lab_pin.sym} 420 220 0 0 {name=l136 lab=VSS}
 T {drives one flop input} 440 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 860 190 0 0 {name=l204 lab=VSS}
 C {lab_pin.sym} 860 250 0 0 {name=l205 lab=VSS}
 C {lab_pin.sym} 820 220 0 0 {name=l206 lab=QL}

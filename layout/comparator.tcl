@@ -96,7 +96,7 @@ set devices {
     XM26 sg13_hv_nmos {w 0.5 l 0.6} {Q LRST VSS VSS}
     XM28 sg13_hv_pmos {w 2 l 0.4}   {QL Q VDDL VDDL}
     XM29 sg13_hv_nmos {w 1 l 0.6}   {QL Q VSS VSS}
-    XM34 sg13_lv_nmos {w 3 l 2}     {VSS QL VSS VSS}
+    XM34 sg13_lv_nmos {w 6 l 2}     {VSS QL VSS VSS}
     XM30 sg13_lv_pmos {w 2 l 0.45}  {OUT QL VDDL VDDL}
     XM31 sg13_lv_nmos {w 1 l 0.45}  {OUT QL VSS VSS}
 }
