@@ -60,7 +60,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
-	@mkdir -p build/layout/magic
+	rm -rf build/layout/magic && mkdir -p build/layout/magic
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl >build/layout/magic.log 2>&1 </dev/null
 	@test -s build/layout/magic/comparator.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/magic/comparator.gds $@
+all: layout
+
+# a picture of the layout for the docs
+.PHONY: layout-png
+layout-png: doc/comparator-layout.png
+
+doc/comparator-layout.png: build/layout/comparator.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@

@@ -1,0 +1,14 @@
+"""A small PNG of the comparator layout, for the docs: klayout -zz -r layout/png.py -rd gds=... -rd png=..."""
+
+import pya
+
+WIDTH, HEIGHT = 1200, 420
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, WIDTH, HEIGHT)
