@@ -105,7 +105,8 @@ C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves, 29 um2 a side, give
-1.5 mV offset sigma; C_gs is about 43 fF a side} -540 -525 0 0 0.2 0.2 {}
+1.4 mV offset sigma; C_gs + C_gd is about
+60 fF a side, three times the kick budget} -540 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 -310 0 0 {name=l37 lab=OUT1N}
 C {lab_pin.sym} -1900 -250 0 0 {name=l38 lab=VSS}

@@ -13,11 +13,11 @@ The first cut had two 7 x 0.4 um devices a side (5.6 um2) and measured 3.1 mV si
 30 dies. Everything after the first stage is divided by its gain, so once the pair is large
 the second stage, the decision pair and its small NMOS mirror make up the rest.
 
-The pair is now two 24 x 0.6 um devices a side, drawn ABBA (28.8 um2 a side, 1.2 mV from the
-threshold term alone). The first-stage loads went from 138 to 190 um of rppd (I R near
-0.5 V), which raises the first stage's gain. The second-stage pair is 16 x 0.5 um and the
-decision pair 8 x 0.5 um. The decision stage's mirror stays at 1 x 0.45 um, because a larger
-mirror slows DB enough to push the delay past 20 ns at ss_cold (24 ns with 1 x 1 um).
+The pair is now two 24 x 0.6 um devices a side, drawn ABBA between two dummies (28.8 um2 a
+side, 1.2 mV from the threshold term alone). The first stage runs at 40 uA with 95 um of
+1 um rppd a side (I R near 0.5 V). The second-stage pair is 16 x 0.5 um and the decision
+pair 8 x 0.5 um. The decision stage's mirror stays at 1 x 0.45 um, because a larger mirror
+slows DB enough to push the delay past 20 ns at ss_cold (24 ns with 1 x 1 um).
 
 ## Result
 
@@ -36,22 +36,23 @@ runs `signoff sim signoff/comparator.toml offset --corner tt --schematic --sampl
 | schematic | dies | mean | sigma | worst |
 |---|---|---|---|---|
 | pair 7 x 0.4 um, two a side (first cut) | 30 | -0.15 mV | 3.07 mV | 7.4 mV |
-| pair 18 x 0.5 um, two a side | 100 | -0.05 mV | 1.89 mV | 4.9 mV |
-| pair 24 x 0.6 um, two a side (now) | 100 | -0.03 mV | 1.50 mV | 3.9 mV |
+| pair 18 x 0.5 um, two a side, 20 uA first stage | 100 | -0.05 mV | 1.89 mV | 4.9 mV |
+| pair 24 x 0.6 um, two a side, 20 uA first stage | 100 | -0.03 mV | 1.50 mV | 3.9 mV |
+| pair 24 x 0.6 um, two a side, 40 uA first stage (now) | 100 | 0.08 mV | 1.42 mV | 3.8 mV |
 
-The middle row is why the pair grew past 18 um: its first 30 dies read 1.62 mV, and the
+The second row is why the pair grew past 18 um: its first 30 dies read 1.62 mV, and the
 sigma of 30 samples is uncertain by about 13 %, so 30 dies alone would have passed a pair
 that misses the budget.
 
 ## The cost: input capacitance
 
 The larger pair loads each store with more gate capacitance. From the operating point at
-5 uA a device (tt, 27 C), one 24 x 0.6 um device has C_gs of about 22 fF (overlap included)
-and C_gd of about 4 fF of overlap, so a side carries about 50 fF against the plan's budget
-of about 20 fF. The bulk is tied to the tail, so C_gb (about 12 fF a device) moves with the
-tail as well. The kick that this budget limits scales with it, about 2.5 times the planned
-figure. No figure of the project judges the kick yet. The linearity run near zero is the
-run that shows whether it matters, and it has not been run with this pair.
+10 uA a device (tt, 27 C), one 24 x 0.6 um device has C_gs of about 26 fF (overlap
+included) and C_gd of about 4 fF of overlap, so a side carries about 60 fF against the
+plan's budget of about 20 fF. The bulk is tied to the tail, so C_gb (about 11 fF a device)
+moves with the tail as well. The kick that this budget limits scales with it, about three
+times the planned figure. No figure of the project judges the kick yet. The linearity run
+near zero is the run that shows whether it matters, and it has not been run with this pair.
 
 Within the kit's mismatch, no pair meets both numbers: 1.7 mV for the whole comparator
 needs at least about 15 um2 a side, which is already about 25 fF of C_gs in weak inversion.

@@ -1,0 +1,30 @@
+# Comparator delay on the first extracted layout
+
+**Seen in:** `signoff sim signoff/comparator.toml comp_delay --corner ss_cold -j 2` on the
+extracted netlist of the first layout that passed DRC and LVS: 65 to 72 ns at ss_cold,
+against 17 ns on the schematic. At ff_hot and 85 C some delays came out negative, because
+OUT had already risen before the ramp crossed.
+
+**Cause:** wiring capacitance. Every net had one Metal4 track above the device row and, if
+it also left downwards, one below, joined by a Metal3 riser at the far end of the row, so
+most signal nets ran the whole 220 um twice. TAIL1 carried 211 fF, SETB 136 fF, OUT1P 135 fF
+(the schematic's wire-load estimates were 2 to 5 fF). Removing the wiring capacitance of
+one group of nets at a time from the extracted netlist showed where the delay went: the
+first and second stage outputs cost about 7 ns, DA, DB and SETB another 7 ns.
+
+**Fix:**
+- Gates leave upwards from their top contact, so only the guard rings and the resistors'
+  lower ends go down, and the nets that leave both ways rise in the gap beside their own
+  last guard ring.
+- Resistor segments of 24 um or less, so the track band above the analog devices is lower,
+  and a second, lower band for the nets that stay among the short devices of the decision
+  stage and the latch.
+- Bias devices next to the stage they feed.
+- More current, with the loads shortened to keep each stage's I R: 40 uA in the first
+  stage (two 16 um tail devices), 30 uA in the second, 20 uA in the decision stage and
+  10 uA of SETB pull-up (two 4 um devices). The comparator draws about 100 uA from VDDA,
+  including the 5 uA reference.
+
+The extracted delay from `signoff run signoff/comparator.toml -j 2` is now 17.3 to 19.5 ns
+at ss_cold, 16.3 to 18.4 ns at tt and 15.5 to 17.4 ns at ff_hot (0 and 85 C, the worse end
+of the column range). The margin at ss_cold and 85 C is 0.5 ns.
