@@ -48,29 +48,29 @@ C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
 C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
 T {second-stage tail, 30 uA} -2360 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
 C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
-T {decision tail, 20 uA} -2360 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {decision tail, 30 uA} -2360 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
 C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2200 300 0 0 {name=M38 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 300 0 0 {name=M38 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -2180 270 0 0 {name=l317 lab=VDDA}
 C {lab_pin.sym} -2180 330 0 0 {name=l318 lab=SETB}
 C {lab_pin.sym} -2220 300 0 0 {name=l319 lab=IBC}
 C {lab_pin.sym} -2180 300 0 0 {name=l320 lab=VDDA}
-T {SETB pull-up, 10 uA in two copies} -2360 275 0 0 0.2 0.2 {}
+T {SETB pull-up, 15 uA in two copies} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -185,16 +185,16 @@ C {lab_pin.sym} -1440 700 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -1480 670 0 0 {name=l71 lab=DA}
 C {lab_pin.sym} -1440 670 0 0 {name=l72 lab=VSS}
 T {matched mirror} -1420 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
 C {lab_pin.sym} -1000 670 0 0 {name=l76 lab=VSS}
-T {twice the mirror against the 12 uA pull-up,
-so it trips just before DB reaches balance
-(0.1 to 0.2 mV early at the input)} -980 645 0 0 0.2 0.2 {}
+T {three times the mirror against the 17 uA pull-up,
+so it trips before DB reaches balance
+(about 0.15 mV early at the input)} -980 645 0 0 0.2 0.2 {}
 T {set-reset latch, reset wins} -40 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -40 -500 0 0 {name=M18 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

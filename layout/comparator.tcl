@@ -72,14 +72,14 @@ set devices {
     XM3  sg13_hv_pmos {w 24 l 1}    {TAIL2 IBC VDDA VDDA}
     XM11 sg13_hv_pmos {w 16 l 0.5}  {OUT2N OUT1P TAIL2 TAIL2}
     XM12 sg13_hv_pmos {w 16 l 0.5}  {OUT2P OUT1N TAIL2 TAIL2}
-    XM4  sg13_hv_pmos {w 16 l 1}    {TAIL3 IBC VDDA VDDA}
+    XM4  sg13_hv_pmos {w 24 l 1}    {TAIL3 IBC VDDA VDDA}
     XM13 sg13_hv_pmos {w 8 l 0.5}   {DA OUT2P TAIL3 TAIL3}
     XM14 sg13_hv_pmos {w 8 l 0.5}   {DB OUT2N TAIL3 TAIL3}
     XM15 sg13_hv_nmos {w 1 l 0.45}  {DA DA VSS VSS}
     XM16 sg13_hv_nmos {w 1 l 0.45}  {DB DA VSS VSS}
-    XM17 sg13_hv_nmos {w 2 l 0.45}  {SETB DB VSS VSS}
-    XM5  sg13_hv_pmos {w 4 l 1}     {SETB IBC VDDA VDDA}
-    XM38 sg13_hv_pmos {w 4 l 1}     {SETB IBC VDDA VDDA}
+    XM17 sg13_hv_nmos {w 3 l 0.45}  {SETB DB VSS VSS}
+    XM5  sg13_hv_pmos {w 6 l 1}     {SETB IBC VDDA VDDA}
+    XM38 sg13_hv_pmos {w 6 l 1}     {SETB IBC VDDA VDDA}
     XM33 sg13_hv_nmos {w 1 l 0.6}   {SETB PD VSS VSS}
     XM18 sg13_hv_pmos {w 1 l 0.4}   {SET SETB VDDA VDDA}
     XM19 sg13_hv_nmos {w 0.5 l 0.6} {SET SETB VSS VSS}
@@ -102,7 +102,7 @@ set devices {
 }
 set ports {VDDA VDDL INP INN IBC EQ LRST PD OUT VSS}
 
-# place the row and collect terminals as {net x y direction}
+# place the row and collect terminals as {net x y direction side}
 set terminals {}
 set riser {}
 set x 0.0
@@ -186,7 +186,6 @@ foreach {name generator parameters nets} $devices {
     set top [expr {max($top, [lindex $placed 3])}]
     set bottom [expr {min($bottom, [lindex $placed 1])}]
 }
-set right $x
 set short $top
 
 # tracks: above the row for nets that leave upwards, below it for the rest

@@ -38,9 +38,10 @@ runs `signoff sim signoff/comparator.toml offset --corner tt --schematic --sampl
 | pair 7 x 0.4 um, two a side (first cut) | 30 | -0.15 mV | 3.07 mV | 7.4 mV |
 | pair 18 x 0.5 um, two a side, 20 uA first stage | 100 | -0.05 mV | 1.89 mV | 4.9 mV |
 | pair 24 x 0.6 um, two a side, 20 uA first stage | 100 | -0.03 mV | 1.50 mV | 3.9 mV |
-| pair 24 x 0.6 um, two a side, 40 uA first stage (now) | 100 | 0.08 mV | 1.42 mV | 3.8 mV |
+| pair 24 x 0.6 um, two a side, 40 uA first stage (now) | 100 | 0.15 mV | 1.42 mV | 3.9 mV |
 
-The second row is why the pair grew past 18 um: its first 30 dies read 1.62 mV, and the
+The mean of about 0.15 mV is the decision stage tripping a little before DB reaches
+balance. The second row is why the pair grew past 18 um: its first 30 dies read 1.62 mV, and the
 sigma of 30 samples is uncertain by about 13 %, so 30 dies alone would have passed a pair
 that misses the budget.
 

@@ -21,9 +21,10 @@ first and second stage outputs cost about 7 ns, DA, DB and SETB another 7 ns.
   stage and the latch.
 - Bias devices next to the stage they feed.
 - More current, with the loads shortened to keep each stage's I R: 40 uA in the first
-  stage (two 16 um tail devices), 30 uA in the second, 20 uA in the decision stage and
-  10 uA of SETB pull-up (two 4 um devices). The comparator draws about 100 uA from VDDA,
-  including the 5 uA reference.
+  stage (two 16 um tail devices), 30 uA in the second, 30 uA in the decision stage and
+  15 uA of SETB pull-up (two 6 um devices). The comparator draws about 110 uA from VDDA,
+  including the 5 uA reference. With 20 uA in the decision stage the extracted delay was
+  19.5 ns at ss_cold and 85 C, only 0.5 ns inside the limit.
 
 The extracted delay from `signoff run signoff/comparator.toml -j 2` is now 17.3 to 19.5 ns
 at ss_cold, 16.3 to 18.4 ns at tt and 15.5 to 17.4 ns at ff_hot (0 and 85 C, the worse end
