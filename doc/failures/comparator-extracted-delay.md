@@ -26,6 +26,6 @@ first and second stage outputs cost about 7 ns, DA, DB and SETB another 7 ns.
   including the 5 uA reference. With 20 uA in the decision stage the extracted delay was
   19.5 ns at ss_cold and 85 C, only 0.5 ns inside the limit.
 
-The extracted delay from `signoff run signoff/comparator.toml -j 2` is now 17.3 to 19.5 ns
-at ss_cold, 16.3 to 18.4 ns at tt and 15.5 to 17.4 ns at ff_hot (0 and 85 C, the worse end
-of the column range). The margin at ss_cold and 85 C is 0.5 ns.
+The extracted delay from `signoff run signoff/comparator.toml -j 2` is now 15.3 to 16.5 ns
+at ss_cold, 14.1 to 15.0 ns at tt and 13.0 to 13.5 ns at ff_hot (0 and 85 C, the worse end
+of the column range).
