@@ -15,5 +15,5 @@ device has taken over.
 **Fix:** gate capacitance on the three nodes: a 2 x 4 um hv NMOS on each of Q and QB, and a
 6 x 2 um lv NMOS on QL. On the schematic rail_excess_v read 0.052 to 0.065 V at every
 corner at 0 and 85 C. On the extracted layout (`signoff run signoff/comparator.toml -j 2`)
-it reads 0.086 to 0.098 V, with QL at the latch reset at ss_cold and 0 C the worst, so the
-margin is small. The figure is printed by the bench but no row judges it.
+it reads 0.086 to 0.098 V. The worst is Q going below VSS when the latch is set, at ss_cold
+and 0 C, so the margin is small. The figure is printed by the bench but no row judges it.
