@@ -1,6 +1,10 @@
 * comp_delay: comparator delay at both ends of the column range, driven by rampgen through storage
 
 .include $ROOT/benches/lib/reference.sp
+
+* With the extracted comparator the first operating-point iteration can hit a singular
+* matrix at a node between two rppd segments, so the operating point starts from gmin stepping.
+.option noopiter
 .param tshs=300n trrst=600n tshr=605n trun=705n tlrst={trun+20n} tend=1100n tstop=1200n
 
 * conversion controls at 1.2 V with 0.2 ns edges
