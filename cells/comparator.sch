@@ -32,31 +32,45 @@ C {lab_pin.sym} -2380 -330 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} -2380 -270 0 0 {name=l6 lab=TAIL1}
 C {lab_pin.sym} -2420 -300 0 0 {name=l7 lab=IBC}
 C {lab_pin.sym} -2380 -300 0 0 {name=l8 lab=VDDA}
-T {first-stage tail, 20 uA} -2360 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 -300 0 0 {name=M37 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {lab_pin.sym} -2180 -330 0 0 {name=l305 lab=VDDA}
+C {lab_pin.sym} -2180 -270 0 0 {name=l306 lab=TAIL1}
+C {lab_pin.sym} -2220 -300 0 0 {name=l307 lab=IBC}
+C {lab_pin.sym} -2180 -300 0 0 {name=l308 lab=VDDA}
+T {first-stage tail, 40 uA in two copies} -2360 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 -130 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
 C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
-T {second-stage tail, 20 uA} -2360 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {second-stage tail, 30 uA} -2360 -125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
 C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
-T {decision tail, 10 uA} -2360 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {decision tail, 30 uA} -2360 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
 C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
-T {SETB pull-up, 5 uA} -2360 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 300 0 0 {name=M38 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {lab_pin.sym} -2180 270 0 0 {name=l317 lab=VDDA}
+C {lab_pin.sym} -2180 330 0 0 {name=l318 lab=SETB}
+C {lab_pin.sym} -2220 300 0 0 {name=l319 lab=IBC}
+C {lab_pin.sym} -2180 300 0 0 {name=l320 lab=VDDA}
+T {SETB pull-up, 15 uA in two copies} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -91,14 +105,15 @@ C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves, 29 um2 a side, give
-1.5 mV offset sigma; C_gs is about 43 fF a side} -540 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+1.4 mV offset sigma; C_gs + C_gd is about
+60 fF a side, three times the kick budget} -540 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1900 -280 0 0 {name=R1 w=1e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 -310 0 0 {name=l37 lab=OUT1N}
 C {lab_pin.sym} -1900 -250 0 0 {name=l38 lab=VSS}
 T {I R near 0.5 V raises the first-stage gain, so
 the later stages add less offset; the pair stays
 saturated down to 0.76 V input} -1870 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 -280 0 0 {name=R2 w=1e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 -310 0 0 {name=l39 lab=OUT1P}
 C {lab_pin.sym} -1460 -250 0 0 {name=l40 lab=VSS}
 T {matched load} -1430 -305 0 0 0.2 0.2 {}
@@ -127,11 +142,11 @@ C {lab_pin.sym} -1440 30 0 0 {name=l50 lab=OUT2P}
 C {lab_pin.sym} -1480 0 0 0 {name=l51 lab=OUT1N}
 C {lab_pin.sym} -1440 0 0 0 {name=l52 lab=TAIL2}
 T {matched pair} -1420 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1900 220 0 0 {name=R3 w=0.5e-6 l=77.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1900 190 0 0 {name=l53 lab=OUT2N}
 C {lab_pin.sym} -1900 250 0 0 {name=l54 lab=VSS}
 T {I R near 0.6 V for a gain near 7} -1870 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1460 220 0 0 {name=R4 w=0.5e-6 l=77.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1460 190 0 0 {name=l55 lab=OUT2P}
 C {lab_pin.sym} -1460 250 0 0 {name=l56 lab=VSS}
 T {matched load} -1430 195 0 0 0.2 0.2 {}
@@ -170,16 +185,16 @@ C {lab_pin.sym} -1440 700 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -1480 670 0 0 {name=l71 lab=DA}
 C {lab_pin.sym} -1440 670 0 0 {name=l72 lab=VSS}
 T {matched mirror} -1420 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
 C {lab_pin.sym} -1000 670 0 0 {name=l76 lab=VSS}
-T {twice the mirror against the 7 uA pull-up,
-so it trips just before DB reaches balance
-(0.1 to 0.2 mV early at the input)} -980 645 0 0 0.2 0.2 {}
+T {three times the mirror against the 17 uA pull-up,
+so it trips before DB reaches balance
+(about 0.15 mV early at the input)} -980 645 0 0 0.2 0.2 {}
 T {set-reset latch, reset wins} -40 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -40 -500 0 0 {name=M18 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -189,9 +204,9 @@ C {lab_pin.sym} -20 -470 0 0 {name=l78 lab=SET}
 C {lab_pin.sym} -60 -500 0 0 {name=l79 lab=SETB}
 C {lab_pin.sym} -20 -500 0 0 {name=l80 lab=VDDA}
 T {set inverter} 0 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -500 0 0 {name=M32 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -500 0 0 {name=M32 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1740 -530 0 0 {name=l81 lab=VDDA}
 C {lab_pin.sym} 1740 -470 0 0 {name=l82 lab=SETB}
 C {lab_pin.sym} 1700 -500 0 0 {name=l83 lab=SET}
@@ -272,16 +287,16 @@ C {lab_pin.sym} 1740 -250 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1700 -280 0 0 {name=l119 lab=QB}
 C {lab_pin.sym} 1740 -280 0 0 {name=l120 lab=VSS}
 T {hold} 1760 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M35 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1300 -30 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 1300 30 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l212 lab=Q}
 C {lab_pin.sym} 1300 0 0 0 {name=l213 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M36 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M36 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1740 -30 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1740 30 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 1700 0 0 0 {name=l216 lab=QB}
@@ -307,23 +322,23 @@ C {lab_pin.sym} -20 250 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} -60 220 0 0 {name=l127 lab=Q}
 C {lab_pin.sym} -20 220 0 0 {name=l128 lab=VSS}
 T {L = 0.6 um, gate at 3.3 V} 0 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 420 -30 0 0 {name=l129 lab=VDDL}
 C {lab_pin.sym} 420 30 0 0 {name=l130 lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=l131 lab=QL}
 C {lab_pin.sym} 420 0 0 0 {name=l132 lab=VDDL}
 T {output buffer} 440 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 420 190 0 0 {name=l133 lab=OUT}
 C {lab_pin.sym} 420 250 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 380 220 0 0 {name=l135 lab=QL}
 C {lab_pin.sym} 420 220 0 0 {name=l136 lab=VSS}
 T {drives one flop input} 440 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M34 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 860 190 0 0 {name=l204 lab=VSS}
@@ -333,55 +348,6 @@ C {lab_pin.sym} 860 220 0 0 {name=l207 lab=VSS}
 T {gate capacitance on QL, so the 3.3 V
 edges of Q through M28 and M29 move it
 by under 0.1 V beyond its rails} 880 195 0 0 0.2 0.2 {}
-T {wire loads} -40 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -40 450 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -40 420 0 0 {name=l137 lab=IBC}
-C {lab_pin.sym} -40 480 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 50 450 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 50 420 0 0 {name=l139 lab=TAIL1}
-C {lab_pin.sym} 50 480 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 140 450 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 140 420 0 0 {name=l141 lab=OUT1P}
-C {lab_pin.sym} 140 480 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 230 450 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 230 420 0 0 {name=l143 lab=OUT1N}
-C {lab_pin.sym} 230 480 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 450 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 320 420 0 0 {name=l145 lab=TAIL2}
-C {lab_pin.sym} 320 480 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 410 450 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 410 420 0 0 {name=l147 lab=OUT2P}
-C {lab_pin.sym} 410 480 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 450 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 420 0 0 {name=l149 lab=OUT2N}
-C {lab_pin.sym} 500 480 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 590 450 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 590 420 0 0 {name=l151 lab=TAIL3}
-C {lab_pin.sym} 590 480 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -40 610 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -40 580 0 0 {name=l153 lab=DA}
-C {lab_pin.sym} -40 640 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 50 610 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 50 580 0 0 {name=l155 lab=DB}
-C {lab_pin.sym} 50 640 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 140 610 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 140 580 0 0 {name=l157 lab=SETB}
-C {lab_pin.sym} 140 640 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 230 610 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 230 580 0 0 {name=l159 lab=SET}
-C {lab_pin.sym} 230 640 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 610 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 580 0 0 {name=l161 lab=QB}
-C {lab_pin.sym} 320 640 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 410 610 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 410 580 0 0 {name=l163 lab=Q}
-C {lab_pin.sym} 410 640 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 610 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 580 0 0 {name=l165 lab=QL}
-C {lab_pin.sym} 500 640 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 590 610 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 590 580 0 0 {name=l167 lab=OUT}
-C {lab_pin.sym} 590 640 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1500 0 0 {name=M33 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
