@@ -1,25 +1,32 @@
-# First conversion after a power-down from rest reads 3 LSB high
+# First conversion after a power-down from rest read 3 LSB off
 
 **Seen in:** `signoff sim signoff/bioslope.toml wakeup --corner tt`, schematic: the conversion
-started 2 us after enable, from a channel that had been at rest, reads 31 against the settled
-28. Conversions after a power-down of 1 us are within 1 LSB at once. Every trimming bench
-showed the same 3 LSB, because its zero-input reading was the first conversion after power-up.
+started 2 us after enable, from a channel that had been at rest, read 31 against the settled
+28, and +3 LSB at ss_cold and -4 LSB at ff_hot. Conversions after a power-down of 1 us were
+within 1 LSB at once. The benches that trimmed or read a zero code ran one conversion first
+and did not read it, which a die in the system can't do: every exposure step starts from
+power-down.
 
-**Cause:** at rest both stores and the ramp have run down. When the ramp rises to its rest
-level V_A at enable, C_R carries INN about 0.3 V above the column level. The first SHR then
-moves INN down by that much in one step. The comparator's input pair couples about 0.5 % of
-the step onto INP, which already holds the signal on C_S, so INN - INP at the start of RUN is
-about 1 mV too large. The same step kicks the ramp node through C_R. The follower that sets
-V_A can only source current, and its only pull-down was the ramp sink's 0.8 uA, so V_A took
-0.5 us a time constant to recover and was still 5.8 mV low when SHR opened.
+**Cause:** at rest both stores and the ramp have run down. The old sequence took the signal
+onto C_S while C_R still held whatever INN had been left at, so the input pair was steered by
+a different INN in the first conversion than in any later one, and its gate charge moved INP
+by a different amount. When the ramp rose to its rest level V_A at enable, C_R also carried
+INN about 0.3 V above the column, and the first SHR moved INN down by that much in one step.
+MVB, a 6 uA pull-down on V_A in the ramp generator, was added so that V_A recovered from that
+step before SHR opened. It fixed the ramp node but not the kick on INP.
 
-**Fix so far:** MVB in the ramp generator adds a pull-down of about 6 uA on V_A, so the ramp
-node is back within 0.2 mV before SHR opens (hand run of five conversions at tt). The INP
-kick remains. The wakeup bench's cold start (`signoff sim signoff/bioslope.toml wakeup`, one
-run a corner, schematic) then read +2 LSB at tt, +3 LSB at ss_cold and
--4 LSB at ff_hot against the settled code, so the wake-up row stays open. The benches that trim or read a zero code now
-run one conversion first and do not read it, as a test program does after power-up.
+**Fix:** the sequencer closes SHR together with SHS, with RRST closed and EQ high, and keeps
+it closed until the reset sample is taken at the end of the SHR phase. Both stores therefore
+sit at the column level with the comparator balanced when SHS opens, whatever they held
+before, and the first conversion after power-down reads like every other. The warm-up
+conversion is gone from every bench. The wakeup bench sweeps the delay from enable to START
+for a cold start (one deck a delay, 0.5 to 2 us) and after a 1 us power-down (0 to 2 us), and
+prints the shortest delay from which every conversion is within 2 LSB.
 
-**Fix to try:** keep INN near its working level through power-down, or have the sequencer
-close SHR during the first SEL after enable while SHS is still to come, and check that the
-kick then left on INP is below 0.5 LSB over the whole input range.
+| Corner | Cold start, worst code error | Warm start, worst code error | wake_us |
+|---|---|---|---|
+| tt | 0 | 0 | 0.5 |
+
+Figures from `signoff sim signoff/bioslope.toml wakeup --corner X -j 1`, schematic. At tt
+every start from 0.5 us on read the settled code 30 with the settled slope, because the
+620 T before RUN leave the bias lines 3.1 us to settle even at a delay of 0.

@@ -1,0 +1,19 @@
+# Comparator devices beyond their supplies while converting
+
+**Seen in:** `signoff sim signoff/bioslope.toml active --corner tt -j 1`, schematic, with the
+level shifters already mended (see `level-shifter-dips.md`). Largest voltages of each class
+from the end of power-up on, and how far they go beyond the class's supply:
+
+| Class | Largest abs(V_GS) | Largest abs(V_DS) | Beyond | Device |
+|---|---|---|---|---|
+| hvn | 3.346 V | 3.349 V | 0.049 V | xcmp.xm26 (V_GS), xramp.xmrin (V_DS) |
+| hvp | 3.342 V | 3.641 V | 0.341 V | xcmp.xm25 |
+| lvn | 1.465 V | 1.219 V | 0.265 V | xcmp.xm31 (V_GS), xls_rst.xm2 (V_DS) |
+| lvp | 1.463 V | 1.238 V | 0.263 V | xcmp.xm30 |
+
+The hv NMOS row is met. The other three miss the 0.1 V limit in the comparator alone: the
+latch's series PMOS M25 (Q against NOR2) and the output inverter M30 and M31, whose gate QL
+swings past VDDL. Every level shifter device stays within 0.02 V of its rails.
+
+**Status:** open. The comparator is not part of this change; its latch and the QL node need
+the same treatment as the level shifters.
