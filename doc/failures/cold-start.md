@@ -26,7 +26,12 @@ prints the shortest delay from which every conversion is within 2 LSB.
 | Corner | Cold start, worst code error | Warm start, worst code error | wake_us |
 |---|---|---|---|
 | tt | 0 | 0 | 0.5 |
+| ss_cold | 0 | 0 | 0.5 |
+| ff_hot | 0 | 0 | 0.5 |
 
-Figures from `signoff sim signoff/bioslope.toml wakeup --corner X -j 1`, schematic. At tt
-every start from 0.5 us on read the settled code 30 with the settled slope, because the
-620 T before RUN leave the bias lines 3.1 us to settle even at a delay of 0.
+Figures from `signoff sim signoff/bioslope.toml wakeup --corner X -j 1`, schematic, the
+shortest cold delay tried being 0.5 us. Every start read its corner's settled code (30 at tt,
+33 at ss_cold, 31 at ff_hot) with a slope within 0.01 % of the settled one, because the 620 T
+before RUN leave the bias lines 3.1 us to settle even at a delay of 0. The gain bench's bow
+fell from 1.75 LSB to at most 0.88 LSB at 150 mV at tt (`signoff sim signoff/bioslope.toml
+gain --corner tt -j 2`, all four supply and temperature points).
