@@ -43,6 +43,12 @@ def main():
     spice.figure("code_400mv", full)
     spice.figure("bow_75mv_lsb", bow_lsb(zero, full, 0.075, codes[1]))
     spice.figure("bow_150mv_lsb", bow_lsb(zero, full, 0.150, codes[2]))
+
+    # The same bow from the comparator's crossing times, free of the codes' quantization,
+    # which alone can put up to 1 LSB into the bow of three codes.
+    crossings = [result.crossing for result in results]
+    spice.figure("bow_75mv_crossing_lsb", bow_lsb(crossings[0], crossings[-1], 0.075, crossings[1]))
+    spice.figure("bow_150mv_crossing_lsb", bow_lsb(crossings[0], crossings[-1], 0.150, crossings[2]))
     spice.figure("gain_error_pct", gain_error_pct(zero, full))
 
 
