@@ -11,7 +11,9 @@ from the end of power-up on, and how far they go beyond the class's supply:
 | lvn | 1.465 V | 1.219 V | 0.265 V | xcmp.xm31 (V_GS), xls_rst.xm2 (V_DS) |
 | lvp | 1.463 V | 1.238 V | 0.263 V | xcmp.xm30 |
 
-The hv NMOS row is met. The other three miss the 0.1 V limit in the comparator alone: the
+At ss_cold the same rows read 0.040, 0.311, 0.252 and 0.251 V, and at ff_hot 0.055, 0.297,
+0.226 and 0.223 V, with the same comparator devices. In power-down every class stays at its
+rails (0 V beyond at tt and ss_cold). The hv NMOS row is met. The other three miss the 0.1 V limit in the comparator alone: the
 latch's series PMOS M25 (Q against NOR2) and the output inverter M30 and M31, whose gate QL
 swings past VDDL. Every level shifter device stays within 0.02 V of its rails.
 

@@ -19,3 +19,9 @@ about the same strength with a third of the gate area, the pull-downs to 2/0.45,
 beyond its rail: 0.036 V at tt, 0.026 V at ss_cold, 0.055 V at ff_hot, and at most 0.030 V
 at ss with 3.45 V, ff at 0 C with 1.08 V, and ss at 85 C. Y follows A within 1.3 ns rising
 and 3.1 ns falling at ss_cold and VDDL = 1.08 V (3.9 ns at ss, 85 C).
+
+In the whole channel (`signoff sim signoff/bioslope.toml active --corner X -j 1`, schematic)
+the hv NMOS class then goes 0.049 V beyond VDDA at tt, 0.040 V at ss_cold and 0.055 V at
+ff_hot (the shifter of SHS at ff_hot), and every level shifter device stays within 0.06 V of
+its rails. The hv PMOS and lv rows still miss in the comparator (see
+`comparator-device-voltages.md`).
