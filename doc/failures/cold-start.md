@@ -35,3 +35,11 @@ shortest cold delay tried being 0.5 us. Every start read its corner's settled co
 before RUN leave the bias lines 3.1 us to settle even at a delay of 0. The gain bench's bow
 fell from 1.75 LSB to at most 0.88 LSB at 150 mV at tt (`signoff sim signoff/bioslope.toml
 gain --corner tt -j 2`, all four supply and temperature points).
+
+With the new order MVB may no longer be needed. A copy of the tree with MVB deleted from the
+ramp generator (not committed) gave at ss_cold the same wake-up (0.5 us, every start within
+0 LSB, `wakeup --corner ss_cold -j 1`) and, at 3.15 V and 0 C, the same gain codes (33, 224,
+417 and 1057), with crossing times within 0.08 T of the run with MVB (`gain --corner ss_cold
+-j 1 --at vdd=3.15 --at temp=0`), both on the schematic. The settled slope moved from 79.60 to
+79.45 uV/ns, which the slope trim takes up. The ramp bench and the other corners were not run
+without MVB.
