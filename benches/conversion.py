@@ -227,6 +227,7 @@ def channel_devices():
 
 def die_lines(found):
     """A control block that prints each device's threshold draw, which tells one die from another."""
+    # Prints only: with a run or tran in it, batch mode would simulate the deck twice.
     return [".control"] + [f"print {devices.mismatch_vector(device)}" for device in found] + [".endc"]
 
 
