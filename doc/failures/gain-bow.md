@@ -17,6 +17,10 @@ comparator crossing times (RUN start to CMP rising, in clock periods, from each 
 | ss_cold, 3.15 V, 0 C | -0.23 LSB | -0.13 LSB |
 | tt, worst of four points | -0.41 LSB | -0.42 LSB |
 
+Later runs of the other supply and temperature points, with the crossing-time bow printed by
+the bench, stayed within 0.50 LSB (ff_hot at 3.15 V and 0 C: -0.50 and -0.41 LSB, where the
+code bow was 0).
+
 Before the change the bow was 1.75 LSB at 150 mV, from the input pair sampling INP while INN
 held another level. Both stores now sit at the column level with the pair balanced when SHS
 opens, and the pair is balanced again at the crossing, so the gate charge on INP is nearly the
