@@ -18,8 +18,8 @@ comparator crossing times (RUN start to CMP rising, in clock periods, from each 
 | tt, worst of four points | -0.41 LSB | -0.42 LSB |
 
 Later runs of the other supply and temperature points, with the crossing-time bow printed by
-the bench, stayed within 0.50 LSB (ff_hot at 3.15 V and 0 C: -0.50 and -0.41 LSB, where the
-code bow was 0).
+the bench, stayed within 0.69 LSB. The largest was at ff_hot, 3.15 V and 85 C: -0.64 and -0.69 LSB from
+the crossings, -1.00 and -1.00 LSB from the codes.
 
 Before the change the bow was 1.75 LSB at 150 mV, from the input pair sampling INP while INN
 held another level. Both stores now sit at the column level with the pair balanced when SHS
