@@ -357,3 +357,20 @@ C {lab_pin.sym} 2980 1500 0 0 {name=l202 lab=PD}
 C {lab_pin.sym} 3020 1500 0 0 {name=l203 lab=VSS}
 T {power-down clamp: with IBC off SETB floats mid-rail
 and M18, M19 draw crowbar current} 3060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=M39 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1300 170 0 0 {name=l321 lab=VSS}
+C {lab_pin.sym} 1300 230 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 1260 200 0 0 {name=l323 lab=NOR1}
+C {lab_pin.sym} 1300 200 0 0 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 200 0 0 {name=M40 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1740 170 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 1740 230 0 0 {name=l326 lab=VSS}
+C {lab_pin.sym} 1700 200 0 0 {name=l327 lab=NOR2}
+C {lab_pin.sym} 1740 200 0 0 {name=l328 lab=VSS}
+T {gate capacitance on NOR1 and NOR2: with both
+series PMOS off, the SET and LRST edges pushed the
+floating node 0.3 V above VDDA} 1300 140 0 0 0.2 0.2 {}

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn, and again after a second rea
 the plan. Each row below is a failing case that the reviewers could show, with the fix
 that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
 the second reading; they were worked on paper first and then simulated as the last column
-says. Rows D1 and D2 were found in simulation; D1 changed two blocks' ports, so both went
-through the same review. Every result quoted in the README names its run.
+says. Rows D1 to D3 were found in simulation; D1 changed two blocks' ports, so both went
+through the same review. Rows L1 to L9 come from the review of the first channel on the
+schematic, which read every netlist, bench and log of a whole CI run. Every result quoted in
+the README names its run.
 
 .. list-table::
    :header-rows: 1
@@ -125,14 +127,98 @@ through the same review. Every result quoted in the README names its run.
      - ``powerdown`` at every corner (0.78 nA at tt after the fix, from
        ``signoff sim signoff/bioslope.toml powerdown --corner tt`` on the schematic).
    * - D2
-     - After a power-down from rest, the first SHR moves the floating INN store by about
-       0.3 V, and the input pair couples 0.5 % of that step onto INP. The first
-       conversion reads 3 LSB high at tt (``signoff sim signoff/bioslope.toml wakeup
-       --corner tt``, schematic), so a wake-up test at zero input fails, and a trim read
-       on that conversion is off by as much.
+     - After a power-down from rest, the first SHR moved the floating INN store by about
+       0.3 V, and the input pair coupled part of that step onto INP. The first
+       conversion read 2 LSB high at tt, 3 at ss_cold and 4 low at ff_hot
+       (``signoff sim signoff/bioslope.toml wakeup``, schematic), so a wake-up test at
+       zero input failed, and a trim read on that conversion was off by as much.
      - high
-     - Open. A 6 uA pull-down on V_A (MVB) removed the ramp node's part of the error.
-       Test programs and benches discard the first conversion after power-up. Holding
-       INN near its working level through power-down is the fix to try.
-     - ``wakeup`` (its first conversion wakes from rest); ``zero``, ``gain`` and the trim
-       run a warm-up conversion first.
+     - Closed by the sampling order of L3. MVB, a 6 uA pull-down on V_A added first, is
+       still in the ramp generator: a scratch run without it at ss_cold gave the same
+       codes, but the other corners were not run without it.
+     - ``wakeup`` from rest at every corner; no bench runs a warm-up conversion.
+   * - D3
+     - The input pair that meets the 1.7 mV offset sigma (L4) has about 60 fF of
+       C_gs + C_gd a side, three times the plan's 20 fF kick budget. No pair size meets
+       both with the kit's mismatch.
+     - medium
+     - The offset budget is kept and the kick budget is not. With the sampling order of L3
+       the pair is balanced both when the stores go floating and at the crossing, so the
+       kick is nearly the same at both instants. The gain bench's bow from crossing times
+       stays within 0.69 LSB at every corner and supply (schematic channel, extracted
+       comparator).
+     - ``gain`` (bow at 75 and 150 mV from codes and from crossing times). The transistor
+       linearity run near zero, which would show the kick below 75 mV, was not run.
+   * - L1
+     - The ramp current chain ran in weak inversion on 1 to 4 um2 units: slope spread about
+       4.3 % sigma, TS over eight dies from 36 to 61 at ss_cold, and a 1/f noise term of
+       215 to 251 uV against its 60 uV budget.
+     - high
+     - Every ratio from IBIAS to RAMP at gm/I of 7 to 8 /V. The slope bank runs at 3.9 uA
+       on 0.2 uA units of 1 by 15 um and is divided down to the 0.78 uA ramp current. The
+       fixed part and the three upper bits are whole units.
+     - ``ramp`` (one deck on one die, every bit stepped, four trim rows); 30 dies at tt in
+       ``doc/ramp-mismatch.md`` (1.15 % sigma, TS 29 to 37); ``zero`` with eight samples;
+       ``noise`` (ramp term 98 to 126 uV, still above its budget).
+   * - L2
+     - Level shifters drove internal nodes about 0.55 V beyond the rails on every edge, and
+       the comparator's QL reached 1.465 V. Nothing judged it.
+     - high
+     - Cross-coupled keepers, weaker pull-downs and MIM capacitance on X and XB in
+       ``lsup``. MOS capacitance on the comparator's Q, QB, QL, NOR1 and NOR2.
+     - Rows ``device_voltage_*`` at every corner: the largest abs(V_GS) and abs(V_DS) of
+       each device class beyond its supply, from ``active`` and ``powerdown``, at most 0.1 V.
+   * - L3
+     - The first conversion after a power-down from rest read +3 LSB at ss_cold and -4 LSB
+       at ff_hot, because INP was sampled while INN still held its rest level. The same
+       mechanism gave a bow of 1.75 LSB at 150 mV.
+     - high
+     - SHR closes together with SHS, with RRST closed and EQ high, and stays closed until
+       the reset sample. Both stores sit at the column level with the pair balanced when
+       SHS opens. No bench discards a conversion.
+     - ``wakeup`` from rest at every corner (0.5 us); ``gain`` bow.
+   * - L4
+     - The comparator's offset was about 4 mV sigma, 2.3 times the plan's 1.7 mV, so about
+       0.15 % of channels could not be trimmed.
+     - high
+     - Input pair of 24 by 0.6 um devices, two a side, drawn ABBA between dummies; first
+       stage at 40 uA. 1.42 mV sigma over 100 dies (schematic).
+     - ``make offset`` (``doc/comparator-offset.md``); ``zero`` with eight samples.
+   * - L5
+     - ``wakeup`` printed a constant as its figure whenever one cold conversion passed.
+     - high
+     - The bench sweeps the delay from enable to START from rest (0.5 to 2 us, one deck a
+       delay) and after a short power-down, and prints the shortest delay from which every
+       conversion is within 2 LSB, or the largest delay tried with its code error.
+     - ``wakeup``; its pick is tested in both orders (``tests/test_wakeup.py``).
+   * - L6
+     - Benches fed the comparator from ideal sources at fixed levels, converted at the same
+       levels at every corner and loaded blocks with single devices.
+     - medium
+     - ``comp_delay`` drives the comparator through the storage cell from the ramp
+       generator, biased by the bias cell, at each corner's own column levels. The
+       comparator's own bench uses kit stores, switches and a kit flop. ``gain`` converts
+       from each corner's column reset level; ``headroom`` and ``ramp`` load the bias and
+       ramp outputs with the ramp generator and comparator.
+     - ``comp_delay`` in both configurations, ``gain``, ``headroom``, ``ramp``.
+   * - L7
+     - Trim and measure decks were separate runs with nothing showing one die; the trim
+       deck's supplies were not checked, and VDDL had a default.
+     - medium
+     - Each conversion deck prints the threshold draw of every MOS, and a measure deck that
+       differs from its trim deck fails. Every deck checks VDDA and VDDL; VDDL comes from
+       the corner with no default. ``ramp`` runs on one die in one ngspice session.
+     - Measure tests (``tests/test_voltages.py``); ``zero``, ``gain``, ``channel``.
+   * - L8
+     - The CI log showed no passing figures.
+     - low
+     - ``.ci/run`` prints the table of rows of each configuration after ``signoff run``.
+     - CI log.
+   * - L9
+     - Docs disagreed on the first stage's I R, the cold-start error at tt and the trim
+       run's conversion count; two failure notes cited runs that were not recorded; the
+       crossings run was neither done nor listed.
+     - low
+     - Texts mended; unrecorded figures dropped from the notes; crossings run as a make
+       target and recorded.
+     - ``make crossings`` (``doc/crossings.md``); this table.

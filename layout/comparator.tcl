@@ -87,12 +87,14 @@ set devices {
     XM20 sg13_hv_pmos {w 2 l 0.4}   {NOR1 SET VDDA VDDA}
     XM22 sg13_hv_nmos {w 0.5 l 0.6} {QB SET VSS VSS}
     XM21 sg13_hv_pmos {w 2 l 0.4}   {QB Q NOR1 VDDA}
+    XM39 sg13_hv_nmos {w 4 l 4}     {VSS NOR1 VSS VSS}
     XM23 sg13_hv_nmos {w 0.5 l 0.6} {QB Q VSS VSS}
     XM36 sg13_hv_nmos {w 2 l 4}     {VSS QB VSS VSS}
     XM35 sg13_hv_nmos {w 2 l 4}     {VSS Q VSS VSS}
     XM27 sg13_hv_nmos {w 0.5 l 0.6} {Q QB VSS VSS}
     XM25 sg13_hv_pmos {w 2 l 0.4}   {Q QB NOR2 VDDA}
     XM24 sg13_hv_pmos {w 2 l 0.4}   {NOR2 LRST VDDA VDDA}
+    XM40 sg13_hv_nmos {w 4 l 4}     {VSS NOR2 VSS VSS}
     XM26 sg13_hv_nmos {w 0.5 l 0.6} {Q LRST VSS VSS}
     XM28 sg13_hv_pmos {w 2 l 0.4}   {QL Q VDDL VDDL}
     XM29 sg13_hv_nmos {w 1 l 0.6}   {QL Q VSS VSS}

@@ -17,5 +17,11 @@ rails (0 V beyond at tt and ss_cold). The hv NMOS row is met. The other three mi
 latch's series PMOS M25 (Q against NOR2) and the output inverter M30 and M31, whose gate QL
 swings past VDDL. Every level shifter device stays within 0.02 V of its rails.
 
-**Status:** open. The comparator is not part of this change; its latch and the QL node need
-the same treatment as the level shifters.
+**Cause:** QL and Q went past their rails through the C_gd of the devices that drive them,
+and NOR1 and NOR2, the nodes between the latch's series PMOS, float while both devices are
+off, so the SET and LRST edges pushed them about 0.3 V above VDDA.
+
+**Fix:** MOS capacitance on Q, QB and QL (M34 to M36), and 4 by 4 um hv NMOS gates on NOR1
+and NOR2 (M39, M40), drawn in the layout too. `signoff sim signoff/bioslope.toml active
+--corner tt,ss_cold,ff_hot -j 3`, with the extracted comparator, then gave at most 0.080 V
+(hvp, ff_hot) and 0.083 V (lvn and lvp, ss_cold) beyond the supplies.
