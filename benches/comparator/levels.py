@@ -12,6 +12,11 @@ COLUMN = {
     "ss_cold": (1.158, 0.758),
     "tt": (1.394, 0.994),
     "ff_hot": (1.667, 1.267),
+    # crossings outside CI: make crossings, headroom bench on the schematic
+    "ss_cold_high": (1.383, 0.983),
+    "ff_hot_low": (1.438, 1.038),
+    "ss_cold_bcs": (1.158, 0.758),
+    "ff_hot_wcs": (1.667, 1.267),
 }
 
 FIGURES = ("delay_lo_ns", "delay_hi_ns", "delay_ns", "gain_preamp", "vsd_pair_lo_v", "vsd_pair_hi_v", "idd_ua")

@@ -30,9 +30,9 @@ The sequencer walks one conversion in clock periods T of 5 ns:
 | Phase | Length | What happens |
 |---|---|---|
 | SEL | 200 T | the column settles to the pixel's signal level |
-| SHS | 150 T | the signal is sampled onto C_S; the comparator's first stage is equalized |
+| SHS | 150 T | both stores sit at the column's signal level (SHS and SHR closed, RAMP held); the comparator's first stage is equalized |
 | RST | 100 T | soft reset of the photodiode |
-| SHR | 150 T | the reset level is sampled onto C_R with RAMP held; RRST opens 1 T before SHR |
+| SHR | 150 T | C_R, still closed since SHS, follows the column to its reset level; RRST opens 1 T before SHR |
 | STEP | 20 T | the pedestal: a current packet from the trimmed reference charges C_RAMP |
 | RUN | run length (1088 T) | RAMP falls at about 78 uV/ns and the counter runs until CMP rises |
 
@@ -43,8 +43,11 @@ crossing the code is 1087 and the overflow flag is set.
 
 Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0 and by
 300 mV, two codes are read at TO = 24, and `trim/` returns both words in one pass (`python3
--m trim CODE0 CODE300`). The test program discards the first conversion after power-up,
-because it reads a few LSB off (see the wake-up row below).
+-m trim CODE0 CODE300`). The first conversion after power-up is read like any other.
+
+SHR closes together with SHS, so both stores hold the column level with the comparator
+balanced when SHS opens, whatever they held before. A conversion from rest therefore reads
+the same code as one that follows another conversion (`doc/failures/cold-start.md`).
 
 ## Blocks
 
@@ -54,7 +57,7 @@ because it reads a few LSB off (see the wake-up row below).
 | colload | `cells/colload.sch` | VDDA COL VTINJ TINJ VBN VBC VSS |
 | storage | `cells/storage.sch` | COL SHS SHR RAMP INP INN VSS |
 | rampgen | `cells/rampgen.sch` | VDDA IBR RRST STEP RUN PD TS[5:0] TO[4:0] RAMP VSS |
-| comparator | `cells/comparator.sch` | VDDA VDDL INP INN IBC EQ LRST PD OUT VSS |
+| comparator | `cells/comparator.sch`, drawn in `layout/comparator.tcl` | VDDA VDDL INP INN IBC EQ LRST PD OUT VSS |
 | bias | `cells/bias.sch` | VDDA IBIAS PDA VBN VBC IBR IBC VSS |
 | lsup | `cells/lsup.sch` | VDDA VDDL A Y VSS |
 | channel | `spice/channel.spice` | VDDA VDDL VSS IBIAS VTINJ PD, the 1.2 V controls, TS, TO, CMP |
@@ -66,32 +69,40 @@ logic runs in the benches through ngspice's d_cosim with Icarus (`benches/cosim/
 
 ## Results
 
-No layout exists yet, so every figure comes from the schematic. Rows not yet met are listed
-in `signoff/pending` with their best figure.
+The comparator is drawn (`layout/comparator.tcl`, picture in `doc/comparator-layout.png`) and
+every channel bench simulates its extracted netlist. Every other block is simulated from its
+schematic with estimated wire loads. Rows not yet met are listed in `signoff/pending`.
 
-Figures from the CI run of `signoff run signoff/bioslope.toml` on a clean clone of commit
-6b19d82 (2026-12-23, 19 minutes on 8 cores), all on the schematic:
+Figures from `.ci/run` on a clean clone of commit 77e5a80 (2026-12-23, 44 minutes on 8 cores
+shared with the crossings run), schematic channel with the extracted comparator:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Full-scale gain error, trimmed at 27 C | +-1.5 % | +0.29 % | ss_cold, 0 C, 3.15 V |
-| Zero-input code, eight mismatch samples | 29 to 35 | 30 to 33 | every corner |
-| Comparator delay | 20 ns | 15.5 ns | ss_cold, 85 C |
-| Wake-up | 2 us | 2 us at tt; no figure at ss_cold and ff_hot | open |
-| Power-down current | 100 nA | 4.0 nA | ff_hot |
-| Active power | 0.6 mW | 0.217 mW | tt |
-| Readout noise (estimate) | 400 uV | 341 uV | ff_hot |
-| Whole channel, code minus ideal, tt | +-4 LSB | -0.61 LSB | tt |
-| Whole channel, code minus ideal | +-4 LSB | +1.64 LSB | ss_cold |
-| Column load headroom | 0.35 V | 0.47 V | ss_cold |
-| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.39 % / +19.71 % | ss_cold |
-| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.32 mV / +12.43 mV | tt / ff_hot |
+| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.59 % | tt, 85 C, 3.15 V |
+| Zero-input code, eight mismatch samples | 29 to 35 | 29 to 34 | every corner (29 at ff_hot) |
+| Comparator delay, channel bench | 20 ns | 17.2 ns | ss_cold, 85 C |
+| Comparator delay, comparator alone, extracted | 20 ns | 17.0 ns | ss_cold, 85 C |
+| Wake-up from rest | 2 us | 0.5 us | every corner |
+| Power-down current | 100 nA | 4.1 nA | ff_hot |
+| Active power | 0.6 mW | 0.461 mW | tt |
+| Readout noise, full scale (estimate) | 400 uV | 220 uV | ff_hot |
+| Whole channel, code minus ideal, tt | +-4 LSB | -1.14 LSB | tt |
+| Whole channel, code minus ideal | +-4 LSB | -2.18 LSB | ff_hot |
+| Column load headroom | 0.35 V | 0.467 V | ss_cold |
+| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.72 % | ff_hot / ss_cold |
+| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.33 mV / +12.44 mV | ff_hot |
+| Device voltage beyond its supply, converting | 0.1 V | 0.083 V | lv devices, ss_cold |
+| Device voltage beyond its supply, powered down | 0.1 V | 0 V | every corner |
+
+The comparator's own configuration (`signoff/comparator.toml`) ends SIGNOFF PASS in the same
+run: zero DRC errors, LVS matched, and the planted layout fault is caught by LVS. Its
+offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`, see
+`doc/comparator-offset.md`). The ramp's slope spread is 1.15 % sigma over 30 dies at tt
+(`doc/ramp-mismatch.md`). In the same CI run the noise estimate at zero input is 142 to 185 uV over the three corners,
+against 170 to 220 uV at full scale, which the row judges.
 
 INL and the model's agreement wait for the real-number model, and the logic's bench, reset
-test and flow rows wait for those parts. The wake-up row misses at ss_cold and ff_hot because
-the first conversion after a power-down from rest reads 3 to 4 LSB off (see
-`doc/failures/cold-start.md`); after a short power-down every corner converts within 1 LSB at
-once.
+test and flow rows wait for those parts.
 
 The noise figure is a `.noise` estimate with the storage capacitors' kT/C added by hand,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -99,13 +110,18 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, xschem, GNU make and Python 3.
+with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, xschem, Magic, Netgen, KLayout,
+GNU make and Python 3.
 `signoff` is the project's sign-off and only its last line `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make conversion     # builds netlists and logic, trims at 27 C, then converts a pixel at typical
 make test           # the trim and measurement tests, then signoff run on each configuration
+make layout         # the comparator's GDS in build/layout/ (Magic with the kit's generators)
+make offset         # comparator offset over 100 dies (doc/comparator-offset.md)
+make mismatch       # zero and gain benches over 30 dies a corner, outside CI
+make crossings      # each block's shortest bench at the crossings of the ranges, outside CI
 ```
 
 Both commands do their own set-up in `build/` (netlists from the schematics, the logic's
@@ -120,7 +136,8 @@ package, builds everything from a clean tree, runs `make test` and prints `signo
 | `spice/` | the channel subcircuit |
 | `rtl/` | counter, synchroniser, sequencer and registers |
 | `trim/` | the production trim procedure |
-| `benches/` | ngspice decks and command benches, one for each specification row |
+| `benches/` | ngspice decks and command benches, one for each specification row; `sweeps/` holds the mismatch and crossings configurations |
+| `layout/` | the comparator's Magic Tcl drawing script and its picture script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
-| `tests/` | tests of the trim procedure and of the benches' measurements |
+| `tests/` | tests of the trim procedure and of the benches' measurements; `faults/` holds the planted faults |
