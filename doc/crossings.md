@@ -27,12 +27,18 @@ extracted comparator, on a machine shared with a CI run and a mismatch run.
 | noise, full scale / zero input | 170 / 142 uV | 220 / 185 uV | 193 / 156 uV | 194 / 167 uV |
 | powerdown current | 0.88 nA | 3.75 nA | 0.82 nA | 4.12 nA |
 | powerdown, beyond the supplies | 0 V | 0 V | 0 V | 0 V |
-| zero code after trim | see below | see below | 32 | 32 |
+| zero code after trim (29 to 35) | 31 | 30 | 32 | 32 |
+| comp_delay, worst of 0 and 85 C (at most 20 ns) | 16.9 ns | 14.2 ns | 15.8 ns | 15.3 ns |
 
 Every row that these benches judge was met at every crossing. The slope word follows the
 capacitor corner more than the process: the two wcs corners trim to 53 and the two bcs
 corners to 23, so the trim range keeps about ten words at either end.
 
 comp_delay did not run in that pass, because its table of column levels held only the three
-CI corners. The zero bench at ss_cold_high and ff_hot_low hit its 20 minute limit on the
-loaded machine and gave no code. Both are run again below.
+CI corners, and the zero bench at ss_cold_high and ff_hot_low hit its 20 minute limit on the
+loaded machine. The table now holds the crossings' levels from the headroom runs above, and
+`signoff sim benches/sweeps/crossings.toml comp_delay zero --corner
+ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3` on commit fed4f14 gave the
+last two rows. The zero bench ran without mismatch there; its eight-sample row was not run at
+the crossings. No block stopped working and no row was missed, so no crossing became a row of
+its own.
