@@ -3,20 +3,18 @@
 import os
 
 from . import conversion, spice
+from .comparator.levels import column_levels
 
 # dV in V and the run that it needs
 POINTS = [(0.0, 128), (0.075, 256), (0.150, 512), (0.400, 1088)]
 
-# The column's reset level at each corner, so that the conversions span the corner's own column
-# range down to full scale, 400 mV lower. Taken from the headroom bench (vcol_reset_v, schematic):
-# signoff sim signoff/bioslope.toml headroom --corner CORNER
-RESET_LEVELS = {"tt": 1.3943, "ss_cold": 1.1576, "ff_hot": 1.6671}
-
 
 def reset_level(corner):
-    if corner not in RESET_LEVELS:
-        raise spice.SimulationError(f"no column reset level for corner {corner!r}")
-    return RESET_LEVELS[corner]
+    """The corner's column reset level, so that the conversions span its own range down to full scale."""
+    try:
+        return column_levels(corner)[0]
+    except ValueError:
+        raise spice.SimulationError(f"no column reset level for corner {corner!r}") from None
 
 
 def gain_error_pct(zero, full):
