@@ -145,8 +145,10 @@ the README names its run.
      - The offset budget is kept and the kick budget is not. With the sampling order of L3
        the pair is balanced both when the stores go floating and at the crossing, so the
        kick is nearly the same at both instants. The gain bench's bow from crossing times
-       stays within 0.69 LSB at every corner and supply (schematic channel, extracted
-       comparator).
+       stayed within 0.69 LSB at the four supply and temperature points of each corner in
+       the helper runs, and read -0.95 LSB at 75 mV at tt, 27 C and 3.3 V
+       (``signoff sim signoff/bioslope.toml gain --corner tt --at vdd=3.3 --at temp=27``,
+       schematic channel, extracted comparator).
      - ``gain`` (bow at 75 and 150 mV from codes and from crossing times). The transistor
        linearity run near zero, which would show the kick below 75 mV, was not run.
    * - L1
