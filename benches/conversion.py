@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import threading
 from pathlib import Path
 
 from . import devices, spice
@@ -68,8 +69,12 @@ def _vvp():
     if not image.is_file():
         raise spice.SimulationError(f"{image} is missing: run make first")
     link = spice.folder() / "cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(image)
+    # decks of one bench may run in parallel threads: make the link under a name of this
+    # thread's own and rename it into place, which replaces an existing link atomically
+    spare = link.with_name(f"cosim.vvp.{os.getpid()}.{threading.get_ident()}")
+    spare.unlink(missing_ok=True)
+    spare.symlink_to(image)
+    os.replace(spare, link)
     return "./cosim.vvp"
 
 

@@ -11,3 +11,4 @@ at tt on the schematic, and each is fixed in the bench.
 | gain: `unknown subckt ... pixel3t` | the bench's cell list left out the cells of the whole channel | list every cell |
 | active: `c0_tcmp ... out of interval` | the only conversion read the photodiode from its start level, above the reset level, so CMP never rose | two conversions, the second measured |
 | wakeup: `wake_us is 2e-06` | the figure was printed in seconds | printed in us |
+| wakeup at ff_hot in the project's CI: `FileExistsError: ... cosim.vvp` | the bench's decks run in parallel threads, and each one removed and remade the link to the logic's image in the shared run folder, so two threads could both remove and then both make it | each thread makes its link under its own name and renames it into place (`tests/test_conversion.py` runs 200 links from 16 threads; it fails on the old code) |
