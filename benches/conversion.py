@@ -149,7 +149,9 @@ def body_lines(plan, image="./cosim.vvp", save=()):
         "xlogic vddl 0 rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
         "",
-        f".tran 1n {end:.6e} uic",
+        # One clock period caps the step: with a 1 ns cap a trim run took 2.4 times as long,
+        # and the crossings moved by under 0.1 ps.
+        f".tran {PERIOD:.0e} {end:.6e} uic",
         ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", "vdda", "vddl", *save]),
     ]
     for index, conversion in enumerate(plan.conversions):

@@ -18,3 +18,16 @@ shim cannot roll the logic back and prints a time reversal. An input edge inside
 reaches the logic late by the gap. `benches/spice.py` counts these lines and fails the run if
 a gap exceeds one clock period, so a late CMP edge can move a code by one count at most. The
 largest gap seen was 0.72 ns, in the wakeup bench's trim run at tt.
+
+## The 1 ns step cap
+
+**Seen in:** CI time. The conversion decks ran `.tran 1n`, and ngspice caps its step at the
+print step when no maximum is given, so the quiet phases and the 5.44 us ramp were walked
+at 1 ns. A trim run at tt took 152 s of CPU (18,542 accepted points).
+
+**Fix:** the print step, and so the cap, is one clock period. The same trim deck took 64 s
+(6,918 points) and both crossing times moved by under 0.1 ps. At tt the zero, channel and
+active benches then gave the same codes as CI's run of 77e5a80, with the channel's code
+error -1.119 against -1.137 LSB (its ideal code moved by 0.02 LSB) and every device voltage
+within 0.2 mV (`signoff sim ... --corner tt --samples 0`, schematic with the extracted
+comparator).
