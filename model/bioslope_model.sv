@@ -215,9 +215,11 @@ module bioslope_model (
 
     initial load_from_plusarg();
 
-    // column: the pixel's signal level until its soft reset, then its reset level
+    // Column: the pixel's signal level until its soft reset, then its reset level. With
+    // neither SEL nor TINJ it keeps its last level, because SHR opens on the same clock
+    // edge that drops them.
     logic pixel_reset = 0;
-    real  column;
+    real  column = 0.0;
 
     always @(posedge rst) if (sel) pixel_reset = 1;
     always @(negedge sel) pixel_reset = 0;
@@ -225,7 +227,6 @@ module bioslope_model (
     always @*
         if (tinj) column = v_tinj;
         else if (sel) column = pixel_reset ? v_pixel_reset : v_pixel_signal;
-        else column = 0.0;
 
     // stores
     real v_signal = 0.0, v_reset = 0.0;
