@@ -1,0 +1,268 @@
+"""Block simulations that set the model's parameters: rampgen, storage and comparator fronts at one corner."""
+
+import concurrent.futures
+import dataclasses
+import os
+from pathlib import Path
+
+from benches import spice
+from benches.comparator.levels import column_levels
+
+PERIOD = 5e-9
+SLOPE_BASE = 124
+NOMINAL_SLOPE = 0.4 / 1024 / PERIOD * 1e-6      # mV/ns at TS = 32 by design
+POINTS_MV = (0, 75, 150, 400)
+WORKERS = 3
+
+# conversion timing from the start of the transient, in s
+SHS_OPEN = 150e-9
+COLUMN_STEP = (160e-9, 180e-9)                   # signal level to reset level
+RRST_OPEN = 395e-9
+SHR_OPEN = 400e-9
+RUN_START = SHR_OPEN + 20 * PERIOD               # STEP is high for the 20 T before
+LATCH_FREE = RUN_START + 4 * PERIOD
+RUN_EDGE = RUN_START + 0.1e-9                    # the 1.2 V RUN input at half swing
+ANCHOR = RUN_START + 10 * PERIOD                 # before the earliest crossing
+WINDOW = (RUN_START + 20 * PERIOD, RUN_START + 120 * PERIOD)
+MARGIN = 1.3                                     # room for an untrimmed slow ramp and a large pedestal
+
+
+@dataclasses.dataclass(frozen=True)
+class Front:
+    name: str
+    dv_mv: float
+    ts: int = 32
+    to: int = 16
+    own_slope: bool = True      # False: the crossing comes inside the slope window
+
+
+# Fronts that switch at different times force each other's time steps, so each deck
+# holds two at most and the long 400 mV ramp runs alone.
+DECKS = {
+    "levels": [Front("l0", 0, own_slope=False), Front("l75", 75)],
+    "slopes": [Front("s0", 75, ts=0), Front("s63", 75, ts=63)],
+    "pedestals": [Front("p0", 75, to=0), Front("p31", 75, to=31)],
+    "mid": [Front("l150", 150)],
+    "far": [Front("l400", 400)],
+}
+SLOPE_FRONTS = ("s0", "l75", "s63")
+PEDESTAL_FRONTS = ("p0", "l75", "p31")
+LEVEL_FRONTS = {0: "l0", 75: "l75", 150: "l150", 400: "l400"}
+
+
+def bits(word, width):
+    if not 0 <= word < 2 ** width:
+        raise ValueError(f"trim word {word} does not fit in {width} bits")
+    return [(word >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def stop_time(fronts):
+    """The end of a deck: the latest nominal crossing with room for a slow ramp."""
+    latest = max(front.dv_mv + 40 for front in fronts) / NOMINAL_SLOPE * 1e-9
+    return RUN_START + MARGIN * latest + 40 * PERIOD
+
+
+def control(name, edges, high=False):
+    """A 1.2 V control toggling at each edge with 0.2 ns transitions."""
+    points, level = [(0, high)], high
+    for edge in edges:
+        points += [(edge, level), (edge + 0.2e-9, not level)]
+        level = not level
+    return f"v{name} {name}_in 0 pwl(" + " ".join(f"{time:.6e} {{vddl*{int(value)}}}" for time, value in points) + ")"
+
+
+def front_cell(ts, to):
+    """One front end at trim words ts and to: bias, rampgen, storage, comparator with a flop as its load,
+    and level shifters on every control and trim bit."""
+    trim = ["hi" if bit else "lo" for bit in bits(ts, 6) + bits(to, 5)]
+    lines = [
+        f".subckt front_ts{ts}_to{to} VDDA VDDL LEVEL SHS_IN RRST_IN SHR_IN STEP_IN RUN_IN EQ_IN LRST_IN INP INN OUT VSS",
+        "xref VDDA ibias reference",
+        "xbias VDDA ibias lo vbn vbc ibr ibc VSS bias",
+        "xramp VDDA ibr rrst step run lo " + " ".join(trim) + " ramp VSS rampgen",
+        "rcol LEVEL col 20k",
+        "xccol col VSS cparasitic C=200f",
+        "xstore col shs shr ramp INP INN VSS storage",
+        "xcmp VDDA VDDL INP INN ibc eq lrst lo OUT VSS comparator",
+        "xflop q qn VSS OUT VDDL VDDL VSS sg13g2_dfrbp_1",
+        "xcvbn vbn VSS cparasitic C=100f",
+        "xcvbc vbc VSS cparasitic C=50f",
+    ]
+    for name in ("shs", "rrst", "shr", "step", "run", "eq", "lrst"):
+        lines += [f"r{name} {name.upper()}_IN a{name} 200", f"xls{name} VDDA VDDL a{name} {name} VSS lsup"]
+    lines += ["rhi VDDL ahi 200", "xlshi VDDA VDDL ahi hi VSS lsup",
+              "rlo VSS alo 200", "xlslo VDDA VDDL alo lo VSS lsup", ".ends"]
+    return lines
+
+
+def body(fronts, reset_level):
+    stop = stop_time(fronts)
+    lines = [
+        "* figures come from the corner's netlists: schematic leaves, the comparator extracted",
+        f".include {Path.cwd()}/benches/lib/reference.sp",
+        "vdda vdda 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "",
+        "* 1.2 V controls in conversion order",
+        control("shs", [SHS_OPEN], high=True),
+        control("rrst", [RRST_OPEN], high=True),
+        control("shr", [SHR_OPEN], high=True),
+        control("step", [SHR_OPEN, RUN_START]),
+        control("run", [RUN_START, stop - 10e-9]),
+        control("eq", [RUN_START], high=True),
+        control("lrst", [LATCH_FREE], high=True),
+        "",
+    ]
+    for words in dict.fromkeys((front.ts, front.to) for front in fronts):
+        lines += front_cell(*words)
+    lines.append("")
+    measures = []
+    for front in fronts:
+        name, signal = front.name, reset_level - front.dv_mv * 1e-3
+        lines += [
+            f"* {name}: dV = {front.dv_mv:g} mV, TS = {front.ts}, TO = {front.to}",
+            f"vlevel_{name} level_{name} 0 pwl(0 {signal:.6f} {COLUMN_STEP[0]:.6e} {signal:.6f} "
+            f"{COLUMN_STEP[1]:.6e} {reset_level:.6f})",
+            f"x{name} vdda vddl level_{name} shs_in rrst_in shr_in step_in run_in eq_in lrst_in "
+            f"inp_{name} inn_{name} out_{name} 0 front_ts{front.ts}_to{front.to}",
+            f"ediff_{name} diff_{name} 0 inn_{name} inp_{name} 1",
+        ]
+        measures += [
+            f".meas tran {name}_inn_a find v(inn_{name}) at={ANCHOR:.6e}",
+            f".meas tran {name}_inp_a find v(inp_{name}) at={ANCHOR:.6e}",
+            f".meas tran {name}_inn_w1 find v(inn_{name}) at={WINDOW[0]:.6e}",
+            f".meas tran {name}_inn_w2 find v(inn_{name}) at={WINDOW[1]:.6e}",
+            f".meas tran {name}_t0 when v(diff_{name})=0 fall=1 from={ANCHOR:.6e}",
+            f".meas tran {name}_inp_0 find v(inp_{name}) when v(diff_{name})=0 fall=1 from={ANCHOR:.6e}",
+            f".meas tran {name}_tout when v(out_{name})={{vddl/2}} rise=1 from={RUN_START:.6e}",
+        ]
+    saved = " ".join(f"v(inn_{f.name}) v(inp_{f.name}) v(diff_{f.name}) v(out_{f.name})" for f in fronts)
+    lines += ["", f".save {saved}", f".tran 1n {stop:.6e} 0 4n", *measures]
+    return "\n".join(lines)
+
+
+def simulate(reset_level, workers=WORKERS):
+    """Run the decks in parallel and return every front's measures."""
+    def one(deck):
+        fronts = DECKS[deck]
+        return spice.run(f"model_{deck}", f"model blocks {deck}: rampgen, storage and comparator", body(fronts, reset_level))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, sorted(DECKS, key=lambda deck: -stop_time(DECKS[deck]))))
+    values = {}
+    for found in results:
+        values.update(found)
+    return values
+
+
+# parameters from the measures
+
+def measured(values, name):
+    keys = ("inn_a", "inp_a", "inn_w1", "inn_w2", "t0", "inp_0", "tout")
+    if missing := [key for key in keys if f"{name}_{key}" not in values]:
+        raise spice.SimulationError(f"front {name} measured no {', '.join(missing)}")
+    return {key: values[f"{name}_{key}"] for key in keys}
+
+
+def fit(xs, ys):
+    """Least-squares line through (x, y): (slope, intercept)."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ValueError("a fit needs two or more points of each")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ValueError("the fit's points share one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def parameters(values, fronts=None):
+    """Model parameters from the fronts' measures (times in s, levels in V)."""
+    fronts = {front.name: front for deck in DECKS.values() for front in deck} if fronts is None else fronts
+    found = {name: measured(values, name) for name in fronts}
+    window = (WINDOW[1] - WINDOW[0]) * 1e9
+
+    # slope of each front's INN in mV/ns
+    slope = {}
+    for name, front in fronts.items():
+        if front.own_slope:
+            if found[name]["t0"] < WINDOW[1]:
+                raise spice.SimulationError(f"front {name} crossed at {found[name]['t0']:.4e} s, inside its slope window")
+            slope[name] = (found[name]["inn_w1"] - found[name]["inn_w2"]) * 1e3 / window
+            if slope[name] <= 0:
+                raise spice.SimulationError(f"front {name}: INN does not fall during RUN")
+    for name, front in fronts.items():
+        if not front.own_slope:
+            twin = next(other for other, match in fronts.items()
+                        if match.own_slope and (match.ts, match.to) == (front.ts, front.to))
+            slope[name] = slope[twin]
+
+    # slope per unit of I_RAMP, through the origin
+    units = [SLOPE_BASE + fronts[name].ts for name in SLOPE_FRONTS]
+    slopes = [slope[name] for name in SLOPE_FRONTS]
+    unit = sum(s * n for s, n in zip(slopes, units)) / sum(n * n for n in units)
+    slope_fit_pct = max(abs(s / (unit * n) - 1) * 100 for s, n in zip(slopes, units))
+
+    # the stores' difference on the ramp's line at the start of RUN, in mV
+    lead = (ANCHOR - RUN_EDGE) * 1e9
+    difference = {name: (found[name]["inn_a"] - found[name]["inp_a"]) * 1e3 + slope[name] * lead for name in fronts}
+
+    # pedestal: its step from TO at TS = 32, then its whole size from its scaling with the slope
+    period = PERIOD * 1e9
+    step_mv, _ = fit([fronts[name].to for name in PEDESTAL_FRONTS], [difference[name] for name in PEDESTAL_FRONTS])
+    step = step_mv / (slope["l75"] * period)
+    size, fixed = fit([slope[name] * period for name in SLOPE_FRONTS], [difference[name] for name in SLOPE_FRONTS])
+    to = fronts["l75"].to
+    base = size - step * to
+
+    # comparator: the time from the zero crossing to CMP goes as offset / S + delay
+    offset, delay = fit([1 / slope[name] for name in SLOPE_FRONTS],
+                        [(found[name]["tout"] - found[name]["t0"]) * 1e9 for name in SLOPE_FRONTS])
+
+    result = {
+        "slope_unit_uv_ns": unit * 1e3,
+        "pedestal_base_periods": base,
+        "pedestal_step_periods": step,
+        "comparator_offset_mv": offset,
+        "comparator_delay_ns": delay,
+    }
+    # Each level on the model's own line, so that the model meets the measured crossings at
+    # TS = 32 and TO = 16. INN's slope itself moves with the level (the input pair's gate
+    # capacitance changes as one side turns off), and that goes into the bow.
+    fixed_error = fixed - fronts["l75"].dv_mv
+    for point in POINTS_MV:
+        name = LEVEL_FRONTS[point]
+        line = unit * (SLOPE_BASE + fronts[name].ts)
+        pedestal = line * period * (base + step * fronts[name].to)
+        store = (found[name]["inn_a"] - found[name]["inp_a"]) * 1e3 + line * lead - point - pedestal
+        kick = (found[name]["inp_0"] - found[name]["inp_a"]) * 1e3
+        crossing = (found[name]["tout"] - RUN_EDGE) * 1e9
+        bow = line * crossing - (point + store + pedestal - kick + offset + line * delay)
+        result[f"store_{point}_mv"] = store
+        result[f"kick_{point}_mv"] = kick
+        result[f"bow_{point}_mv"] = bow
+    checks = {"slope_fit_pct": slope_fit_pct, "store_fixed_mv": fixed_error,
+              "slope_ts32_uv_ns": slope["l75"] * 1e3,
+              "delay_75mv_ns": (found["l75"]["tout"] - found["l75"]["t0"]) * 1e9}
+    return result, checks
+
+
+def write(parameters_found, path, corner):
+    lines = [f"# model parameters from the block simulations at {corner} (written by benches.model.blocks)"]
+    lines += [f"{name} = {value:.9g}" for name, value in parameters_found.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def characterise(workers=WORKERS):
+    """Simulate the blocks at the run's corner and write the model's parameter file; returns its path."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        reset_level = column_levels(corner)[0]
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    found, checks = parameters(simulate(reset_level, workers))
+    for name, value in {**found, **checks}.items():
+        spice.figure(f"model_{name}", value)
+    path = spice.folder() / "model.params"
+    write(found, path, corner)
+    return path

@@ -1,0 +1,176 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from benches import spice
+from benches.model import agree, blocks, icarus, linearity
+
+ROOT = Path(__file__).resolve().parents[1]
+EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
+TRUTH = {"slope_unit_uv_ns": 0.48, "pedestal_base_periods": 0.6, "pedestal_step_periods": 2.06,
+         "comparator_offset_mv": 0.3, "comparator_delay_ns": 14.0}
+STORE = {0: -0.3, 75: -4.7, 150: -8.0, 400: -11.0}
+KICK = {0: -0.4, 75: -3.8, 150: -6.1, 400: -7.8}
+BOW = {0: 0.05, 75: -0.1, 150: -0.3, 400: -1.6}
+
+
+def _measures(truth=TRUTH, store=STORE, kick=KICK, bow=BOW):
+    """Front measures that follow the model's own equations exactly."""
+    values = {}
+    lead = (blocks.ANCHOR - blocks.RUN_EDGE) * 1e9
+    for deck in blocks.DECKS.values():
+        for front in deck:
+            slope = truth["slope_unit_uv_ns"] * 1e-3 * (blocks.SLOPE_BASE + front.ts)
+            pedestal = slope * 5 * (truth["pedestal_base_periods"] + truth["pedestal_step_periods"] * front.to)
+            point = front.dv_mv
+            zero = point + store[point] + pedestal - kick[point] + bow[point]
+            inp = 1.3 - point * 1e-3
+            inn = inp + (point + store[point] + pedestal - slope * lead) * 1e-3
+            t0 = blocks.RUN_EDGE + zero / slope * 1e-9
+            values.update({
+                f"{front.name}_inn_a": inn, f"{front.name}_inp_a": inp,
+                f"{front.name}_inn_w1": inn - slope * (blocks.WINDOW[0] - blocks.ANCHOR) * 1e6,
+                f"{front.name}_inn_w2": inn - slope * (blocks.WINDOW[1] - blocks.ANCHOR) * 1e6,
+                f"{front.name}_t0": t0, f"{front.name}_inp_0": inp + kick[point] * 1e-3,
+                f"{front.name}_tout": t0 + (truth["comparator_offset_mv"] / slope + truth["comparator_delay_ns"]) * 1e-9,
+            })
+    return values
+
+
+def test_parameters_known_answer():
+    found, checks = blocks.parameters(_measures())
+    for name, value in TRUTH.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+    for point in blocks.POINTS_MV:
+        assert found[f"store_{point}_mv"] == pytest.approx(STORE[point], abs=1e-6)
+        assert found[f"kick_{point}_mv"] == pytest.approx(KICK[point], abs=1e-6)
+        assert found[f"bow_{point}_mv"] == pytest.approx(BOW[point], abs=1e-6)
+    assert checks["slope_fit_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_parameters_other_slope_and_swapped_window():
+    steeper = blocks.parameters(_measures({**TRUTH, "slope_unit_uv_ns": 0.55}))[0]
+    assert steeper["slope_unit_uv_ns"] == pytest.approx(0.55, rel=1e-6)
+    values = _measures()
+    values["l75_inn_w1"], values["l75_inn_w2"] = values["l75_inn_w2"], values["l75_inn_w1"]
+    with pytest.raises(spice.SimulationError, match="does not fall"):
+        blocks.parameters(values)
+
+
+def test_parameters_missing_measure_or_early_crossing_fails():
+    values = _measures()
+    del values["p31_tout"]
+    with pytest.raises(spice.SimulationError, match="p31"):
+        blocks.parameters(values)
+    values = _measures()
+    values["l150_t0"] = blocks.WINDOW[1] - 1e-9
+    with pytest.raises(spice.SimulationError, match="inside its slope window"):
+        blocks.parameters(values)
+
+
+def test_transitions_known_answer():
+    dvs = [float(step) for step in range(0, 11)]
+    crossings = [10 * dv + 3 for dv in dvs]
+    found = linearity.transitions(dvs, crossings, 5.0)
+    assert min(found) == 1 and max(found) == 20
+    for code, level in found.items():
+        assert level == pytest.approx((5 * code - 3) / 10)
+
+
+def test_transitions_bad_input_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        linearity.transitions([0.0, 1.0, 2.0], [3.0, 2.0, 1.0], 5.0)
+    with pytest.raises(ValueError, match="finite"):
+        linearity.transitions([0.0, 1.0], [3.0, math.nan], 5.0)
+    with pytest.raises(ValueError, match="finite"):
+        linearity.transitions([0.0, "1"], [3.0, 4.0], 5.0)
+    with pytest.raises(ValueError):
+        linearity.transitions([0.0], [3.0], 5.0)
+
+
+def test_inl_end_point_line():
+    levels = {code: 2.0 * code + 1.0 for code in range(10, 21)}
+    assert max(abs(value) for value in linearity.inl(levels, 10, 20).values()) == pytest.approx(0)
+    levels[15] += 1.4                         # 0.7 LSB high at code 15
+    errors = linearity.inl(levels, 10, 20)
+    assert errors[15] == pytest.approx(0.7)
+    assert linearity.peak(errors) == (pytest.approx(0.7), 15)
+    del levels[12]
+    with pytest.raises(ValueError, match="12"):
+        linearity.inl(levels, 10, 20)
+
+
+def test_peak_either_order():
+    assert linearity.peak({1: -0.8, 2: 0.5})[0] == pytest.approx(0.8)
+    assert linearity.peak({1: 0.5, 2: -0.8})[0] == pytest.approx(0.8)
+
+
+def test_largest_difference_either_order():
+    assert agree.largest_difference([32, 1056], [33, 1059]) == 3
+    assert agree.largest_difference([33, 1059], [32, 1056]) == 3
+    assert agree.largest_difference([35, 1056], [32, 1057]) == 3
+    with pytest.raises(ValueError):
+        agree.largest_difference([32], [32, 1056])
+
+
+GOOD = ("conversion 0: dv_v = 0.000000000 code = 32 ovf = 0 expected = 32 expected_ovf = 0 crossing_ns = 164.3 model_ns = 164.3\n"
+        "conversions done: 1\n")
+
+
+def test_parse_reads_and_refuses():
+    (result,) = icarus.parse(GOOD, 1)
+    assert (result.code, result.overflow, result.crossing_ns) == (32, False, pytest.approx(164.3))
+    with pytest.raises(spice.SimulationError, match="ended after"):
+        icarus.parse(GOOD, 2)
+    with pytest.raises(spice.SimulationError, match="read"):
+        icarus.parse(GOOD.replace("code = 32", "code = x"), 1)
+    with pytest.raises(spice.SimulationError, match="failed"):
+        icarus.parse("FATAL: model parameters: no +model_params=FILE\n" + GOOD, 1)
+
+
+def test_check_refuses_a_wrong_code():
+    right = icarus.Result(0.0, 32, False, 32, False, 164.3, 164.3)
+    icarus.check([right])
+    with pytest.raises(spice.SimulationError, match="logic read code 33"):
+        icarus.check([icarus.Result(0.0, 33, False, 32, False, 164.3, 164.3)])
+
+
+# the model itself in Icarus
+
+def _run_model(tmp_path, parameters, conversions):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH")
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_top",
+                    *[str(ROOT / source) for source in icarus.SOURCES]], check=True, cwd=ROOT)
+    listing = tmp_path / "list"
+    listing.write_text(conversions)
+    return subprocess.run(["vvp", "-n", str(image), f"+model_params={parameters}", f"+conversions={listing}"],
+                          capture_output=True, text=True)
+
+
+def test_model_known_code(tmp_path):
+    # dV = 100 mV at TS = 32, TO = 16 with the example file: crossing 1473.22 ns, so code 294
+    done = _run_model(tmp_path, EXAMPLE, "0 1.4 0.1 32 16 1088\n1 1.4 0.0 32 16 1088\n0 1.4 0.5 32 16 1088\n")
+    results = icarus.parse(done.stdout, 3)
+    assert results[0].code == 294 and results[0].model_ns == pytest.approx(1473.222, abs=1e-3)
+    assert results[1].code == results[1].expected
+    assert (results[2].code, results[2].overflow) == (1087, True)
+    icarus.check(results)
+
+
+def test_model_refuses_bad_parameters(tmp_path):
+    lines = EXAMPLE.read_text().splitlines()
+    missing = tmp_path / "missing.params"
+    missing.write_text("\n".join(line for line in lines if not line.startswith("kick_150_mv")) + "\n")
+    done = _run_model(tmp_path, missing, "0 1.4 0.1 32 16 1088\n")
+    assert done.returncode != 0 and "kick_150_mv is missing" in done.stdout
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text("\n".join(line.replace("= 0.5", "= 0.5x") for line in lines) + "\n")
+    done = _run_model(tmp_path, garbled, "0 1.4 0.1 32 16 1088\n")
+    assert done.returncode != 0 and "unread line" in done.stdout
+    done = _run_model(tmp_path, tmp_path / "absent.params", "0 1.4 0.1 32 16 1088\n")
+    assert done.returncode != 0 and "cannot open" in done.stdout
