@@ -1,0 +1,44 @@
+"""INL against code from an inl bench run's inl.csv (model), as a small PNG."""
+
+import argparse
+import csv
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read(path):
+    codes, errors = [], []
+    with open(path, newline="") as table:
+        for row in csv.DictReader(table):
+            codes.append(int(row["code"]))
+            errors.append(float(row["inl_lsb"]))
+    if not codes:
+        raise SystemExit(f"{path} holds no INL rows")
+    return codes, errors
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("output")
+    parser.add_argument("--title", required=True)
+    arguments = parser.parse_args()
+    codes, errors = read(arguments.table)
+
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.plot(codes, errors, linewidth=1)
+    for limit in (-1.5, 1.5):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title(arguments.title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.output)
+
+
+if __name__ == "__main__":
+    main()
