@@ -89,12 +89,17 @@ and the code at full scale.
 | corner | peak INL | code | run |
 |---|---|---|---|
 | tt | 0.87 LSB | 224 | `signoff sim signoff/bioslope.toml inl --corner tt` |
+| ss_cold | 0.71 LSB | 225 | `signoff sim signoff/bioslope.toml inl --corner ss_cold` |
+| ff_hot | 1.20 LSB | 223 | `signoff sim signoff/bioslope.toml inl --corner ff_hot` |
 
 ![Model INL at tt](model-inl-tt.png)
 
 The figure comes from the model, with parameters from the block simulations of that tt run
 (schematic leaves, extracted comparator), drawn by `doc/plots/inl.py` from its `inl.csv`.
 The peak near 75 mV is the kink between the first two interpolation segments.
+
+One inl run took 97 s of CPU at tt, 114 s at ss_cold and 112 s at ff_hot (40 to 65 s wall
+time on three threads).
 
 ## Agreement
 
@@ -109,5 +114,6 @@ the larger difference of the two.
 | model, own trim | 37 | 14 | 32 | 1057 |
 | model, transistors' words | 38 | 14 | 32 | 1050 |
 
-The model misses the specification's agreement by 2 LSB at full scale (4 LSB). See
+The model misses the specification's agreement by 2 LSB at full scale (4 LSB). The run took
+267 s of CPU (3.4 min wall time). See
 `doc/failures/model-agreement.md`.
