@@ -63,6 +63,7 @@ def test_rtl_resets_every_output(tmp_path, monkeypatch):
      "{run_delayed, window, captured, count, code, ovf} <= '0;\n        end else if"),
     ("rtl/sequencer.sv", "            eq          <= 1'b0;\n", ""),
     ("rtl/registers.sv", "            to     <= 5'd16;\n", ""),
+    ("rtl/bioslope_logic.sv", ".cmp_sync, .code, .ovf, .done", ".cmp_sync, .code, .ovf(), .done"),
 ])
 def test_an_unreset_output_is_caught(tmp_path, monkeypatch, edit):
     monkeypatch.setenv("SIGNOFF_DIR", str(copy(tmp_path, edit)))

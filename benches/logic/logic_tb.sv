@@ -301,8 +301,8 @@ module logic_tb;
     // one whole conversion
     task automatic convert(string name, real dv, int ts_word, int to_word, int run_length, bit inject = 1'b0);
         string mode = inject ? ", inject" : "";
-        begin_case($sformatf("%s: dV %.2f mV, TS %0d, TO %0d, RL %0d%s", name, dv * 1e3, ts_word, to_word,
-                             run_length, mode));
+        begin_case($sformatf("%s: reset %.3f V, dV %.2f mV, TS %0d, TO %0d, RL %0d%s", name, reset_level,
+                             dv * 1e3, ts_word, to_word, run_length, mode));
         setup(dv, ts_word, to_word, run_length, inject);
         pulse_start();
         if (!busy)
@@ -311,11 +311,12 @@ module logic_tb;
         end_case();
     endtask
 
-    // A conversion with pd written while the state after edge STATE is held (-1: with the
-    // start), so the last cycle of the conversion is STATE + 1. Starts while powered down
-    // must be ignored, and the conversion after waking must read normally.
+    // A conversion with pd written in cycle STATE (-1: together with the start). The write
+    // lands on the next edge and the controls drop on the one after, so the last cycle of
+    // the conversion is STATE + 1. Starts while powered down must be ignored, and the
+    // conversion after waking must read normally.
     task automatic power_down_at(string phase, int state, real dv, int run_length);
-        begin_case($sformatf("power-down in %s, last cycle %0d, RL %0d", phase, state + 1, run_length));
+        begin_case($sformatf("power-down in %s, written in cycle %0d, RL %0d", phase, state, run_length));
         setup(dv, 32, 16, run_length, 1'b0);
         if (state < 0) begin
             cfg_we = 1'b1;
@@ -398,9 +399,11 @@ module logic_tb;
 
         // random column levels and trims
         for (int i = 0; i < 60; i++) begin
+            reset_level = 1.28 + 0.67 * ($urandom(seed) % 10000) / 10000.0;
             dv = -0.01 + 0.42 * ($urandom(seed) % 10000) / 10000.0;
             convert("random", dv, $urandom(seed) % 64, $urandom(seed) % 32, 1088, i % 4 == 3);
         end
+        reset_level = 1.6;
 
         // run lengths, crossing inside and past the run
         foreach (lengths[i]) begin
@@ -441,7 +444,7 @@ module logic_tb;
             power_down_at(phases[p], (bounds[p] + bounds[p + 1]) / 2 - 1, 0.1, 128);
             power_down_at(phases[p], bounds[p + 1] - 2, 0.1, 128);
         end
-        power_down_at("the edge that ends the conversion", bounds[7] - 1, 0.1, 128);
+        power_down_at("DRAIN, landing as DONE rises", bounds[7] - 1, 0.1, 128);
 
         // starts while busy
         start_while_busy(0, 0.1, 128);

@@ -43,24 +43,25 @@ module reset_tb;
     bit    unknown [OUTPUTS];
     int    checks = 0;
 
+    // x or z on any bit makes the reduction x
     function automatic bit is_unknown(int index);
         case (index)
-            0:  return $isunknown(pd);
-            1:  return $isunknown(sel);
-            2:  return $isunknown(rst);
-            3:  return $isunknown(shs);
-            4:  return $isunknown(shr);
-            5:  return $isunknown(tinj);
-            6:  return $isunknown(rrst);
-            7:  return $isunknown(step);
-            8:  return $isunknown(run);
-            9:  return $isunknown(lrst);
-            10: return $isunknown(eq);
-            11: return $isunknown(ts);
-            12: return $isunknown(to);
-            13: return $isunknown(code);
-            14: return $isunknown(ovf);
-            15: return $isunknown(done);
+            0:  return (^pd) === 1'bx;
+            1:  return (^sel) === 1'bx;
+            2:  return (^rst) === 1'bx;
+            3:  return (^shs) === 1'bx;
+            4:  return (^shr) === 1'bx;
+            5:  return (^tinj) === 1'bx;
+            6:  return (^rrst) === 1'bx;
+            7:  return (^step) === 1'bx;
+            8:  return (^run) === 1'bx;
+            9:  return (^lrst) === 1'bx;
+            10: return (^eq) === 1'bx;
+            11: return (^ts) === 1'bx;
+            12: return (^to) === 1'bx;
+            13: return (^code) === 1'bx;
+            14: return (^ovf) === 1'bx;
+            15: return (^done) === 1'bx;
             default: return 1'b1;
         endcase
     endfunction
