@@ -87,3 +87,31 @@ layout-png: doc/comparator-layout.png
 
 doc/comparator-layout.png: build/layout/comparator.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+# Datasheet curves. `make curves` runs the comparator's step response at typical; `make plots`
+# draws every curve from a whole signoff run's folder (RUN), named in the titles by RUN_NAME.
+.PHONY: curves plots
+RUN ?= build/signoff/bioslope
+RUN_NAME ?= $(shell git rev-parse --short HEAD)
+PLOT := $(VENV)/bin/python doc/plots/curves.py
+
+$(VENV)/.matplotlib: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+curves: all
+	rm -rf build/curves
+	signoff sim benches/sweeps/curves.toml overdrive --corner tt --out build/curves
+
+plots: $(VENV)/.matplotlib
+	$(PLOT) slope $(RUN) doc/datasheet-slope.png --title "Slope against TS, ramp bench, schematic ($(RUN_NAME))"
+	$(PLOT) pedestal $(RUN) doc/datasheet-pedestal.png --title "Pedestal against TO, ramp bench, schematic ($(RUN_NAME))"
+	$(PLOT) wake $(RUN) doc/datasheet-wakeup.png --title "Wake-up, wakeup bench, schematic ($(RUN_NAME))"
+	$(PLOT) overdrive build/curves doc/datasheet-overdrive.png --title "Comparator delay at tt, extracted ($(RUN_NAME))"
+	$(VENV)/bin/python doc/plots/inl.py $(RUN)/spec/inl/tt/inl.csv doc/model-inl-tt.png \
+		--title "Transfer and INL at tt, inl bench, model ($(RUN_NAME))"
+
+# the datasheet's electrical table from the same run
+.PHONY: table
+table:
+	@$(VENV)/bin/python doc/plots/corners.py $(RUN)
