@@ -1,0 +1,160 @@
+# bioslope: 10-bit single-slope column readout channel, IHP SG13G2
+
+bioslope converts one column of a 3T-pixel x-ray line sensor (scintillator-coupled, for
+step-and-shoot mammography) to an 11-bit code. The pixel's signal and reset levels are held on
+two 1 pF MIM capacitors, and the ramp drives the bottom plate of the reset capacitor, so the
+comparator sees their difference and the correlated double sampling is done in the analog
+domain. A 200 MHz counter measures the time until the ramp has covered that difference. A
+6-bit slope trim (TS) and a 5-bit start trim (TO) are set once per die on the production
+tester, which sets gain and offset without a flat-field correction.
+
+Full scale is 400 mV at the pixel output, so 1 LSB is 0.39 mV. Zero input reads code 32 and
+full scale code 1056. The analog supply VDDA is 3.15 to 3.45 V and the logic supply VDDL
+1.08 to 1.32 V, over 0 to 85 C. Between exposure steps the channel powers down to a few nA.
+
+```
+ VDDA 3.3 V                                                 VDDL 1.2 V
+  pixel3t ──COL──┬──────────── storage ──INP──┐
+  (RST SEL PD)   │  colload    SHS  C_S 1p    ├─ comparator ── CMP ──── logic
+                 │  (sink +    SHR  C_R 1p    │  2 preamp stages,         synchroniser,
+  VTINJ ─TINJ────┘   inject)   RAMP─┴─INN─────┘  EQ, latch, LS            11-bit counter,
+                               rampgen: sink I_RAMP (TS), pedestal (TO)    sequencer, registers
+  IBIAS ── bias ── VBN VBC (colload), IBR (rampgen), IBC (comparator); opened in power-down
+  control: logic (1.2 V) ── lsup x22 ── 3.3 V gates of every switch and trim bit
+```
+
+## Ports
+
+The analog channel (`spice/channel.spice`, subcircuit `channel`):
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.15 to 3.45 V | analog supply |
+| VDDL | supply | 1.08 to 1.32 V | logic supply, comparator output stage, level-shifter inputs |
+| VSS | supply | 0 V | ground |
+| IBIAS | in | 5 uA into the pin | bias reference, sourced from VDDA by the system |
+| VTINJ | in | 1.1 to 1.4 V | test-inject level, used on the tester only |
+| PD | analog | | photodiode node of the pixel |
+| pdown sel rst shs shr tinj rrst step run lrst eq | in | VDDL | controls from the logic |
+| ts5..ts0, to4..to0 | in | VDDL | trim words from the logic's registers |
+| CMP | out | VDDL | comparator output, high once the ramp has crossed |
+
+The logic (`rtl/bioslope_logic.sv`, synthesisable SystemVerilog, one clock domain):
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 200 MHz conversion clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | one-cycle pulse that starts a conversion when idle and powered up |
+| cmp | in | 1 | CMP from the channel, through a two-flop synchroniser |
+| cfg_we, cfg_addr, cfg_wdata | in | 1, 2, 11 | register write port |
+| pd sel rst shs shr tinj rrst step run lrst eq | out | 1 each | channel controls |
+| ts, to | out | 6, 5 | trim words |
+| code | out | 11 | conversion result, valid when done rises |
+| ovf | out | 1 | no crossing within the run |
+| done | out | 1 | conversion finished |
+
+## Registers
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | TS | 5:0 | 32 | slope trim, I_RAMP = I_u (124 + TS) |
+| 1 | TO | 4:0 | 16 | start trim, about 0.82 mV a step after slope trim |
+| 2 | RL | 10:0 | 1088 | run length in clock periods |
+| 3 | MODE | 1:0 | pd = 1, inject = 0 | bit 1 powers the analog channel down, bit 0 selects test inject |
+
+The channel comes out of reset powered down. Write MODE with bit 1 low to enable it.
+
+## Timing
+
+One conversion takes 620 T plus the run length, with T = 5 ns (8.5 us at RL = 1088):
+
+| Phase | Length | What happens |
+|---|---|---|
+| SEL | 200 T | the column settles to the pixel's signal level |
+| SHS | 150 T | both stores follow the column (SHS and SHR closed, RAMP held by RRST), first stage equalized |
+| RST | 100 T | soft reset of the photodiode |
+| SHR | 150 T | C_R follows the column to the reset level; RRST opens 1 T before SHR opens |
+| STEP | 20 T | the pedestal charge packet from the trimmed reference |
+| RUN | RL | RAMP falls at about 78 uV/ns and the counter runs; the latch is held in reset for the first 4 T |
+| drain | 2 T | the last CMP edge passes the synchroniser, then done rises |
+
+The conversion starts on the third clock edge after start. Code N means that CMP rose in
+period N after the edge that raised RUN, so the synchroniser's latency does not enter the
+code. With no crossing the code is RL - 1 (1087) and ovf is set. Setting pd in any phase
+drops the conversion at once, and the next start converts from power-down.
+
+A conversion may start 0.5 us after pd is cleared, from rest or after a short power-down.
+The first conversion reads like every other, so none has to be discarded.
+
+## Trim procedure
+
+Trim is done once per die at 27 C with nominal supplies, through the test-inject path.
+
+1. Write MODE with inject = 1, TS = 32 and TO = 24. The pixel is deselected and the column
+   follows VTINJ.
+2. Hold VTINJ at 1.4 V for both samples and convert. This is the zero-input code.
+3. Step VTINJ from 1.4 V for the signal sample down to 1.1 V for the reset sample (dV = 300 mV)
+   and convert.
+4. `python3 -m trim CODE0 CODE300` returns TS and TO in one pass. Write both and clear
+   inject.
+
+The procedure (`trim/procedure.py`) uses the slope's unit ratio, the counts for 300 mV going as
+1 / (124 + TS), and then places the zero code at 32 with the pedestal's 2.1 codes a TO step.
+A die whose words fall outside 0 to 63 or 0 to 31 is rejected with the reason.
+
+## Electrical characteristics
+
+Least, typical and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.15 V,
+0 C, wcs passives) and ff_hot (ff, 3.45 V, 85 C, bcs passives), after trim at 27 C. The
+channel is simulated from its schematics with estimated wire loads and with the comparator's
+extracted layout. Rows marked model come from the real-number model with parameters from
+block simulations at the same corner. Typ is blank where the row has no plain tt run (the
+gain row runs at the supply and temperature ends, the zero row on mismatch dies).
+
+FIGURES
+
+The noise figures are `.noise` estimates with the storage capacitors' kT/C added, because
+ngspice has no periodic noise analysis. They exclude the pixel's own reset kT/C. At full
+scale the ramp's 1/f noise is integrated over the whole run, which is why the full-scale
+figure is above the zero-input one.
+
+Mismatch beyond the CI run's eight dies a corner is recorded separately. Over 30 dies at each
+of tt, ss_cold and ff_hot (schematic) every zero code lay between 29 and 34 and no die needed a
+trim word within 4 of an end of its range (`doc/mismatch.md`). The comparator's offset is
+1.42 mV sigma over 100 dies and the ramp's slope spread 1.15 % sigma over 30 dies
+(`doc/comparator-offset.md`, `doc/ramp-mismatch.md`).
+
+## What the system must hold
+
+| Quantity | Requirement | Why |
+|---|---|---|
+| IBIAS | 5 uA, equal to the tester's within the gain budget left over, and with that drift from 27 C to 0 and 85 C | the ramp slope, and so the gain, scales with IBIAS. The benches use a reference that is flat in temperature and gave at most 0.59 % gain error, so the reference may add about 0.9 % between trim and use before the +-1.5 % limit is reached. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
+| Clock | 200 MHz, equal to the tester's clock within the same leftover gain budget | codes count periods, so a clock 0.1 % fast reads 0.1 % more gain. The pedestal lasts 20 T, so the zero code does not move with the clock. |
+| VTINJ | on the tester, 1.4 V and a 300 mV step accurate to about 0.3 mV | the slope trim takes the 300 mV step as its reference, so a 0.1 % step error becomes a 0.1 % gain error. In the system VTINJ can be held at 1.4 V, because its switch stays off. |
+| Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
+
+The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest terminal
+voltage of any hv device while converting is given in the table above, and no internal node
+goes more than 0.1 V beyond its supply at any corner (the project's device-voltage rows). The
+kit's process specification gives the hv devices' rating. That document could not be read by
+the tools on this machine, so its absolute limit is not quoted here.
+
+## Typical curves
+
+Each plot is made by `make plots` from the run named in its title (`doc/plots/`).
+
+![Transfer and INL at tt](model-inl-tt.png)
+
+![Ramp slope against TS](datasheet-slope.png)
+
+![Pedestal against TO](datasheet-pedestal.png)
+
+![Wake-up](datasheet-wakeup.png)
+
+![Comparator delay against overdrive](datasheet-overdrive.png)
+
+The comparator (layout/comparator.tcl, Magic with the kit's device generators) has a
+common-centroid input pair with dummies, interleaved rppd loads and guard rings:
+
+![Comparator layout](comparator-layout.png)
