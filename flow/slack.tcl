@@ -15,7 +15,7 @@ check_setup -verbose
 # worst paths for the reader
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
 
 puts "bioslope time_unit [sta::unit_scale time]"
 puts "bioslope setup [worst_slack -max]"
