@@ -130,6 +130,7 @@ def main():
           f"{usage.ru_utime + usage.ru_stime:.0f} s CPU; the flow's files are in {WORK.relative_to(ROOT)}")
 
     print(f"violations = {routing + antenna + drc}")
+    print(f"density_markers = {sum(density.values())}")
     print(f"slack_slow_ns = {reports.worst(slacks['slow'])[1]:.4f}")
     print(f"slack_fast_ns = {reports.worst(slacks['fast'])[1]:.4f}")
 
