@@ -27,11 +27,16 @@ def save(figure, path):
     plt.close(figure)
 
 
+def ramp_corners(run, axes, points_of):
+    """One line a corner from the ramp bench's printouts."""
+    for corner in CORNERS:
+        points = points_of(read_figures(run / "spec" / "ramp" / corner / "command.log"))
+        axes.plot([word for word, _ in points], [value for _, value in points], "o-", markersize=3, label=corner)
+
+
 def plot_slope(run, output, caption):
     figure, axes = small(caption)
-    for corner in CORNERS:
-        points = slope_points(read_figures(run / "spec" / "ramp" / corner / "command.log"))
-        axes.plot([ts for ts, _ in points], [slope for _, slope in points], "o-", markersize=3, label=corner)
+    ramp_corners(run, axes, slope_points)
     words = range(64)
     axes.plot(words, [78.125 * (TS_UNITS + ts) / (TS_UNITS + 32) for ts in words], ":", color="grey",
               linewidth=0.8, label="unit ratio, 78.1 uV/ns at 32")
@@ -43,9 +48,7 @@ def plot_slope(run, output, caption):
 
 def plot_pedestal(run, output, caption):
     figure, axes = small(caption)
-    for corner in CORNERS:
-        points = pedestal_points(read_figures(run / "spec" / "ramp" / corner / "command.log"))
-        axes.plot([to for to, _ in points], [mv for _, mv in points], "o-", markersize=3, label=corner)
+    ramp_corners(run, axes, pedestal_points)
     axes.set_xlabel("TO")
     axes.set_ylabel("pedestal on RAMP (mV)")
     axes.legend(fontsize=7)
