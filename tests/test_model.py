@@ -51,6 +51,20 @@ def test_parameters_known_answer():
     assert checks["slope_fit_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_pedestal_from_inp_at_the_crossing():
+    # INP at the anchor rises with the pedestal while INP at the crossing stays put, as the
+    # input pair's gate charge does: the pedestal step must follow the crossing.
+    values = _measures()
+    for deck in blocks.DECKS.values():
+        for front in deck:
+            values[f"{front.name}_inp_a"] += 0.03e-3 * (front.to - 16)
+    found, _ = blocks.parameters(values)
+    assert found["pedestal_step_periods"] == pytest.approx(TRUTH["pedestal_step_periods"], rel=1e-6)
+    assert found["pedestal_base_periods"] == pytest.approx(TRUTH["pedestal_base_periods"], rel=1e-6)
+    larger = blocks.parameters(_measures({**TRUTH, "pedestal_step_periods": 4.12}))[0]
+    assert larger["pedestal_step_periods"] == pytest.approx(4.12, rel=1e-6)
+
+
 def test_parameters_other_slope_and_swapped_window():
     steeper = blocks.parameters(_measures({**TRUTH, "slope_unit_uv_ns": 0.55}))[0]
     assert steeper["slope_unit_uv_ns"] == pytest.approx(0.55, rel=1e-6)

@@ -14,16 +14,17 @@ NOMINAL_SLOPE = 0.4 / 1024 / PERIOD * 1e-6      # mV/ns at TS = 32 by design
 POINTS_MV = (0, 75, 150, 400)
 WORKERS = 3
 
-# conversion timing from the start of the transient, in s
+# conversion timing from the start of the transient, in s, as the sequencer runs it
 SHS_OPEN = 150e-9
-COLUMN_STEP = (160e-9, 180e-9)                   # signal level to reset level
-RRST_OPEN = 395e-9
-SHR_OPEN = 400e-9
+COLUMN_STEP = (SHS_OPEN + 50 * PERIOD, SHS_OPEN + 50 * PERIOD + 20e-9)   # middle of RST, signal to reset level
+SHR_OPEN = SHS_OPEN + 250 * PERIOD               # RST 100 T, SHR 150 T
+RRST_OPEN = SHR_OPEN - PERIOD
 RUN_START = SHR_OPEN + 20 * PERIOD               # STEP is high for the 20 T before
 LATCH_FREE = RUN_START + 4 * PERIOD
 RUN_EDGE = RUN_START + 0.1e-9                    # the 1.2 V RUN input at half swing
 ANCHOR = RUN_START + 10 * PERIOD                 # before the earliest crossing
 WINDOW = (RUN_START + 20 * PERIOD, RUN_START + 120 * PERIOD)
+TESTER = 1e3                                     # VTINJ source impedance, as in the conversion decks
 MARGIN = 1.3                                     # room for an untrimmed slow ramp and a large pedestal
 
 
@@ -76,19 +77,18 @@ def front_cell(ts, to):
     and level shifters on every control and trim bit."""
     trim = ["hi" if bit else "lo" for bit in bits(ts, 6) + bits(to, 5)]
     lines = [
-        f".subckt front_ts{ts}_to{to} VDDA VDDL LEVEL SHS_IN RRST_IN SHR_IN STEP_IN RUN_IN EQ_IN LRST_IN INP INN OUT VSS",
+        f".subckt front_ts{ts}_to{to} VDDA VDDL VTINJ SHS_IN RRST_IN SHR_IN TINJ_IN STEP_IN RUN_IN EQ_IN LRST_IN INP INN OUT VSS",
         "xref VDDA ibias reference",
         "xbias VDDA ibias lo vbn vbc ibr ibc VSS bias",
+        "xpix VDDA lo lo pd col VSS pixel3t",
+        "xpd pd VSS photodiode",
+        "xload VDDA col VTINJ tinj vbn vbc VSS colload",
         "xramp VDDA ibr rrst step run lo " + " ".join(trim) + " ramp VSS rampgen",
-        "rcol LEVEL col 20k",
-        "xccol col VSS cparasitic C=200f",
         "xstore col shs shr ramp INP INN VSS storage",
         "xcmp VDDA VDDL INP INN ibc eq lrst lo OUT VSS comparator",
         "xflop q qn VSS OUT VDDL VDDL VSS sg13g2_dfrbp_1",
-        "xcvbn vbn VSS cparasitic C=100f",
-        "xcvbc vbc VSS cparasitic C=50f",
     ]
-    for name in ("shs", "rrst", "shr", "step", "run", "eq", "lrst"):
+    for name in ("shs", "rrst", "shr", "tinj", "step", "run", "eq", "lrst"):
         lines += [f"r{name} {name.upper()}_IN a{name} 200", f"xls{name} VDDA VDDL a{name} {name} VSS lsup"]
     lines += ["rhi VDDL ahi 200", "xlshi VDDA VDDL ahi hi VSS lsup",
               "rlo VSS alo 200", "xlslo VDDA VDDL alo lo VSS lsup", ".ends"]
@@ -100,6 +100,7 @@ def body(fronts, reset_level):
     lines = [
         "* figures come from the corner's netlists: schematic leaves, the comparator extracted",
         f".include {Path.cwd()}/benches/lib/reference.sp",
+        f".include {Path.cwd()}/benches/lib/photodiode.sp",
         "vdda vdda 0 {vdd}",
         "vddl vddl 0 {vddl}",
         "",
@@ -107,6 +108,7 @@ def body(fronts, reset_level):
         control("shs", [SHS_OPEN], high=True),
         control("rrst", [RRST_OPEN], high=True),
         control("shr", [SHR_OPEN], high=True),
+        control("tinj", [SHR_OPEN], high=True),
         control("step", [SHR_OPEN, RUN_START]),
         control("run", [RUN_START, stop - 10e-9]),
         control("eq", [RUN_START], high=True),
@@ -121,9 +123,10 @@ def body(fronts, reset_level):
         name, signal = front.name, reset_level - front.dv_mv * 1e-3
         lines += [
             f"* {name}: dV = {front.dv_mv:g} mV, TS = {front.ts}, TO = {front.to}",
-            f"vlevel_{name} level_{name} 0 pwl(0 {signal:.6f} {COLUMN_STEP[0]:.6e} {signal:.6f} "
+            f"vtester_{name} tester_{name} 0 pwl(0 {signal:.6f} {COLUMN_STEP[0]:.6e} {signal:.6f} "
             f"{COLUMN_STEP[1]:.6e} {reset_level:.6f})",
-            f"x{name} vdda vddl level_{name} shs_in rrst_in shr_in step_in run_in eq_in lrst_in "
+            f"rtester_{name} tester_{name} vtinj_{name} {TESTER:g}",
+            f"x{name} vdda vddl vtinj_{name} shs_in rrst_in shr_in tinj_in step_in run_in eq_in lrst_in "
             f"inp_{name} inn_{name} out_{name} 0 front_ts{front.ts}_to{front.to}",
             f"ediff_{name} diff_{name} 0 inn_{name} inp_{name} 1",
         ]
@@ -203,9 +206,11 @@ def parameters(values, fronts=None):
     unit = sum(s * n for s, n in zip(slopes, units)) / sum(n * n for n in units)
     slope_fit_pct = max(abs(s / (unit * n) - 1) * 100 for s, n in zip(slopes, units))
 
-    # the stores' difference on the ramp's line at the start of RUN, in mV
+    # What the ramp must fall through from the start of RUN, in mV. INP is taken at the crossing:
+    # between the anchor and the crossing it moves with the pedestal's size (the input pair's
+    # gate charge), so INP at the anchor would make the pedestal step about 4 % short.
     lead = (ANCHOR - RUN_EDGE) * 1e9
-    difference = {name: (found[name]["inn_a"] - found[name]["inp_a"]) * 1e3 + slope[name] * lead for name in fronts}
+    difference = {name: (found[name]["inn_a"] - found[name]["inp_0"]) * 1e3 + slope[name] * lead for name in fronts}
 
     # pedestal: its step from TO at TS = 32, then its whole size from its scaling with the slope
     period = PERIOD * 1e9
