@@ -73,8 +73,8 @@ def control(name, edges, high=False):
 
 
 def front_cell(ts, to):
-    """One front end at trim words ts and to: bias, rampgen, storage, comparator with a flop as its load,
-    and level shifters on every control and trim bit."""
+    """One front end at trim words ts and to: bias, the column with its load and a deselected pixel,
+    rampgen, storage, comparator with a flop as its load, and level shifters on every control and trim bit."""
     trim = ["hi" if bit else "lo" for bit in bits(ts, 6) + bits(to, 5)]
     lines = [
         f".subckt front_ts{ts}_to{to} VDDA VDDL VTINJ SHS_IN RRST_IN SHR_IN TINJ_IN STEP_IN RUN_IN EQ_IN LRST_IN INP INN OUT VSS",
