@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import spice
+from benches import conversion, spice
 from benches.model import agree, blocks, icarus, linearity
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,6 +49,17 @@ def test_parameters_known_answer():
         assert found[f"kick_{point}_mv"] == pytest.approx(KICK[point], abs=1e-6)
         assert found[f"bow_{point}_mv"] == pytest.approx(BOW[point], abs=1e-6)
     assert checks["slope_fit_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fronts_follow_the_sequencer():
+    # SEL 200 T and SHS 150 T come before the opening of SHS in the conversion decks
+    assert round((blocks.COLUMN_STEP[0] - blocks.SHS_OPEN) / blocks.PERIOD) == 50
+    assert round((blocks.SHR_OPEN - blocks.SHS_OPEN) / blocks.PERIOD) == 250
+    assert round((blocks.RUN_START - blocks.SHS_OPEN) / blocks.PERIOD) == conversion.BEFORE_RUN - 350
+    assert round((blocks.SHR_OPEN - blocks.RRST_OPEN) / blocks.PERIOD) == 1
+    deck = blocks.body(blocks.DECKS["levels"], 1.394)
+    assert "colload" in deck and "pixel3t" in deck and " 20k" not in deck
+    assert blocks.control("tinj", [blocks.SHR_OPEN], high=True) in deck
 
 
 def test_pedestal_from_inp_at_the_crossing():
