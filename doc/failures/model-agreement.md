@@ -49,4 +49,4 @@ words, so the figure is 0 LSB. The model's trim reads 52 and 848, and its crossi
 trim words are 263.96 ns and 4241.39 ns.
 
 The inl figures after the fix are 0.96 LSB at tt, 0.77 LSB at ss_cold and 1.34 LSB at
-ff_hot. The agree run took 269 s of CPU and an inl run 95 to 113 s.
+ff_hot. An agree run took 220 to 269 s of CPU and an inl run 95 to 113 s.
