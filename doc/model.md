@@ -144,5 +144,5 @@ The figure is 0 LSB (`signoff sim signoff/bioslope.toml agree --corner tt`). Bot
 the trim words they are 264.0 ns and 4241.4 ns against 264.2 ns and 4243.3 ns. Note that the
 slope word sits near a rounding edge on this die (161.7 units for a span of 796 codes, where
 795 would give 161.5), so one code less in the model's 300 mV reading would move its slope
-word by one step and both codes at 400 mV by 6. Two runs took 220 s and 269 s of CPU (2.0 and 2.3 min wall
-time, load near 4).
+word by one step and both codes at 400 mV by 6. Two runs took 220 s and 269 s of CPU (2.0
+and 2.3 min wall time, load near 4).
