@@ -87,22 +87,27 @@ package bioslope_model_pkg;
     endfunction
 
     // Code N means CMP rose within clock period N of RUN, which is what the counter
-    // gives once the synchroniser's two flops are taken off. With no rise in the run
-    // the code is the run length less one and the overflow flag is set.
+    // gives once the synchroniser's two flops are taken off. The logic holds the latch in
+    // reset for the first 4 periods of RUN, so an earlier crossing reads at its release.
+    // With no rise in the run the code is the run length less one and the overflow flag is set.
+    localparam int LATCH_HOLD_PERIODS = 4;
+
+    function automatic int counted_periods(input int ts, input int to, input real v_reset, input real v_signal);
+        real periods;
+        periods = $floor(crossing_ns(ts, to, v_reset, v_signal) / PERIOD_NS);
+        return periods < LATCH_HOLD_PERIODS ? LATCH_HOLD_PERIODS : int'(periods);
+    endfunction
+
     function automatic bit expected_overflow(input int ts, input int to, input real v_reset, input real v_signal,
                                              input int run_length);
-        return $floor(crossing_ns(ts, to, v_reset, v_signal) / PERIOD_NS) >= run_length;
+        return counted_periods(ts, to, v_reset, v_signal) >= run_length;
     endfunction
 
     function automatic int expected_code(input int ts, input int to, input real v_reset, input real v_signal,
                                          input int run_length);
-        real periods;
-        periods = $floor(crossing_ns(ts, to, v_reset, v_signal) / PERIOD_NS);
-        if (periods >= run_length)
-            return run_length - 1;
-        if (periods < 0)
-            return 0;
-        return int'(periods);
+        int periods;
+        periods = counted_periods(ts, to, v_reset, v_signal);
+        return periods >= run_length ? run_length - 1 : periods;
     endfunction
 
     // parameter file: one "name = value" a line, # starts a comment line

@@ -19,7 +19,8 @@ after the edge that raises RUN, with
     P = S T (p_0 + p_1 TO)
 
 where T is the 5 ns clock period. The code is floor(t / T), as the counter gives it once
-the synchroniser's two flops are taken off. With no rise within the run the code is the
+the synchroniser's two flops are taken off, and at least 4, because the logic holds the
+latch in reset for the first 4 periods of RUN. With no rise within the run the code is the
 run length less one (1087) and the overflow flag is set. The level terms are interpolated
 linearly between their values at dV = 0, 75, 150 and 400 mV and extended along the end
 segments beyond.
