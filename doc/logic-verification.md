@@ -25,7 +25,7 @@ The expected code comes from the model's `crossing_ns`. Code N means that CMP ro
 period N after the edge that raises RUN, and with no rise inside the run the code is RL - 1
 with the overflow flag set. A crossing inside the latch hold reads as code 4, because the
 latch is released only then. The testbench writes both rules itself, and adds that a crossing
-within 0.05 T of a clock edge may read on either side. Where no edge blurs the reading, it
+within 0.05 T of a clock edge may read on either side. Where neither a hold nor an edge blurs the reading, it
 also checks that its code equals the model's `expected_code`, which holds the same rules.
 
 A case is one conversion or one scenario, and it fails once however many checks it misses.
