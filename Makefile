@@ -50,7 +50,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 mismatch: all
 	signoff sim benches/sweeps/mismatch.toml zero --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/mismatch/zero
-	signoff sim benches/sweeps/mismatch.toml gain --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/mismatch/gain
+	signoff sim benches/sweeps/mismatch.toml gain --corner $(CORNERS) --at vdd=3.15 --at temp=85 --samples 30 -j $(JOBS) --out build/mismatch/gain
 	python3 -m benches.sweeps.dies build/mismatch/zero build/mismatch/gain
 
 # each block's shortest bench once at every crossing
