@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, and again after a second rea
 the plan. Each row below is a failing case that the reviewers could show, with the fix
 that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
 the second reading; they were worked on paper first and then simulated as the last column
-says. Rows D1 to D3 were found in simulation; D1 changed two blocks' ports, so both went
+says. Rows D1 to D4 were found in simulation; D1 changed two blocks' ports, so both went
 through the same review. Rows L1 to L9 come from the review of the first channel on the
 schematic, which read every netlist, bench and log of a whole CI run. Every result quoted in
 the README names its run.
@@ -146,11 +146,23 @@ the README names its run.
        the pair is balanced both when the stores go floating and at the crossing, so the
        kick is nearly the same at both instants. The gain bench's bow from crossing times
        stayed within 0.69 LSB at the four supply and temperature points of each corner in
-       the helper runs, and read -0.95 LSB at 75 mV at tt, 27 C and 3.3 V
+       CI's run of 77e5a80, and read -0.95 LSB at 75 mV at tt, 27 C and 3.3 V
        (``signoff sim signoff/bioslope.toml gain --corner tt --at vdd=3.3 --at temp=27``,
        schematic channel, extracted comparator).
      - ``gain`` (bow at 75 and 150 mV from codes and from crossing times). The transistor
        linearity run near zero, which would show the kick below 75 mV, was not run.
+   * - D4
+     - The model's block simulations sampled the column through 20 kOhm with 0.35 us from
+       SHS to RUN, where the channel samples through the column load and inject switch
+       with 1.35 us. Their stores' difference was 0.5 to 0.9 mV off, and the pedestal fit
+       took INP before the crossing, 4 % short a TO step. The model read 4 LSB above the
+       transistors at full scale after its own trim at tt, against the 2 LSB allowed.
+     - high
+     - The fronts carry the channel's column (column load, inject switch, deselected
+       pixel) and the sequencer's timing from SHS on, and the pedestal is fitted against
+       INP at the crossing. Both trims then give TS = 38 and TO = 14 and the same codes.
+     - ``agree`` at tt; ``inl`` at every corner; ``tests/test_model.py`` (fronts' timing
+       and column, pedestal fit). ``doc/failures/model-agreement.md``.
    * - L1
      - The ramp current chain ran in weak inversion on 1 to 4 um2 units: slope spread about
        4.3 % sigma, TS over eight dies from 36 to 61 at ss_cold, and a 1/f noise term of
@@ -224,3 +236,42 @@ the README names its run.
      - Texts mended; unrecorded figures dropped from the notes; crossings run as a make
        target and recorded.
      - ``make crossings`` (``doc/crossings.md``); this table.
+
+Tests of the parts
+------------------
+
+Each part of the channel that has no failing case above is covered as follows. Planted
+faults are patches that ``signoff run`` applies to a copy of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Part
+     - Test
+     - Planted fault
+   * - Real-number model (``model/``)
+     - ``inl`` at every corner and ``agree`` at tt, each with its own block simulations;
+       ``tests/test_model.py`` (parameter file, fits, transition levels)
+     - ``rampgen_cascode_diode.patch``: the ramp sink's cascode gate on its drain, caught
+       by the ``inl`` row
+   * - Counter and control (``rtl/``)
+     - ``logic`` (self-checking bench around the model, every phase and trim end) and
+       ``reset`` (inputs unknown or random through reset) in Icarus;
+       ``tests/test_logic_bench.py``, ``tests/test_logic_reset.py``
+     - ``counter_overflow_edge.patch``: overflow taken from the window's end, caught by
+       the ``logic_bench`` row
+   * - Logic through the stock OpenROAD flow (``flow/``)
+     - ``flow`` (routing, antenna and DRC markers, slack at slow and fast with 5 % derate);
+       ``tests/test_flow.py``. Chip-level density rules are printed and not counted.
+     - none
+   * - Comparator layout (``layout/``)
+     - DRC, LVS and the extracted delay in ``signoff/comparator.toml``
+     - ``comparator_gate_wire.patch``, caught by LVS
+   * - Column load
+     - ``headroom`` at every corner
+     - ``colload_short_sink.patch``, caught by the ``load_headroom`` row
+   * - Datasheet curves and table (``doc/plots/``)
+     - ``tests/test_plots.py``, ``tests/test_corners.py``
+     - none
+
