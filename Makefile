@@ -93,6 +93,7 @@ doc/comparator-layout.png: build/layout/comparator.gds layout/png.py
 .PHONY: curves plots
 RUN ?= build/signoff/bioslope
 RUN_NAME ?= $(shell git rev-parse --short HEAD)
+HEAD_NAME := $(shell git rev-parse --short HEAD)
 PLOT := $(VENV)/bin/python doc/plots/curves.py
 
 $(VENV)/.matplotlib: $(VENV)/bin/pytest
@@ -107,7 +108,7 @@ plots: $(VENV)/.matplotlib
 	$(PLOT) slope $(RUN) doc/datasheet-slope.png --title "Slope against TS, ramp bench, schematic ($(RUN_NAME))"
 	$(PLOT) pedestal $(RUN) doc/datasheet-pedestal.png --title "Pedestal against TO, ramp bench, schematic ($(RUN_NAME))"
 	$(PLOT) wake $(RUN) doc/datasheet-wakeup.png --title "Wake-up, wakeup bench, schematic ($(RUN_NAME))"
-	$(PLOT) overdrive build/curves doc/datasheet-overdrive.png --title "Comparator delay at tt, extracted ($(RUN_NAME))"
+	$(PLOT) overdrive build/curves doc/datasheet-overdrive.png --title "Comparator delay at tt, extracted (make curves on $(HEAD_NAME))"
 	$(VENV)/bin/python doc/plots/inl.py $(RUN)/spec/inl/tt/inl.csv doc/model-inl-tt.png \
 		--title "Transfer and INL at tt, inl bench, model ($(RUN_NAME))"
 

@@ -79,7 +79,7 @@ One conversion takes 620 T plus the run length, with T = 5 ns (8.5 us at RL = 10
 | RUN | RL | RAMP falls at about 78 uV/ns and the counter runs; the latch is held in reset for the first 4 T |
 | drain | 2 T | the last CMP edge passes the synchroniser, then done rises |
 
-The conversion starts on the third clock edge after start. Code N means that CMP rose in
+SEL rises on the clock edge that samples start high. Code N means that CMP rose in
 period N after the edge that raised RUN, so the synchroniser's latency does not enter the
 code. With no crossing the code is RL - 1 (1087) and ovf is set. Setting pd in any phase
 drops the conversion at once, and the next start converts from power-down.
@@ -94,8 +94,8 @@ Trim is done once per die at 27 C with nominal supplies, through the test-inject
 1. Write MODE with inject = 1, TS = 32 and TO = 24. The pixel is deselected and the column
    follows VTINJ.
 2. Hold VTINJ at 1.4 V for both samples and convert. This is the zero-input code.
-3. Step VTINJ from 1.4 V for the signal sample down to 1.1 V for the reset sample (dV = 300 mV)
-   and convert.
+3. Hold VTINJ at 1.1 V while the signal is sampled and return it to 1.4 V during RST, before
+   the reset sample (dV = 300 mV), and convert.
 4. `python3 -m trim CODE0 CODE300` returns TS and TO in one pass. Write both and clear
    inject.
 
@@ -106,13 +106,37 @@ A die whose words fall outside 0 to 63 or 0 to 31 is rejected with the reason.
 ## Electrical characteristics
 
 Least, typical and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.15 V,
-0 C, wcs passives) and ff_hot (ff, 3.45 V, 85 C, bcs passives), after trim at 27 C. The
-channel is simulated from its schematics with estimated wire loads and with the comparator's
-extracted layout. Rows marked model come from the real-number model with parameters from
-block simulations at the same corner. Typ is blank where the row has no plain tt run (the
-gain row runs at the supply and temperature ends, the zero row on mismatch dies).
+0 C, wcs passives) and ff_hot (ff, 3.45 V, 85 C, bcs passives), after trim at 27 C, from the
+CI run of commit 96c7ef0 (2026-12-23). The channel is simulated from its schematics with
+estimated wire loads and with the comparator's extracted layout. Rows marked model come from
+the real-number model with parameters from block simulations at the same corner. Typ is
+blank where the row has no plain tt run (the gain row runs at the supply and temperature
+ends, the zero row on mismatch dies). The table is written by `make table` from that run's
+folder, except the comparator-alone row, which is taken from the same run's comparator
+configuration. The wake-up figure is the shortest delay tried.
 
-FIGURES
+| Parameter | Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Full-scale gain error after trim | VDDA 3.15 and 3.45 V, 0 and 85 C | -0.5859 |  | 0.4883 | % |
+| Zero-input code after trim | eight dies a corner | 29 |  | 34 | LSB |
+| Whole-channel code error, pixel to code | near zero input | -2.149 | -1.119 | -0.5846 | LSB |
+| INL, referred to the column input | model | 0.7745 | 0.9569 | 1.335 | LSB |
+| Model against transistors, zero and full scale | model and schematic | 0 | 0 | 0 | LSB |
+| Comparator delay at the nominal slope, in the channel | 0 and 85 C | 13.37 |  | 17.15 | ns |
+| Comparator delay at the nominal slope, comparator alone | 0 and 85 C, extracted | 13.34 |  | 17.01 | ns |
+| Readout noise, full-scale input | .noise estimate | 170.2 | 188.1 | 220.1 | uV rms |
+| Readout noise, zero input | .noise estimate | 142 | 156.1 | 184.6 | uV rms |
+| Wake-up, enable to a conversion within 2 LSB | from rest | 0.5 | 0.5 | 0.5 | us |
+| Active power, analog domain | converting | 0.4431 | 0.4614 | 0.4799 | mW |
+| Power-down current, analog domain | bench reference counted | 0.8582 | 1.157 | 4.135 | nA |
+| Column load headroom | full-scale column | 0.4674 | 0.6955 | 0.9431 | V |
+| Ramp slope at INN after trim | trimmed at 27 C | 78.02 | 78.11 | 78.21 | uV/ns |
+| Slope trim, TS = 0 against mid-code |  | -20.44 | -20.43 | -20.42 | % |
+| Slope trim, TS = 63 against mid-code |  | 19.71 | 19.78 | 19.95 | % |
+| Start trim, TO = 0 against mid-code |  | -13.65 | -13.52 | -13.33 | mV |
+| Start trim, TO = 31 against mid-code |  | 12.44 | 12.62 | 12.73 | mV |
+| Largest hv terminal voltage, converting | V_GS or V_DS, magnitude | 3.219 | 3.376 | 3.53 | V |
+| Largest lv terminal voltage, converting | V_GS or V_DS, magnitude | 1.163 | 1.274 | 1.379 | V |
 
 The noise figures are `.noise` estimates with the storage capacitors' kT/C added, because
 ngspice has no periodic noise analysis. They exclude the pixel's own reset kT/C. At full
@@ -134,9 +158,10 @@ trim word within 4 of an end of its range (`doc/mismatch.md`). The comparator's 
 | VTINJ | on the tester, 1.4 V and a 300 mV step accurate to about 0.3 mV | the slope trim takes the 300 mV step as its reference, so a 0.1 % step error becomes a 0.1 % gain error. In the system VTINJ can be held at 1.4 V, because its switch stays off. |
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
 
-The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest terminal
-voltage of any hv device while converting is given in the table above, and no internal node
-goes more than 0.1 V beyond its supply at any corner (the project's device-voltage rows). The
+The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest
+terminal voltage of any hv device while converting is 3.53 V (ff_hot), 0.08 V beyond the
+supply, and at no corner does a device see more than 0.1 V beyond its own supply, converting
+or powered down (the project's device-voltage rows). The
 kit's process specification gives the hv devices' rating. That document could not be read by
 the tools on this machine, so its absolute limit is not quoted here.
 
