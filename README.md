@@ -62,6 +62,7 @@ the same code as one that follows another conversion (`doc/failures/cold-start.m
 | lsup | `cells/lsup.sch` | VDDA VDDL A Y VSS |
 | channel | `spice/channel.spice` | VDDA VDDL VSS IBIAS VTINJ PD, the 1.2 V controls, TS, TO, CMP |
 | logic | `rtl/*.sv` | clock, reset, start, CMP in; controls, trim bits, code, overflow, done out |
+| model | `model/bioslope_model.sv` | the logic's controls and the column levels in; CMP out |
 
 The clock, the 5 uA bias reference and the test-inject voltage come from the bench. The
 logic runs in the benches through ngspice's d_cosim with Icarus (`benches/cosim/`), and its
@@ -71,47 +72,62 @@ logic runs in the benches through ngspice's d_cosim with Icarus (`benches/cosim/
 
 The comparator is drawn (`layout/comparator.tcl`, picture in `doc/comparator-layout.png`) and
 every channel bench simulates its extracted netlist. Every other block is simulated from its
-schematic with estimated wire loads. Rows not yet met are listed in `signoff/pending`.
+schematic with estimated wire loads. INL comes from the real-number model (`model/`,
+`doc/model.md`), whose parameters come from block simulations at the same corner. The
+datasheet is `doc/datasheet.md`.
 
-Figures from `.ci/run` on a clean clone of commit 77e5a80 (2026-12-23, 44 minutes on 8 cores
-shared with the crossings run), schematic channel with the extracted comparator:
+Figures from `.ci/run` on a clean clone of commit 96c7ef0 (2026-12-23, 24 minutes on 8 cores
+shared with a mismatch run at low priority; 159 CPU minutes). Both configurations ended
+SIGNOFF PASS: bioslope with 29 of 29 rows and 3 of 3 planted faults caught, comparator with
+zero DRC errors, LVS matched and its layout fault caught.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.59 % | tt, 85 C, 3.15 V |
-| Zero-input code, eight mismatch samples | 29 to 35 | 29 to 34 | every corner (29 at ff_hot) |
-| Comparator delay, channel bench | 20 ns | 17.2 ns | ss_cold, 85 C |
-| Comparator delay, comparator alone, extracted | 20 ns | 17.0 ns | ss_cold, 85 C |
-| Wake-up from rest | 2 us | 0.5 us | every corner |
-| Power-down current | 100 nA | 4.1 nA | ff_hot |
-| Active power | 0.6 mW | 0.461 mW | tt |
-| Readout noise, full scale (estimate) | 400 uV | 220 uV | ff_hot |
-| Whole channel, code minus ideal, tt | +-4 LSB | -1.14 LSB | tt |
-| Whole channel, code minus ideal | +-4 LSB | -2.18 LSB | ff_hot |
-| Column load headroom | 0.35 V | 0.467 V | ss_cold |
-| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.72 % | ff_hot / ss_cold |
-| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.33 mV / +12.44 mV | ff_hot |
-| Device voltage beyond its supply, converting | 0.1 V | 0.083 V | lv devices, ss_cold |
-| Device voltage beyond its supply, powered down | 0.1 V | 0 V | every corner |
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.59 % | tt, 85 C, 3.15 V | schematic |
+| Zero-input code, eight mismatch samples | 29 to 35 | 29 to 34 | every corner (29 at ff_hot) | schematic |
+| Comparator delay, channel bench | 20 ns | 17.15 ns | ss_cold, 85 C | schematic, comparator extracted |
+| Comparator delay, comparator alone | 20 ns | 17.01 ns | ss_cold, 85 C | extracted |
+| Wake-up from rest (stretch 1 us) | 2 us | 0.5 us | every corner | schematic |
+| Power-down current | 100 nA | 4.1 nA | ff_hot | schematic |
+| Active power | 0.6 mW | 0.461 mW | tt | schematic |
+| Readout noise, full scale (estimate; stretch 250 uV) | 400 uV | 220 uV | ff_hot | schematic |
+| INL referred to the column input | 1.5 LSB | 1.34 LSB | ff_hot (0.96 at tt) | model |
+| Model against transistors, zero and full scale | 2 LSB | 0 LSB | tt | model and schematic |
+| Whole channel, code minus ideal, tt | +-4 LSB | -1.12 LSB | tt | schematic |
+| Whole channel, code minus ideal | +-4 LSB | -2.15 LSB | ff_hot | schematic |
+| Logic bench around the model | 0 failures | 0 (188 cases) | | RTL |
+| Outputs unknown after reset | 0 | 0 | | RTL |
+| Routing and DRC violations after the stock OpenROAD flow | 0 | 0 | | routed logic |
+| Worst slack, slow / fast corner, 5 % derate | 0 ns | 0.305 / 0.097 ns | hold binds at both | routed logic |
+| Column load headroom | 0.35 V | 0.467 V | ss_cold | schematic |
+| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.72 % | ff_hot / ss_cold | schematic |
+| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.33 mV / +12.44 mV | ff_hot | schematic |
+| Device voltage beyond its supply, converting | 0.1 V | 0.083 V | lv devices, ss_cold | schematic |
+| Device voltage beyond its supply, powered down | 0.1 V | 0 V | every corner | schematic |
 
-The comparator's own configuration (`signoff/comparator.toml`) ends SIGNOFF PASS in the same
-run: zero DRC errors, LVS matched, and the planted layout fault is caught by LVS. Its
-offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`, see
+The planted faults are a column sink drawn 0.4 um long (caught by the headroom row), the ramp
+sink's cascode gate tied to its drain (caught by the INL row through the model's block
+simulations), the overflow flag taken from the end of the count window (caught by the logic
+bench) and a comparator gate wired to the wrong net in the layout (caught by LVS).
+
+The flow's KLayout deck also reports 15 density and coverage markers on the block (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). These rules hold over a whole chip after
+its fill, so the `flow` bench prints them as `density_markers` and does not count them as
+violations (`doc/flow.md`). Both timing corners use the flow's nominal RC extraction.
+
+The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
 `doc/comparator-offset.md`). The ramp's slope spread is 1.15 % sigma over 30 dies at tt
-(`doc/ramp-mismatch.md`). In the same CI run the noise estimate at zero input is 142 to 185 uV over the three corners,
-against 170 to 220 uV at full scale, which the row judges.
-
-INL and the model's agreement wait for the real-number model, and the logic's bench, reset
-test and flow rows wait for those parts.
-
-The noise figure is a `.noise` estimate with the storage capacitors' kT/C added by hand,
-because ngspice has no periodic noise analysis and its devices are silent in transient.
+(`doc/ramp-mismatch.md`). The noise estimate at zero input is 142 to 185 uV over the three
+corners, against 170 to 220 uV at full scale, which the row judges. The noise figure is a
+`.noise` estimate with the storage capacitors' kT/C added by hand, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, xschem, Magic, Netgen, KLayout,
-GNU make and Python 3.
+OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3. The
+plot scripts also need matplotlib, which `make plots` installs into `build/venv` from PyPI.
 `signoff` is the project's sign-off and only its last line `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -122,6 +138,10 @@ make layout         # the comparator's GDS in build/layout/ (Magic with the kit'
 make offset         # comparator offset over 100 dies (doc/comparator-offset.md)
 make mismatch       # zero and gain benches over 30 dies a corner, outside CI
 make crossings      # each block's shortest bench at the crossings of the ranges, outside CI
+make curves         # comparator delay against a step overdrive at tt, for the datasheet
+make plots RUN=...  # the datasheet's curves from a whole signoff run's folder
+make table RUN=...  # the datasheet's electrical table from the same folder
+python3 -m flow.run # the logic through the stock OpenROAD flow, as the flow bench runs it
 ```
 
 Both commands do their own set-up in `build/` (netlists from the schematics, the logic's
@@ -135,9 +155,11 @@ package, builds everything from a clean tree, runs `make test` and prints `signo
 | `cells/` | xschem leaf cells, with sizing reasons beside the devices |
 | `spice/` | the channel subcircuit |
 | `rtl/` | counter, synchroniser, sequencer and registers |
+| `model/` | the channel's real-number model in SystemVerilog |
+| `flow/` | the script, settings and constraints that take the logic through the OpenROAD flow |
 | `trim/` | the production trim procedure |
-| `benches/` | ngspice decks and command benches, one for each specification row; `sweeps/` holds the mismatch and crossings configurations |
+| `benches/` | ngspice decks and command benches, one for each specification row; `model/` runs the model's block simulations, `logic/` the Icarus benches, `sweeps/` holds the mismatch, crossings and curves configurations |
 | `layout/` | the comparator's Magic Tcl drawing script and its picture script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `doc/` | datasheet, design review table, design failure notes and records of the sweeps; `plots/` draws the datasheet's curves |
 | `tests/` | tests of the trim procedure and of the benches' measurements; `faults/` holds the planted faults |
