@@ -116,3 +116,8 @@ plots: $(VENV)/.matplotlib
 .PHONY: table
 table:
 	@$(VENV)/bin/python doc/plots/corners.py $(RUN)
+
+# transistor linearity near zero after trim, at tt and ss_cold
+.PHONY: linearity
+linearity: all
+	signoff sim benches/sweeps/linearity.toml linearity --corner tt,ss_cold -j 2 --out build/linearity
