@@ -149,8 +149,10 @@ the README names its run.
        CI's run of 77e5a80, and read -0.95 LSB at 75 mV at tt, 27 C and 3.3 V
        (``signoff sim signoff/bioslope.toml gain --corner tt --at vdd=3.3 --at temp=27``,
        schematic channel, extracted comparator).
-     - ``gain`` (bow at 75 and 150 mV from codes and from crossing times). The transistor
-       linearity run near zero, which would show the kick below 75 mV, was not run.
+     - ``gain`` (bow at 75 and 150 mV from codes and from crossing times); ``make
+       linearity`` at tt and ss_cold (``doc/linearity.md``): the bow grows smoothly to
+       -0.99 LSB at 75 mV with no near-zero step, within 0.19 LSB of the model's straight
+       segment from 0 to 75 mV.
    * - D4
      - The model's block simulations sampled the column through 20 kOhm with 0.35 us from
        SHS to RUN, where the channel samples through the column load and inject switch
