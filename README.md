@@ -138,6 +138,7 @@ make layout         # the comparator's GDS in build/layout/ (Magic with the kit'
 make offset         # comparator offset over 100 dies (doc/comparator-offset.md)
 make mismatch       # zero and gain benches over 30 dies a corner, outside CI
 make crossings      # each block's shortest bench at the crossings of the ranges, outside CI
+make linearity      # transistor linearity near zero after trim, tt and ss_cold (doc/linearity.md)
 make curves         # comparator delay against a step overdrive at tt, for the datasheet
 make plots RUN=...  # the datasheet's curves from a whole signoff run's folder
 make table RUN=...  # the datasheet's electrical table from the same folder
