@@ -25,5 +25,23 @@ and the zero code of 29 at ff_hot, on the row's lower limit: the offset drifts b
 
 ## Gain bench
 
-Not run. The gain bench takes about 6 CPU minutes a die, so 90 dies need about 9 CPU hours,
-which did not fit beside the design work. It stays listed in `signoff/pending`.
+Run: `signoff sim benches/sweeps/mismatch.toml gain --corner tt,ss_cold,ff_hot --at vdd=3.15
+--at temp=85 --samples 30 -j 8` on commit e9d6457 (2026-12-23, 37 minutes, design as in the
+CI run of 96c7ef0), schematic channel with the extracted comparator. Each die is trimmed at
+27 C and nominal supplies, then converts 0, 75, 150 and 400 mV at 85 C and 3.15 V, the point
+where the CI run of 96c7ef0 found its largest gain error (-0.59 % at tt).
+
+| Corner | TS after trim | TO after trim | Gain error (+-1.5 %) | Bow at 75 mV from crossings |
+|---|---|---|---|---|
+| tt | 32 to 43 | 11 to 18 | -0.78 to +0.29 % (mean -0.30, sigma 0.25) | -1.28 to -1.18 LSB |
+| ss_cold | 47 to 58 | 10 to 18 | -0.78 to +0.29 % (mean -0.25, sigma 0.27) | -1.10 to -1.02 LSB |
+| ff_hot | 18 to 27 | 11 to 19 | -1.17 to -0.10 % (mean -0.52, sigma 0.26) | -1.61 to -1.47 LSB |
+
+Every one of the 90 dies met the gain row, and none needed a trim word within 4 of an end of
+its range, so `python3 -m benches.sweeps.dies build/mismatch/gain` lists no die. The worst die
+is ff_hot sample 6 at -1.17 %, 0.33 % inside the limit. The spread is about two slope-trim
+steps of 0.64 % from end to end at each corner, which is the trim's own quantization plus the
+ramp's drift from 27 C to 85 C.
+
+A first run at 0 C and 3.15 V was stopped after 33 dies, once the CI run had shown that 85 C
+is the worse end. Its dies lay between -0.29 and +0.59 %.
