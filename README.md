@@ -117,7 +117,9 @@ violations (`doc/flow.md`). Both timing corners use the flow's nominal RC extrac
 
 The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
 `doc/comparator-offset.md`). The ramp's slope spread is 1.15 % sigma over 30 dies at tt
-(`doc/ramp-mismatch.md`). The noise estimate at zero input is 142 to 185 uV over the three
+(`doc/ramp-mismatch.md`). Over 30 dies at each of tt, ss_cold and ff_hot every die met the zero
+row (codes 29 to 34) and the gain row at 85 C and 3.15 V (-1.17 to +0.29 %), with no trim
+word within 4 of an end (`make mismatch`, `doc/mismatch.md`). The noise estimate at zero input is 142 to 185 uV over the three
 corners, against 170 to 220 uV at full scale, which the row judges. The noise figure is a
 `.noise` estimate with the storage capacitors' kT/C added by hand, because ngspice has no
 periodic noise analysis and its devices are silent in transient.

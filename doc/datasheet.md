@@ -145,7 +145,8 @@ figure is above the zero-input one.
 
 Mismatch beyond the CI run's eight dies a corner is recorded separately. Over 30 dies at each
 of tt, ss_cold and ff_hot (schematic) every zero code lay between 29 and 34 and no die needed a
-trim word within 4 of an end of its range (`doc/mismatch.md`). The comparator's offset is
+trim word within 4 of an end of its range. At 85 C and 3.15 V the gain error of the same
+number of dies lay between -1.17 % (ff_hot) and +0.29 % (`doc/mismatch.md`). The comparator's offset is
 1.42 mV sigma over 100 dies and the ramp's slope spread 1.15 % sigma over 30 dies
 (`doc/comparator-offset.md`, `doc/ramp-mismatch.md`).
 
