@@ -1,7 +1,7 @@
 noise: readout noise referred to the pixel output (COL), .noise estimate plus the stores' kT/C (schematic)
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * noise of this clocked channel is an estimate. Each block gets its own .noise in the static
-* state of the phase that matters to it, and the kT/C of C_S and C_R is added by hand.
+* state of the phase that matters to it, and the kT/C of C_S and C_R is added analytically.
 .include benches/lib/photodiode.sp
 .include benches/lib/reference.sp
 .param vddl=1.2
@@ -100,7 +100,7 @@ alter vmid dc = ramp_mid
 
 * column path, one sample
 * Taken on the store, where the column's band is the one that is sampled. The switch's own
-* noise on C_S integrates to kT/C_S, which is added by hand below, so it is taken out here.
+* noise on C_S integrates to kT/C_S, which is added analytically below, so it is taken out here.
 noise v(inp) vpd dec 20 1 10G
 let vn_store_uv = onoise_total * 1e6
 let vn_switch_uv = sqrt(1.380649e-23 * ($temp + 273.15) / 1p) * 1e6

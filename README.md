@@ -121,8 +121,11 @@ The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make o
 row (codes 29 to 34) and the gain row at 85 C and 3.15 V (-1.17 to +0.29 %), with no trim
 word within 4 of an end (`make mismatch`, `doc/mismatch.md`). The noise estimate at zero input is 142 to 185 uV over the three
 corners, against 170 to 220 uV at full scale, which the row judges. The noise figure is a
-`.noise` estimate with the storage capacitors' kT/C added by hand, because ngspice has no
+`.noise` estimate with the storage capacitors' kT/C added analytically, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
+
+A release check (`signoff run ... --release` on both configurations, with nothing pending)
+ended SIGNOFF PASS on both and repeated every figure above (`doc/release.md`).
 
 ## Using it
 
