@@ -116,11 +116,14 @@ its fill, so the `flow` bench prints them as `density_markers` and does not coun
 violations (`doc/flow.md`). Both timing corners use the flow's nominal RC extraction.
 
 The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
-`doc/comparator-offset.md`). The ramp's slope spread is 1.15 % sigma over 30 dies at tt
-(`doc/ramp-mismatch.md`). Over 30 dies at each of tt, ss_cold and ff_hot every die met the zero
-row (codes 29 to 34) and the gain row at 85 C and 3.15 V (-1.17 to +0.29 %), with no trim
-word within 4 of an end (`make mismatch`, `doc/mismatch.md`). The noise estimate at zero input is 142 to 185 uV over the three
-corners, against 170 to 220 uV at full scale, which the row judges. The noise figure is a
+recorded with commit f5aa237 in `doc/comparator-offset.md`). The ramp's slope spread is
+1.15 % sigma over 30 dies at tt on the schematic (recorded with commit 30c6f75 in
+`doc/ramp-mismatch.md`). Over 30 dies at each of tt, ss_cold and ff_hot on the schematic with
+the extracted comparator, every die met the zero row (codes 29 to 34, run on 7bf1843) and the
+gain row at 85 C and 3.15 V (-1.17 to +0.29 %, run on e9d6457), with no trim word within 4 of
+an end (`make mismatch`, `doc/mismatch.md`). In the CI run of 96c7ef0 the schematic's noise
+estimate at zero input is 142 to 185 uV over the three corners, against 170 to 220 uV at full
+scale, which the row judges. The noise figure is a
 `.noise` estimate with the storage capacitors' kT/C added analytically, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 

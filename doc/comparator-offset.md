@@ -52,8 +52,9 @@ The larger pair loads each store with more gate capacitance. From the operating 
 included) and C_gd of about 4 fF of overlap, so a side carries about 60 fF against the
 plan's budget of about 20 fF. The bulk is tied to the tail, so C_gb (about 11 fF a device)
 moves with the tail as well. The kick that this budget limits scales with it, about three
-times the planned figure. No figure of the project judges the kick yet. The linearity run
-near zero is the run that shows whether it matters, and it has not been run with this pair.
+times the planned figure. No figure of the project judges the kick on its own. The
+linearity run near zero (`make linearity`, `doc/linearity.md`) shows a smooth bow of about
+-1 LSB at 75 mV with no near-zero step, on the schematic with the extracted comparator.
 
 Within the kit's mismatch, no pair meets both numbers: 1.7 mV for the whole comparator
 needs at least about 15 um2 a side, which is already about 25 fF of C_gs in weak inversion.

@@ -84,7 +84,8 @@ period N after the edge that raised RUN, so the synchroniser's latency does not 
 code. With no crossing the code is RL - 1 (1087) and ovf is set. Setting pd in any phase
 drops the conversion at once, and the next start converts from power-down.
 
-A conversion may start 0.5 us after pd is cleared, from rest or after a short power-down.
+A conversion may start 0.5 us after pd is cleared, from rest or after a short power-down (wakeup
+bench at every corner, CI run of 96c7ef0, schematic; 0.5 us is the shortest delay tried).
 The first conversion reads like every other, so none has to be discarded.
 
 ## Trim procedure
@@ -143,24 +144,25 @@ ngspice has no periodic noise analysis. They exclude the pixel's own reset kT/C.
 scale the ramp's 1/f noise is integrated over the whole run, which is why the full-scale
 figure is above the zero-input one.
 
-Mismatch beyond the CI run's eight dies a corner is recorded separately. Over 30 dies at each
-of tt, ss_cold and ff_hot (schematic) every zero code lay between 29 and 34 and no die needed a
-trim word within 4 of an end of its range. At 85 C and 3.15 V the gain error of the same
-number of dies lay between -1.17 % (ff_hot) and +0.29 % (`doc/mismatch.md`). The comparator's offset is
-1.42 mV sigma over 100 dies and the ramp's slope spread 1.15 % sigma over 30 dies
-(`doc/comparator-offset.md`, `doc/ramp-mismatch.md`).
+Mismatch beyond the CI run's eight dies a corner is recorded separately, all on the
+schematic. Over 30 dies at each of tt, ss_cold and ff_hot, with the extracted comparator, every
+zero code lay between 29 and 34 (`make mismatch` on 7bf1843) and no die needed a trim word
+within 4 of an end of its range. At 85 C and 3.15 V the gain error of the same number of dies
+lay between -1.17 % (ff_hot) and +0.29 % (`make mismatch` on e9d6457, `doc/mismatch.md`). The
+comparator's offset is 1.42 mV sigma over 100 dies (`make offset`, recorded with f5aa237) and
+the ramp's slope spread 1.15 % sigma over 30 dies at tt (recorded with 30c6f75).
 
 ## What the system must hold
 
 | Quantity | Requirement | Why |
 |---|---|---|
-| IBIAS | 5 uA, equal to the tester's within the gain budget left over, and with that drift from 27 C to 0 and 85 C | the ramp slope, and so the gain, scales with IBIAS. The benches use a reference that is flat in temperature and gave at most 0.59 % gain error, so the reference may add about 0.9 % between trim and use before the +-1.5 % limit is reached. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
+| IBIAS | 5 uA, equal to the tester's within the gain budget left over, and with that drift from 27 C to 0 and 85 C | the ramp slope, and so the gain, scales with IBIAS. The benches use a reference that is flat in temperature and gave at most 0.59 % gain error (CI run of 96c7ef0, schematic), so the reference may add about 0.9 % between trim and use before the +-1.5 % limit is reached. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
 | Clock | 200 MHz, equal to the tester's clock within the same leftover gain budget | codes count periods, so a clock 0.1 % fast reads 0.1 % more gain. The pedestal lasts 20 T, so the zero code does not move with the clock. |
 | VTINJ | on the tester, 1.4 V and a 300 mV step accurate to about 0.3 mV | the slope trim takes the 300 mV step as its reference, so a 0.1 % step error becomes a 0.1 % gain error. In the system VTINJ can be held at 1.4 V, because its switch stays off. |
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
 
 The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest
-terminal voltage of any hv device while converting is 3.53 V (ff_hot), 0.08 V beyond the
+terminal voltage of any hv device while converting is 3.53 V (ff_hot, CI run of 96c7ef0, schematic), 0.08 V beyond the
 supply, and at no corner does a device see more than 0.1 V beyond its own supply, converting
 or powered down (the project's device-voltage rows). The
 kit's process specification gives the hv devices' rating. That document could not be read by

@@ -12,7 +12,7 @@ DAC units (1 um by 15 um at 0.2 uA), so a bit's weight stays within a few hundre
 
 ## Runs
 
-Each die is a hand run of the ramp bench's deck on the schematic at tt, 27 C and nominal
+Each die is a separate run of the ramp bench's deck on the schematic at tt, 27 C and nominal
 supplies, with the corner's header turned to the kit's mismatch libraries (`mos_tt_mismatch`,
 `res_typ_mismatch`, `cap_typ_mismatch`, `hbt_typ_mismatch`) and its own seed, as signoff writes
 a sample's header. One ngspice session steps TS = 32, 0 and 63, picks the trim word from those

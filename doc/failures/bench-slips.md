@@ -12,3 +12,6 @@ at tt on the schematic, and each is fixed in the bench.
 | active: `c0_tcmp ... out of interval` | the only conversion read the photodiode from its start level, above the reset level, so CMP never rose | two conversions, the second measured |
 | wakeup: `wake_us is 2e-06` | the figure was printed in seconds | printed in us |
 | wakeup at ff_hot in the project's CI: `FileExistsError: ... cosim.vvp` | the bench's decks run in parallel threads, and each one removed and remade the link to the logic's image in the shared run folder, so two threads could both remove and then both make it | each thread makes its link under its own name and renames it into place (`tests/test_conversion.py` runs 200 links from 16 threads; it fails on the old code) |
+| model fault: the storage fault was caught only because the model's trim failed (start word out of range) | a signal store a tenth of its size moves the offset beyond the start trim, so the inl row read no figure at all; a quarter-size store gave 1.16 LSB, under the limit | the fault is now the ramp sink's cascode gate tied to its drain, which the INL figure itself catches (3.8 LSB at tt) |
+| gain mismatch run at 0 C and 3.15 V | the sweep's temperature was chosen from an earlier CI run; the CI run of 77e5a80 had its largest gain error at 85 C | the run was stopped after 33 dies and repeated at 85 C and 3.15 V (`doc/mismatch.md`) |
+| comp_delay: 144 s a run in CI | the deck capped the step at 0.1 ns over a 1.2 us transient | a 0.5 ns cap, with delays within 0.02 ns at tt |

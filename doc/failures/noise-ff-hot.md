@@ -9,7 +9,7 @@ trimmed NMOS bank, a PMOS mirror and the NMOS output mirror). Their small gate a
 4 um2 a unit) give 1/f noise, and the integration over a full-scale run of 1056 T keeps it
 from 1 Hz up. Scaling one group's W and L by 4 at a time in a copy of the ff_hot deck pointed at the bias
 mirrors and the output mirror (MNS, MSK) first, then the trimmed bank and the PMOS mirror, and
-not at the cascodes. Those hand runs were not recorded, so their figures are not given here.
+not at the cascodes. Those separate runs were not recorded, so their figures are not given here.
 
 **Fix:** W and L doubled in the bias cell's mirrors and in MNS and MSK (same W/L, four times
 the area). The same bench then gave 366 uV at ff_hot, with the ramp term at 284 uV, and the
