@@ -26,15 +26,22 @@ def bow_lsb(zero, full, dv, code):
     return code - (zero + (full - zero) * dv / 0.4)
 
 
-def main():
+def trimmed_conversions(name, points):
+    """Trim at 27 C, then convert each (dV, run length) through VTINJ from the corner's column
+    reset level on the same die; a conversion that overflows fails."""
     level = reset_level(os.environ.get("SIGNOFF_CORNER"))
     words, trimmed = conversion.trim_words()
-    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS], ts=words.ts, to=words.to,
+    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in points], ts=words.ts, to=words.to,
                            level=level)
-    results, _ = conversion.convert("gain", plan, trimmed=trimmed)
-    codes = [result.code for result in results]
+    results, _ = conversion.convert(name, plan, trimmed=trimmed)
     if any(result.overflow for result in results):
-        raise spice.SimulationError(f"a conversion overflowed: codes {codes}")
+        raise spice.SimulationError(f"a conversion overflowed: codes {[result.code for result in results]}")
+    return level, results
+
+
+def main():
+    level, results = trimmed_conversions("gain", POINTS)
+    codes = [result.code for result in results]
     zero, full = codes[0], codes[-1]
     spice.figure("column_reset_v", level)
     spice.figure("code_0mv", zero)

@@ -1,9 +1,7 @@
 """Transistor linearity near zero after the 27 C trim, through the inject path (schematic)."""
 
-import os
-
-from . import conversion, spice
-from .gain import reset_level
+from . import spice
+from .gain import trimmed_conversions
 
 # dV in V and the run that it needs
 POINTS = [(0.0, 128), (0.006, 128), (0.0125, 128), (0.025, 128), (0.0375, 256), (0.075, 256), (0.150, 512),
@@ -22,13 +20,7 @@ def bow_lsb(zero, top, top_dv, dv, value):
 
 
 def main():
-    level = reset_level(os.environ.get("SIGNOFF_CORNER"))
-    words, trimmed = conversion.trim_words()
-    plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS], ts=words.ts, to=words.to,
-                           level=level)
-    results, _ = conversion.convert("linearity", plan, trimmed=trimmed)
-    if any(result.overflow for result in results):
-        raise spice.SimulationError(f"a conversion overflowed: codes {[result.code for result in results]}")
+    _, results = trimmed_conversions("linearity", POINTS)
     codes = [result.code for result in results]
     crossings = [result.crossing for result in results]
     top_dv = POINTS[-1][0]
