@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and again after a second reading of
-the plan. Each row below is a failing case that the reviewers could show, with the fix
-that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
+the plan. Each row below is a failing case that was shown on paper or in simulation, with
+the fix that the design now carries and the bench or run that covers it. Rows C1 to C5 come from
 the second reading; they were worked on paper first and then simulated as the last column
 says. Rows D1 to D4 were found in simulation; D1 changed two blocks' ports, so both went
 through the same review. Rows L1 to L9 come from the review of the first channel on the

@@ -48,7 +48,7 @@ def antenna_violations(log, report):
     return count
 
 
-def drc_violations(text):
+def drc_violations(text, design):
     """KLayout's DRC markers as (counted, chip_density): the block's own count and the density rules left to the chip."""
     try:
         root = ElementTree.fromstring(text)
@@ -56,8 +56,17 @@ def drc_violations(text):
         raise ReportError(f"the DRC report is not XML: {error}") from None
     if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
         raise ReportError("the DRC report is not a KLayout report database")
+    top = (root.findtext("top-cell") or "").strip()
+    if top != design:
+        raise ReportError(f"the DRC report is of the cell {top!r}, not {design!r}")
+    deck = root.findtext("generator") or ""
+    if not re.search(r"sg13g2\w*\.lydrc", deck):
+        raise ReportError(f"the DRC report comes from another deck: {deck.strip()[:80]!r}")
     rules = {category.findtext("name"): category.findtext("description") or ""
              for category in root.iter("category")}
+    # the kit's deck lists every rule it ran, markers or not
+    if not rules:
+        raise ReportError("the DRC report lists no rule: the deck checked nothing")
     counted, density = 0, {}
     for item in root.find("items").iter("item"):
         name = (item.findtext("category") or "").strip().strip("'")
@@ -104,6 +113,70 @@ def unannotated(log):
         raise ReportError(f"the annotation report counts {match.group(1)} drivers and lists {len(pins)}")
     # The tree builder's dummy loads balance a leaf's load and drive no net.
     return [pin for pin in pins if not re.fullmatch(r"clkload\d+/\w+", pin)]
+
+
+def section(log, name):
+    """The lines between 'bioslope NAME begin' and 'bioslope NAME end' of a timing log."""
+    match = re.search(rf"^bioslope {name} begin\n(.*?)^bioslope {name} end$", log, re.M | re.S)
+    if not match:
+        raise ReportError(f"the timing log has no {name} section")
+    return match.group(1).splitlines()
+
+
+def rc_factor(log, wanted):
+    """Fail unless the corner's parasitics were scaled by WANTED."""
+    found = re.findall(r"^bioslope rc_factor (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise ReportError(f"the timing log has {len(found)} rc_factor lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ReportError(f"the rc_factor {found[0]!r} is not a number") from None
+    if abs(value - wanted) > 1e-9:
+        raise ReportError(f"the parasitics were scaled by {value}, not {wanted}")
+    return value
+
+
+# check_setup's findings that a constraint may leave on purpose
+SETUP_FINDINGS = {
+    r"input ports? missing set_input_delay": "inputs",
+    r"unconstrained endpoints?": "endpoints",
+}
+
+
+def setup_checks(log, endpoints, inputs):
+    """check_setup -verbose: fail on any finding other than the listed unconstrained endpoints
+    and inputs without an input delay."""
+    allowed = {"endpoints": set(endpoints), "inputs": set(inputs)}
+    lines = section(log, "checks")
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        index += 1
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"Warning: There (?:is|are) (\d+) (.+)\.", line.strip())
+        if not match:
+            raise ReportError(f"check_setup says: {line.strip()[:80]}")
+        kind = next((name for pattern, name in SETUP_FINDINGS.items() if re.fullmatch(pattern, match.group(2))), None)
+        if kind is None:
+            raise ReportError(f"check_setup finds {match.group(1)} {match.group(2)}")
+        names = []
+        while index < len(lines) and lines[index][:1] in (" ", "\t") and lines[index].strip():
+            names.append(lines[index].strip())
+            index += 1
+        if len(names) != int(match.group(1)):
+            raise ReportError(f"check_setup counts {match.group(1)} {match.group(2)} and lists {len(names)}")
+        extra = [name for name in names if name not in allowed[kind]]
+        if extra:
+            raise ReportError(f"check_setup finds {match.group(2)} beyond the listed ones: {' '.join(extra[:5])}")
+
+
+def violators(log):
+    """report_check_types -violators prints nothing on a clean design: any line in its section fails."""
+    found = [line.strip() for line in section(log, "violators") if line.strip()]
+    if found:
+        raise ReportError(f"slew, capacitance, fanout or pulse width violated: {' | '.join(found[:4])}")
 
 
 def worst(slacks):

@@ -15,6 +15,13 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "bioslope_logic"
 LIBRARIES = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+# max RC at the slow corner and min RC at the fast one, about 11 % from the nominal rules as IHP's flow carries them
+RC_FACTOR = {"slow": 1.12, "fast": 0.88}
+RCX_RULES = "IHP_rcx_patterns.rules"
+# The synchroniser's first flop samples the asynchronous CMP, whose input carries only a
+# max-delay bound (flow/constraint.sdc), so its D pin has no clocked check.
+ALLOWED_UNCONSTRAINED = {"cmp_synchroniser.first$_DFF_PN0_/D"}
+ALLOWED_NO_INPUT_DELAY = {"cmp"}
 FLOW_MINUTES = 20
 TIMING_MINUTES = 5
 
@@ -72,9 +79,11 @@ def time_corner(corner, results, folder):
     env = dict(environment(),
                BIOSLOPE_LIB=str(flow_home() / "platforms" / PLATFORM / "lib" / LIBRARIES[corner]),
                BIOSLOPE_ODB=str(results / "6_final.odb"),
-               BIOSLOPE_SPEF=str(results / "6_final.spef"),
+               BIOSLOPE_SPEF=str(folder / f"{corner}.spef"),
+               BIOSLOPE_RCX_RULES=str(flow_home() / "platforms" / PLATFORM / RCX_RULES),
+               BIOSLOPE_RC_FACTOR=str(RC_FACTOR[corner]),
                BIOSLOPE_SDC=str(ROOT / "flow" / "constraint.sdc"))
-    for name in ("BIOSLOPE_LIB", "BIOSLOPE_ODB", "BIOSLOPE_SPEF"):
+    for name in ("BIOSLOPE_LIB", "BIOSLOPE_ODB", "BIOSLOPE_RCX_RULES"):
         if not Path(env[name]).is_file():
             fail(f"{env[name]} is missing")
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "slack.tcl")]
@@ -90,6 +99,9 @@ def time_corner(corner, results, folder):
     missing = reports.unannotated(text)
     if missing:
         fail(f"{len(missing)} drivers have no parasitics at the {corner} corner: {' '.join(missing[:5])}")
+    reports.rc_factor(text, RC_FACTOR[corner])
+    reports.setup_checks(text, ALLOWED_UNCONSTRAINED, ALLOWED_NO_INPUT_DELAY)
+    reports.violators(text)
     return reports.timing(text)
 
 
@@ -106,7 +118,7 @@ def main():
         route_log = read(logs / "5_2_route.log")
         routing = reports.route_violations(read(flow_reports / "5_route_drc.rpt"), route_log)
         antenna = reports.antenna_violations(route_log, read(flow_reports / "drt_antennas.log"))
-        drc, density = reports.drc_violations(read(flow_reports / "6_drc.lyrdb"))
+        drc, density = reports.drc_violations(read(flow_reports / "6_drc.lyrdb"), DESIGN)
     except reports.ReportError as error:
         fail(str(error))
     print(f"* routing {routing}, antenna {antenna}, DRC {drc}")

@@ -8,7 +8,7 @@ GDS. One command does it, and it is also the `flow` bench of `signoff/bioslope.t
     signoff sim signoff/bioslope.toml flow --out build/h-flow/flow
 
 The script empties `build/flow/`, runs the flow there (`make finish drc` against the
-Makefile in `$FLOW_HOME`, default `/opt/orfs/flow`), reads the flow's own routing and DRC
+Makefile in `$FLOW_HOME`), reads the flow's own routing and DRC
 reports, and then times the routed block itself at the slow and the fast corner, one corner
 to an openroad session. It prints three figures:
 
@@ -18,8 +18,21 @@ to an openroad session. It prints three figures:
 | `flow.slack_slow_ns` | worst setup or hold slack at the slow corner (1.08 V, 125 C) |
 | `flow.slack_fast_ns` | worst setup or hold slack at the fast corner (1.32 V, -40 C) |
 
-A report that is missing or that cannot be read stops the bench with an error, and so does a
-timing log with no timed path or a net with no parasitics. `NUM_CORES` sets the flow's
+Each corner extracts the routed block with the platform's OpenRCX rules and scales the
+result, resistance and capacitance alike, by 1.12 at the slow corner (max RC) and by 0.88 at
+the fast one (min RC). The kit's rules are nominal only, and IHP's flow carries its RC corners
+about 11 % from nominal.
+
+A report that is missing or that cannot be read stops the bench with an error, and so do
+these:
+
+- a KLayout report that is of another cell, comes from another deck, or lists no rule;
+- a timing log with no timed path, a net with no parasitics, or an RC scale other than the
+  corner's;
+- any line of `report_check_types -violators` (slew, capacitance, fanout, pulse width);
+- any finding of `check_setup -verbose` other than the one unconstrained endpoint and the one
+  input without an input delay that the constraints below leave on purpose (the first
+  synchroniser flop's D pin and `cmp`). `NUM_CORES` sets the flow's
 threads (default: 4, or fewer where the machine has fewer).
 
 ## Constraints
@@ -59,15 +72,18 @@ all the same and shows up in the setup slack.
 
 ## Results
 
-A run on 2 cores took 113 s of wall time and 140 s of CPU time.
+The run above took 102 s of wall time and 136 s of CPU time on 4 of 8 cores.
 
 | result | value |
 |---|---|
 | die | 179.6 um square, 522 cells, 8,767 um² of cells (44 % of the core) |
 | registers | 78 `sg13g2_dfrbpq_1` |
 | routing, antenna and DRC violations | 0 |
-| slow corner | setup 0.710 ns (`cmp` path delay), hold 0.305 ns |
-| fast corner | setup 0.884 ns (`cmp` path delay), hold 0.097 ns |
+| slow corner, max RC | setup 0.709 ns (`cmp` path delay), hold 0.312 ns |
+| fast corner, min RC | setup 0.884 ns (`cmp` path delay), hold 0.094 ns |
+
+The corner figures come from `signoff sim signoff/bioslope.toml flow` on the tree of this
+change (RTL as in 5e105df, 2026-12-23).
 
 ## What the figures leave out
 
@@ -76,8 +92,6 @@ A run on 2 cores took 113 s of wall time and 140 s of CPU time.
   coverage ratios over 800 um by 800 um) are not counted, since they hold over a whole chip
   after its fill. A block of 180 um on its own fails all 15 of them. The script names each
   one that it left out on a note line.
-- Both corners use the flow's nominal OpenRCX extraction. The 5 % net derate is the only
-  widening of wire delay.
-- Pulse width and the slew, capacitance and fanout limits are printed in the timing logs
-  but are not part of the figures.
+- The RC corners scale one nominal extraction. They do not model a layer's thickness moving
+  apart from its neighbours'.
 - The flow's LVS fails as installed and is not run.
