@@ -117,7 +117,7 @@ plots: $(VENV)/.matplotlib
 table:
 	@$(VENV)/bin/python doc/plots/corners.py $(RUN)
 
-# transistor linearity near zero after trim, at tt and ss_cold
+# transistor linearity near zero after trim, at tt, ss_cold and ff_hot
 .PHONY: linearity
 linearity: all
-	signoff sim benches/sweeps/linearity.toml linearity --corner tt,ss_cold -j 2 --out build/linearity
+	signoff sim benches/sweeps/linearity.toml linearity --corner tt,ss_cold,ff_hot -j 2 --out build/linearity

@@ -10,17 +10,7 @@ package bioslope_model_pkg;
 
     localparam real PERIOD_NS    = 5.0;
     localparam int  SLOPE_BASE   = 124;
-    localparam int  POINTS       = 4;
-
-    // dV of the four points in mV
-    function automatic real point_mv(input int k);
-        case (k)
-            0: return 0.0;
-            1: return 75.0;
-            2: return 150.0;
-            default: return 400.0;
-        endcase
-    endfunction
+    localparam int  MAX_POINTS   = 32;
 
     // INN slope per slope unit, I_RAMP = I_u (124 + TS)
     real slope_unit_uv_ns;
@@ -28,38 +18,48 @@ package bioslope_model_pkg;
     real pedestal_base_periods, pedestal_step_periods;
     // comparator: it trips offset/S past the crossing and answers delay later
     real comparator_offset_mv, comparator_delay_ns;
-    // at each point of dV: the stores' difference less dV, the input pair's kick on INP
-    // at the crossing, and what the straight ramp leaves over (its bow)
-    real store_mv [POINTS];
-    real kick_mv [POINTS];
-    real bow_mv [POINTS];
+    // at each fitted level of dV, in rising order: the stores' difference less dV, the input
+    // pair's kick on INP at the crossing, and what the straight ramp leaves over (its bow)
+    int  points = 0;
+    int  point_mv [MAX_POINTS];
+    real store_mv [MAX_POINTS];
+    real kick_mv [MAX_POINTS];
+    real bow_mv [MAX_POINTS];
 
     bit loaded = 0;
 
-    function automatic real interpolate(input real x, input real y0, input real y1, input real y2, input real y3);
+    localparam int STORE = 0, KICK = 1, BOW = 2;
+
+    function automatic real term(input int which, input int k);
+        case (which)
+            STORE: return store_mv[k];
+            KICK: return kick_mv[k];
+            default: return bow_mv[k];
+        endcase
+    endfunction
+
+    // linear between the fitted levels, extended along the end segments beyond them
+    function automatic real interpolate(input int which, input real x);
         real low, high;
         int k;
         k = 0;
-        while (k < POINTS - 2 && x > point_mv(k + 1))
+        while (k < points - 2 && x > point_mv[k + 1])
             k = k + 1;
-        case (k)
-            0: begin low = y0; high = y1; end
-            1: begin low = y1; high = y2; end
-            default: begin low = y2; high = y3; end
-        endcase
-        return low + (high - low) * (x - point_mv(k)) / (point_mv(k + 1) - point_mv(k));
+        low = term(which, k);
+        high = term(which, k + 1);
+        return low + (high - low) * (x - point_mv[k]) / (point_mv[k + 1] - point_mv[k]);
     endfunction
 
     function automatic real store_error_mv(input real dv_mv);
-        return interpolate(dv_mv, store_mv[0], store_mv[1], store_mv[2], store_mv[3]);
+        return interpolate(STORE, dv_mv);
     endfunction
 
     function automatic real kick_on_inp_mv(input real dv_mv);
-        return interpolate(dv_mv, kick_mv[0], kick_mv[1], kick_mv[2], kick_mv[3]);
+        return interpolate(KICK, dv_mv);
     endfunction
 
     function automatic real ramp_bow_mv(input real dv_mv);
-        return interpolate(dv_mv, bow_mv[0], bow_mv[1], bow_mv[2], bow_mv[3]);
+        return interpolate(BOW, dv_mv);
     endfunction
 
     // INN slope in uV/ns
@@ -110,36 +110,57 @@ package bioslope_model_pkg;
         return periods >= run_length ? run_length - 1 : periods;
     endfunction
 
-    // parameter file: one "name = value" a line, # starts a comment line
-    localparam int NAMES = 5 + 3 * POINTS;
+    // parameter file: one "name = value" a line, # starts a comment line. The level terms
+    // are store_N_mv, kick_N_mv and bow_N_mv at each fitted level of N mV.
+    localparam int FIXED = 5;
 
-    function automatic string parameter_name(input int index);
+    function automatic string fixed_name(input int index);
         case (index)
             0: return "slope_unit_uv_ns";
             1: return "pedestal_base_periods";
             2: return "pedestal_step_periods";
             3: return "comparator_offset_mv";
-            4: return "comparator_delay_ns";
-            default: begin
-                index = index - 5;
-                case (index / POINTS)
-                    0: return $sformatf("store_%0d_mv", int'(point_mv(index % POINTS)));
-                    1: return $sformatf("kick_%0d_mv", int'(point_mv(index % POINTS)));
-                    default: return $sformatf("bow_%0d_mv", int'(point_mv(index % POINTS)));
-                endcase
-            end
+            default: return "comparator_delay_ns";
         endcase
     endfunction
 
-    task automatic load(input string path);
-        int file, count, index, found;
-        string line, name, equals, extra;
-        real value;
-        real values [NAMES];
-        bit seen [NAMES];
+    // the level of a level term's name in mV, or -1 for another name
+    function automatic int level_of(input string name, input string prefix);
+        string digits;
+        int k, level;
+        if (name.len() <= prefix.len() + 3 || name.substr(0, prefix.len() - 1) != prefix
+                || name.substr(name.len() - 3, name.len() - 1) != "_mv")
+            return -1;
+        digits = name.substr(prefix.len(), name.len() - 4);
+        if (digits.len() > 6)
+            return -1;
+        level = 0;
+        for (k = 0; k < digits.len(); k++) begin
+            if (digits[k] < "0" || digits[k] > "9")
+                return -1;
+            level = level * 10 + (digits[k] - "0");
+        end
+        return level;
+    endfunction
 
-        for (index = 0; index < NAMES; index++)
-            seen[index] = 0;
+    task automatic load(input string path);
+        int file, count, index, which, level, found, k;
+        string line, name, equals, extra;
+        string prefixes [3];
+        real value, swap;
+        real fixed [FIXED];
+        bit fixed_seen [FIXED];
+        bit term_seen [MAX_POINTS][3];
+
+        prefixes[STORE] = "store_";
+        prefixes[KICK] = "kick_";
+        prefixes[BOW] = "bow_";
+        points = 0;
+        for (index = 0; index < FIXED; index++)
+            fixed_seen[index] = 0;
+        for (index = 0; index < MAX_POINTS; index++)
+            for (which = 0; which < 3; which++)
+                term_seen[index][which] = 0;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -156,33 +177,74 @@ package bioslope_model_pkg;
             count = $sscanf(line, "%s %s %f %s", name, equals, value, extra);
             if (count != 3 || equals != "=" || value != value)
                 $fatal(1, "model parameters: %s: unread line: %s", path, line);
+
             found = -1;
-            for (index = 0; index < NAMES; index++)
-                if (name == parameter_name(index))
+            for (index = 0; index < FIXED; index++)
+                if (name == fixed_name(index))
                     found = index;
-            if (found < 0)
+            if (found >= 0) begin
+                if (fixed_seen[found])
+                    $fatal(1, "model parameters: %s: %s is given twice", path, name);
+                fixed_seen[found] = 1;
+                fixed[found] = value;
+                continue;
+            end
+
+            which = -1;
+            level = -1;
+            for (index = 0; index < 3; index++)
+                if (level_of(name, prefixes[index]) >= 0) begin
+                    which = index;
+                    level = level_of(name, prefixes[index]);
+                end
+            if (which < 0)
                 $fatal(1, "model parameters: %s: unknown parameter %s", path, name);
-            if (seen[found])
+            found = -1;
+            for (index = 0; index < points; index++)
+                if (point_mv[index] == level)
+                    found = index;
+            if (found < 0) begin
+                if (points == MAX_POINTS)
+                    $fatal(1, "model parameters: %s: more than %0d levels", path, MAX_POINTS);
+                found = points;
+                point_mv[found] = level;
+                points = points + 1;
+            end
+            if (term_seen[found][which])
                 $fatal(1, "model parameters: %s: %s is given twice", path, name);
-            seen[found] = 1;
-            values[found] = value;
+            term_seen[found][which] = 1;
+            case (which)
+                STORE: store_mv[found] = value;
+                KICK: kick_mv[found] = value;
+                default: bow_mv[found] = value;
+            endcase
         end
         $fclose(file);
 
-        for (index = 0; index < NAMES; index++)
-            if (!seen[index])
-                $fatal(1, "model parameters: %s: %s is missing", path, parameter_name(index));
+        for (index = 0; index < FIXED; index++)
+            if (!fixed_seen[index])
+                $fatal(1, "model parameters: %s: %s is missing", path, fixed_name(index));
+        for (index = 0; index < points; index++)
+            for (which = 0; which < 3; which++)
+                if (!term_seen[index][which])
+                    $fatal(1, "model parameters: %s: %s%0d_mv is missing", path, prefixes[which], point_mv[index]);
+        if (points < 2)
+            $fatal(1, "model parameters: %s: level terms at %0d levels, two or more needed", path, points);
 
-        slope_unit_uv_ns      = values[0];
-        pedestal_base_periods = values[1];
-        pedestal_step_periods = values[2];
-        comparator_offset_mv  = values[3];
-        comparator_delay_ns   = values[4];
-        for (index = 0; index < POINTS; index++) begin
-            store_mv[index] = values[5 + index];
-            kick_mv[index]  = values[5 + POINTS + index];
-            bow_mv[index]   = values[5 + 2 * POINTS + index];
-        end
+        // levels in rising order
+        for (index = 1; index < points; index++)
+            for (k = index; k > 0 && point_mv[k - 1] > point_mv[k]; k--) begin
+                level = point_mv[k]; point_mv[k] = point_mv[k - 1]; point_mv[k - 1] = level;
+                swap = store_mv[k]; store_mv[k] = store_mv[k - 1]; store_mv[k - 1] = swap;
+                swap = kick_mv[k]; kick_mv[k] = kick_mv[k - 1]; kick_mv[k - 1] = swap;
+                swap = bow_mv[k]; bow_mv[k] = bow_mv[k - 1]; bow_mv[k - 1] = swap;
+            end
+
+        slope_unit_uv_ns      = fixed[0];
+        pedestal_base_periods = fixed[1];
+        pedestal_step_periods = fixed[2];
+        comparator_offset_mv  = fixed[3];
+        comparator_delay_ns   = fixed[4];
         if (slope_unit_uv_ns <= 0)
             $fatal(1, "model parameters: %s: slope_unit_uv_ns must be positive", path);
         loaded = 1;

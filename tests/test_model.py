@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
 TRUTH = {"slope_unit_uv_ns": 0.48, "pedestal_base_periods": 0.6, "pedestal_step_periods": 2.06,
          "comparator_offset_mv": 0.3, "comparator_delay_ns": 14.0}
-STORE = {0: -0.3, 75: -4.7, 150: -8.0, 400: -11.0}
-KICK = {0: -0.4, 75: -3.8, 150: -6.1, 400: -7.8}
-BOW = {0: 0.05, 75: -0.1, 150: -0.3, 400: -1.6}
+STORE = {0: -0.3, 25: -1.9, 50: -3.4, 75: -4.7, 110: -6.5, 150: -8.0, 200: -9.1, 275: -10.1, 400: -11.0}
+KICK = {0: -0.4, 25: -1.5, 50: -2.7, 75: -3.8, 110: -5.1, 150: -6.1, 200: -6.8, 275: -7.3, 400: -7.8}
+BOW = {0: 0.05, 25: 0.0, 50: -0.05, 75: -0.1, 110: -0.2, 150: -0.3, 200: -0.5, 275: -0.9, 400: -1.6}
 
 
 def _measures(truth=TRUTH, store=STORE, kick=KICK, bow=BOW):

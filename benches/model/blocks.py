@@ -2,7 +2,9 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import os
+import re
 from pathlib import Path
 
 from benches import spice
@@ -11,8 +13,10 @@ from benches.comparator.levels import column_levels
 PERIOD = 5e-9
 SLOPE_BASE = 124
 NOMINAL_SLOPE = 0.4 / 1024 / PERIOD * 1e-6      # mV/ns at TS = 32 by design
-POINTS_MV = (0, 75, 150, 400)
-WORKERS = 3
+POINTS_MV = (0, 25, 50, 75, 110, 150, 200, 275, 400)
+WORKERS = 2
+LSB_MV = 400 / 1024
+INJECT_LEVEL = 1.4                               # the tester's reset level on VTINJ during trim
 
 # conversion timing from the start of the transient, in s, as the sequencer runs it
 SHS_OPEN = 150e-9
@@ -38,17 +42,37 @@ class Front:
 
 
 # Fronts that switch at different times force each other's time steps, so each deck
-# holds two at most and the long 400 mV ramp runs alone.
+# holds two at most and the long ramps run alone. The levels leave out 250, 300 and 325 mV,
+# where the agree bench checks the model against the transistors.
 DECKS = {
-    "levels": [Front("l0", 0, own_slope=False), Front("l75", 75)],
+    "low": [Front("l0", 0, own_slope=False), Front("l25", 25, own_slope=False)],
+    "levels": [Front("l50", 50, own_slope=False), Front("l75", 75)],
     "slopes": [Front("s0", 75, ts=0), Front("s63", 75, ts=63)],
     "pedestals": [Front("p0", 75, to=0), Front("p31", 75, to=31)],
-    "mid": [Front("l150", 150)],
+    "mid": [Front("l110", 110), Front("l150", 150)],
+    "l200": [Front("l200", 200)],
+    "l275": [Front("l275", 275)],
     "far": [Front("l400", 400)],
 }
+# The trim reads at 0 and 300 mV alone, where the model interpolates from the levels at
+# 0 mV and at 275 and 400 mV, so the trim's own set leaves the middle levels out.
+TRIM_DECKS = ("low", "levels", "slopes", "pedestals", "l275", "far")
 SLOPE_FRONTS = ("s0", "l75", "s63")
 PEDESTAL_FRONTS = ("p0", "l75", "p31")
-LEVEL_FRONTS = {0: "l0", 75: "l75", 150: "l150", 400: "l400"}
+LEVEL_FRONTS = {point: f"l{point}" for point in POINTS_MV}
+
+# Bounds on the fit-quality figures. The slope and pedestal trims rest on the sink being
+# linear in 124 + TS and the pedestal in TO, and a 3-point line that misses its middle point
+# by half an LSB would already move a trimmed zero code by one. The knot figure is the
+# error at each inner level if it were left out and interpolated from its neighbours: past
+# 0.5 LSB the levels are too far apart for straight segments between them.
+BOUNDS = {
+    "slope_fit_pct": 0.5,
+    "pedestal_fit_lsb": 0.5,
+    "pedestal_scale_fit_lsb": 0.5,
+    "comparator_fit_ns": 0.5,
+    "knot_error_lsb": 0.5,
+}
 
 
 def bits(word, width):
@@ -144,14 +168,17 @@ def body(fronts, reset_level):
     return "\n".join(lines)
 
 
-def simulate(reset_level, workers=WORKERS):
-    """Run the decks in parallel and return every front's measures."""
+def simulate(reset_level, workers=WORKERS, nominal=False, decks=tuple(DECKS)):
+    """Run the decks in parallel and return every front's measures; nominal runs them at the trim's 27 C and supplies."""
+    prefix = "model_trim" if nominal else "model"
+
     def one(deck):
         fronts = DECKS[deck]
-        return spice.run(f"model_{deck}", f"model blocks {deck}: rampgen, storage and comparator", body(fronts, reset_level))
+        return spice.run(f"{prefix}_{deck}", f"model blocks {deck}: rampgen, storage and comparator",
+                         body(fronts, reset_level), nominal=nominal)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, sorted(DECKS, key=lambda deck: -stop_time(DECKS[deck]))))
+        results = list(pool.map(one, sorted(decks, key=lambda deck: -stop_time(DECKS[deck]))))
     values = {}
     for found in results:
         values.update(found)
@@ -179,9 +206,29 @@ def fit(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
-def parameters(values, fronts=None):
-    """Model parameters from the fronts' measures (times in s, levels in V)."""
-    fronts = {front.name: front for deck in DECKS.values() for front in deck} if fronts is None else fronts
+def residual(xs, ys):
+    """The largest distance of a point from the least-squares line through all of them."""
+    slope, intercept = fit(xs, ys)
+    return max(abs(y - (slope * x + intercept)) for x, y in zip(xs, ys))
+
+
+def knot_error(levels, terms):
+    """The largest error at an inner level if it were interpolated from its two neighbours, in the unit of terms."""
+    if len(levels) != len(terms) or len(levels) < 3:
+        raise ValueError("the knot figure needs three or more levels, each with its term")
+    worst = 0.0
+    for low, middle, high, below, term, above in zip(levels, levels[1:], levels[2:], terms, terms[1:], terms[2:]):
+        if not low < middle < high:
+            raise ValueError(f"the levels do not rise at {low}, {middle}, {high}")
+        worst = max(worst, abs(term - (below + (above - below) * (middle - low) / (high - low))))
+    return worst
+
+
+def parameters(values, decks=tuple(DECKS)):
+    """Model parameters from the fronts' measures (times in s, levels in V), and the figures that check the fit.
+    The knot figure needs every level of POINTS_MV."""
+    fronts = {front.name: front for deck in decks for front in DECKS[deck]}
+    points = [point for point in POINTS_MV if LEVEL_FRONTS[point] in fronts]
     found = {name: measured(values, name) for name in fronts}
     window = (WINDOW[1] - WINDOW[0]) * 1e9
 
@@ -214,15 +261,18 @@ def parameters(values, fronts=None):
 
     # pedestal: its step from TO at TS = 32, then its whole size from its scaling with the slope
     period = PERIOD * 1e9
-    step_mv, _ = fit([fronts[name].to for name in PEDESTAL_FRONTS], [difference[name] for name in PEDESTAL_FRONTS])
+    pedestal_points = ([fronts[name].to for name in PEDESTAL_FRONTS], [difference[name] for name in PEDESTAL_FRONTS])
+    step_mv, _ = fit(*pedestal_points)
     step = step_mv / (slope["l75"] * period)
-    size, fixed = fit([slope[name] * period for name in SLOPE_FRONTS], [difference[name] for name in SLOPE_FRONTS])
+    scale_points = ([slope[name] * period for name in SLOPE_FRONTS], [difference[name] for name in SLOPE_FRONTS])
+    size, fixed = fit(*scale_points)
     to = fronts["l75"].to
     base = size - step * to
 
     # comparator: the time from the zero crossing to CMP goes as offset / S + delay
-    offset, delay = fit([1 / slope[name] for name in SLOPE_FRONTS],
-                        [(found[name]["tout"] - found[name]["t0"]) * 1e9 for name in SLOPE_FRONTS])
+    comparator_points = ([1 / slope[name] for name in SLOPE_FRONTS],
+                         [(found[name]["tout"] - found[name]["t0"]) * 1e9 for name in SLOPE_FRONTS])
+    offset, delay = fit(*comparator_points)
 
     result = {
         "slope_unit_uv_ns": unit * 1e3,
@@ -235,7 +285,7 @@ def parameters(values, fronts=None):
     # TS = 32 and TO = 16. INN's slope itself moves with the level (the input pair's gate
     # capacitance changes as one side turns off), and that goes into the bow.
     fixed_error = fixed - fronts["l75"].dv_mv
-    for point in POINTS_MV:
+    for point in points:
         name = LEVEL_FRONTS[point]
         line = unit * (SLOPE_BASE + fronts[name].ts)
         pedestal = line * period * (base + step * fronts[name].to)
@@ -246,28 +296,95 @@ def parameters(values, fronts=None):
         result[f"store_{point}_mv"] = store
         result[f"kick_{point}_mv"] = kick
         result[f"bow_{point}_mv"] = bow
-    checks = {"slope_fit_pct": slope_fit_pct, "store_fixed_mv": fixed_error,
-              "slope_ts32_uv_ns": slope["l75"] * 1e3,
-              "delay_75mv_ns": (found["l75"]["tout"] - found["l75"]["t0"]) * 1e9}
+    checks = {"slope_fit_pct": slope_fit_pct,
+              "pedestal_fit_lsb": residual(*pedestal_points) / LSB_MV,
+              "pedestal_scale_fit_lsb": residual(*scale_points) / LSB_MV,
+              "comparator_fit_ns": residual(*comparator_points)}
+    if points == list(POINTS_MV):
+        # what each level adds to the crossing
+        terms = [result[f"store_{point}_mv"] - result[f"kick_{point}_mv"] + result[f"bow_{point}_mv"] for point in points]
+        checks["knot_error_lsb"] = knot_error(points, terms) / LSB_MV
+    checks.update({"store_fixed_mv": fixed_error,
+                   "slope_ts32_uv_ns": slope["l75"] * 1e3,
+                   "delay_75mv_ns": (found["l75"]["tout"] - found["l75"]["t0"]) * 1e9})
     return result, checks
 
 
+FIXED = ("slope_unit_uv_ns", "pedestal_base_periods", "pedestal_step_periods", "comparator_offset_mv",
+         "comparator_delay_ns")
+TERMS = ("store", "kick", "bow")
+
+
 def write(parameters_found, path, corner):
+    """The model's parameter file; a missing, extra or non-finite parameter raises and writes nothing."""
+    names = set(parameters_found)
+    if missing := [name for name in FIXED if name not in names]:
+        raise ValueError(f"no {', '.join(missing)} to write")
+    levels = set()
+    for name in names - set(FIXED):
+        match = re.fullmatch(r"(store|kick|bow)_(\d+)_mv", name)
+        if not match:
+            raise ValueError(f"unknown model parameter {name}")
+        levels.add(int(match.group(2)))
+    if len(levels) < 2:
+        raise ValueError(f"level terms at {len(levels)} levels, two or more needed")
+    if missing := [f"{term}_{level}_mv" for level in sorted(levels) for term in TERMS
+                   if f"{term}_{level}_mv" not in names]:
+        raise ValueError(f"no {', '.join(missing)} to write")
+    for name, value in parameters_found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number: {value!r}")
+    if parameters_found["slope_unit_uv_ns"] <= 0:
+        raise ValueError("slope_unit_uv_ns must be positive")
+    ordered = list(FIXED) + [f"{term}_{level}_mv" for term in TERMS for level in sorted(levels)]
     lines = [f"# model parameters from the block simulations at {corner} (written by benches.model.blocks)"]
-    lines += [f"{name} = {value:.9g}" for name, value in parameters_found.items()]
+    lines += [f"{name} = {parameters_found[name]:.9g}" for name in ordered]
     path.write_text("\n".join(lines) + "\n")
 
 
-def characterise(workers=WORKERS):
-    """Simulate the blocks at the run's corner and write the model's parameter file; returns its path."""
-    corner = os.environ["SIGNOFF_CORNER"]
+def judge(checks, bounds=BOUNDS, skip=()):
+    """Fail when a fit-quality figure is missing, not a number or beyond its bound."""
+    beyond = []
+    for name, bound in bounds.items():
+        if name in skip:
+            continue
+        value = checks.get(name)
+        if value is None or not math.isfinite(value):
+            raise spice.SimulationError(f"fit-quality figure {name} is {value!r}")
+        if abs(value) > bound:
+            beyond.append(f"{name} = {value:.3g} (bound {bound:g})")
+    if beyond:
+        raise spice.SimulationError("the model's fit is out of bounds: " + "; ".join(beyond))
+
+
+def trim_condition():
+    """True when the run's corner is the trim's own condition: 27 C, 3.3 V and 1.2 V."""
+    wanted = {"SIGNOFF_TEMP": 27.0, "SIGNOFF_VDD": 3.3, "SIGNOFF_VDDL": 1.2}
     try:
-        reset_level = column_levels(corner)[0]
-    except ValueError as error:
-        raise spice.SimulationError(str(error)) from None
-    found, checks = parameters(simulate(reset_level, workers))
+        return all(abs(float(os.environ[name]) - value) < 1e-9 for name, value in wanted.items())
+    except (KeyError, ValueError) as error:
+        raise spice.SimulationError(f"the corner's conditions do not read: {error}") from None
+
+
+def characterise(workers=WORKERS, trim=False):
+    """Simulate the blocks and write the model's parameter file; returns its path.
+
+    By default at the run's corner and its column's reset level. With trim, at the corner's
+    process at 27 C and nominal supplies with VTINJ's reset level of 1.4 V, as the tester trims."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    if trim:
+        reset_level, label, prefix = INJECT_LEVEL, f"{corner} process, 27 C and nominal supplies", "model_trim"
+    else:
+        try:
+            reset_level = column_levels(corner)[0]
+        except ValueError as error:
+            raise spice.SimulationError(str(error)) from None
+        label, prefix = corner, "model"
+    decks = TRIM_DECKS if trim else tuple(DECKS)
+    found, checks = parameters(simulate(reset_level, workers, nominal=trim, decks=decks), decks)
     for name, value in {**found, **checks}.items():
-        spice.figure(f"model_{name}", value)
-    path = spice.folder() / "model.params"
-    write(found, path, corner)
+        spice.figure(f"{prefix}_{name}", value)
+    judge(checks, skip=("knot_error_lsb",) if trim else ())
+    path = spice.folder() / f"{prefix}.params"
+    write(found, path, label)
     return path

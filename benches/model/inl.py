@@ -14,7 +14,8 @@ SWEEP = range(-2, 1027)        # dV in LSB, one conversion each, past both ends 
 
 
 def trim_model(parameters):
-    """The production trim on the model: codes at 0 and 300 mV through VTINJ, then trim.solve."""
+    """The production trim on the model: codes at 0 and 300 mV through VTINJ, then trim.solve.
+    PARAMETERS should come from the blocks at the trim's condition (blocks.characterise(trim=True))."""
     readings = [icarus.Conversion(0.0, trim.procedure.READ_TS, trim.procedure.READ_TO, INJECT_LEVEL, 256, True),
                 icarus.Conversion(0.3, trim.procedure.READ_TS, trim.procedure.READ_TO, INJECT_LEVEL, 1088, True)]
     zero, high = icarus.run("model_trim", parameters, readings)
@@ -30,11 +31,38 @@ def sweep(parameters, words, level):
     return results
 
 
+def parameter_sets(workers=blocks.WORKERS):
+    """The model's parameters for the trim and for the corner's own conversions. At a corner that is
+    the trim's own condition one set serves both, fitted at the column's reset level."""
+    corner = blocks.characterise(workers)
+    if blocks.trim_condition():
+        return corner, corner
+    return blocks.characterise(workers, trim=True), corner
+
+
+def end_points(results):
+    """The codes whose transitions the end-point line joins: the first above zero input and the code at full scale."""
+    codes = {}
+    for result in results:
+        step = round(result.dv / LSB)
+        if abs(step * LSB - result.dv) > LSB * 1e-6:
+            raise ValueError(f"dV = {result.dv!r} V is not on the sweep's grid of {LSB:.6g} V")
+        codes[step] = result.code
+    if missing := [step for step in (0, 1024) if step not in codes]:
+        raise ValueError(f"no conversion at {', '.join(f'{step} LSB' for step in missing)}")
+    if any(result.overflow for result in results if 0 <= round(result.dv / LSB) <= 1024):
+        raise ValueError("a conversion within the input range overflowed")
+    low, high = codes[0] + 1, codes[1024]
+    if high - low < 2:
+        raise ValueError(f"the code at full scale ({high}) is not above the code at zero input ({low - 1})")
+    return low, high, codes
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     level = column_levels(corner)[0]
-    parameters = blocks.characterise()
-    words, trim_zero, trim_high = trim_model(parameters)
+    trim_parameters, parameters = parameter_sets()
+    words, trim_zero, trim_high = trim_model(trim_parameters)
     spice.figure("trim_code_0mv", trim_zero)
     spice.figure("trim_code_300mv", trim_high)
     spice.figure("ts_word", words.ts)
@@ -44,8 +72,7 @@ def main():
     rising = [result for result in results if result.crossing_ns >= 0]
     levels = linearity.transitions([result.dv * 1e3 for result in rising], [result.crossing_ns for result in rising],
                                    PERIOD_NS)
-    codes = {round(result.dv / LSB): result.code for result in results}
-    low, high = codes[0] + 1, codes[1024]
+    low, high, codes = end_points(results)
     errors = linearity.inl(levels, low, high)
     worst, worst_code = linearity.peak(errors)
 
