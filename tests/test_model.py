@@ -199,3 +199,72 @@ def test_model_refuses_bad_parameters(tmp_path):
     assert done.returncode != 0 and "unread line" in done.stdout
     done = _run_model(tmp_path, tmp_path / "absent.params", "0 1.4 0.1 32 16 1088\n")
     assert done.returncode != 0 and "cannot open" in done.stdout
+
+
+# fit-quality figures and their bounds
+
+def test_residual_and_knot_known_answers():
+    # the line through (0, 0), (1, 1), (2, 0) is y = 1/3: the middle point lies 2/3 off it
+    assert blocks.residual([0, 1, 2], [0, 1, 0]) == pytest.approx(2 / 3)
+    assert blocks.residual([0, 1, 2], [0, 2, 4]) == pytest.approx(0, abs=1e-12)
+    assert blocks.knot_error([0, 1, 2], [0, 1, 0]) == pytest.approx(1)
+    assert blocks.knot_error([0, 1, 2], [0, -1, 0]) == pytest.approx(1)
+    # the worst inner level, whichever comes first
+    assert blocks.knot_error([0, 10, 20, 40], [0, 0.5, 0, 3]) == pytest.approx(4 / 3)
+    assert blocks.knot_error([0, 10, 20, 40], [0, 1.5, 0, -1]) == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="rise"):
+        blocks.knot_error([0, 20, 10], [0, 1, 0])
+    with pytest.raises(ValueError):
+        blocks.knot_error([0, 10], [0, 1])
+
+
+def test_knot_figure_from_the_fronts():
+    # straight level terms leave no knot error; a bow 0.39 mV off the line at 110 mV is 1 LSB
+    store = {point: -0.02 * point for point in STORE}
+    kick = {point: -0.01 * point for point in KICK}
+    bow = {point: 0.0 for point in BOW}
+    assert blocks.parameters(_measures(store=store, kick=kick, bow=bow))[1]["knot_error_lsb"] == pytest.approx(0, abs=1e-6)
+    bow[110] = 0.4 / 1024 * 1e3
+    assert blocks.parameters(_measures(store=store, kick=kick, bow=bow))[1]["knot_error_lsb"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_trim_set_leaves_out_the_middle_levels():
+    found, checks = blocks.parameters(_measures(), blocks.TRIM_DECKS)
+    assert "knot_error_lsb" not in checks
+    assert sorted(int(name.split("_")[1]) for name in found if name.startswith("store_")) == [0, 25, 50, 75, 275, 400]
+    for point in (0, 275, 400):
+        assert found[f"bow_{point}_mv"] == pytest.approx(BOW[point], abs=1e-6)
+
+
+def test_judge_passes_within_and_fails_beyond_its_bounds():
+    within = {name: bound * 0.9 for name, bound in blocks.BOUNDS.items()}
+    blocks.judge(within)
+    for name, bound in blocks.BOUNDS.items():
+        for sign in (1, -1):
+            with pytest.raises(spice.SimulationError, match=name):
+                blocks.judge({**within, name: sign * bound * 1.1})
+    with pytest.raises(spice.SimulationError, match="knot_error_lsb"):
+        blocks.judge({name: value for name, value in within.items() if name != "knot_error_lsb"})
+    blocks.judge({name: value for name, value in within.items() if name != "knot_error_lsb"}, skip=("knot_error_lsb",))
+    with pytest.raises(spice.SimulationError, match="nan"):
+        blocks.judge({**within, "slope_fit_pct": math.nan})
+
+
+def test_judge_fails_on_a_bent_pedestal():
+    values = _measures()
+    values["l75_inp_0"] -= 0.3e-3          # the middle pedestal point 0.3 mV high: 0.5 LSB off the line
+    _, checks = blocks.parameters(values)
+    assert checks["pedestal_fit_lsb"] > blocks.BOUNDS["pedestal_fit_lsb"]
+    with pytest.raises(spice.SimulationError, match="pedestal_fit_lsb"):
+        blocks.judge(checks)
+
+
+def test_trim_condition_reads_the_corner(monkeypatch):
+    for temp, vdd, vddl, wanted in (("27", "3.3", "1.2", True), ("85", "3.45", "1.32", False), ("27", "3.15", "1.2", False)):
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        monkeypatch.setenv("SIGNOFF_VDDL", vddl)
+        assert blocks.trim_condition() is wanted
+    monkeypatch.delenv("SIGNOFF_VDDL")
+    with pytest.raises(spice.SimulationError):
+        blocks.trim_condition()

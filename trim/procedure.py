@@ -42,7 +42,7 @@ def _code(value, label):
         raise TrimError(f"no code at {label}")
     if isinstance(value, str):
         text = value.strip()
-        if not text.isdigit():
+        if not (text.isascii() and text.isdigit()):
             raise TrimError(f"code at {label} is not a whole number: {value!r}")
         value = int(text)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value != int(value):

@@ -361,9 +361,10 @@ def trim_condition():
     """True when the run's corner is the trim's own condition: 27 C, 3.3 V and 1.2 V."""
     wanted = {"SIGNOFF_TEMP": 27.0, "SIGNOFF_VDD": 3.3, "SIGNOFF_VDDL": 1.2}
     try:
-        return all(abs(float(os.environ[name]) - value) < 1e-9 for name, value in wanted.items())
+        found = {name: float(os.environ[name]) for name in wanted}
     except (KeyError, ValueError) as error:
         raise spice.SimulationError(f"the corner's conditions do not read: {error}") from None
+    return all(abs(found[name] - value) < 1e-9 for name, value in wanted.items())
 
 
 def characterise(workers=WORKERS, trim=False):

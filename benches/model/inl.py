@@ -53,8 +53,9 @@ def end_points(results):
     if any(result.overflow for result in results if 0 <= round(result.dv / LSB) <= 1024):
         raise ValueError("a conversion within the input range overflowed")
     low, high = codes[0] + 1, codes[1024]
-    if high - low < 2:
-        raise ValueError(f"the code at full scale ({high}) is not above the code at zero input ({low - 1})")
+    # a trimmed channel spans 1024 codes within a few percent
+    if not 0.8 * 1024 <= high - codes[0] <= 1.2 * 1024:
+        raise ValueError(f"{high - codes[0]} codes from zero input to full scale, not about 1024")
     return low, high, codes
 
 
