@@ -22,15 +22,18 @@ where T is the 5 ns clock period. The code is floor(t / T), as the counter gives
 the synchroniser's two flops are taken off, and at least 4, because the logic holds the
 latch in reset for the first 4 periods of RUN. With no rise within the run the code is the
 run length less one (1087) and the overflow flag is set. The level terms are interpolated
-linearly between their values at dV = 0, 75, 150 and 400 mV and extended along the end
-segments beyond.
+linearly between their values at the fitted levels (0, 25, 50, 75, 110, 150, 200, 275 and
+400 mV from the block simulations) and extended along the end segments beyond.
 
 ## Parameters
 
 The parameter file is named by `+model_params=FILE` and holds one `name = value` a line.
-A missing file, a missing, repeated or unknown name, or a line that does not read as a
-number stops the simulation with `$fatal`. `tests/cases/model_example.params` is an
-example with round figures.
+The level terms are named by their level in whole millivolts (`store_110_mv`), so a file
+sets its own levels, from two up to 32, in any order. A missing file, a missing, repeated
+or unknown name, a level that lacks one of its three terms, or a line that does not read as
+a number stops the simulation with `$fatal`. `blocks.write` refuses the same faults before
+it writes. `tests/cases/model_example.params` is an example with round figures at four
+levels.
 
 | name | unit | taken from |
 |---|---|---|
@@ -42,8 +45,8 @@ example with round figures.
 | `kick_N_mv` | mV | INP at the crossing less INP before the crossing |
 | `bow_N_mv` | mV | what the straight ramp leaves over at the measured CMP rise (ramp curvature, INN's slope against the pair's state, delay against level) |
 
-With these definitions the model meets the measured CMP rise exactly at the four levels at
-TS = 32 and TO = 16. The level terms are taken at those words and applied at every word.
+With these definitions the model meets the measured CMP rise exactly at every fitted level
+at TS = 32 and TO = 16. The level terms are taken at those words and applied at every word.
 
 The pedestal is taken against INP at the crossing, not INP at the start of RUN. Between the
 two, INP moves with the pedestal's size (by about 1 mV from TO = 0 to 31 at tt, through the
@@ -69,7 +72,7 @@ the overflow flag.
 
 ## Block simulations
 
-The `inl` and `agree` benches (`benches/model/`) simulate eight front ends at the corner.
+The `inl` and `agree` benches (`benches/model/`) simulate fifteen front ends at the corner.
 Each has its own bias cell, rampgen, storage and comparator with a flop as its load, and the
 channel's column: the column load with its 3 uA sink and inject switch, and a deselected
 pixel. The tester drives VTINJ through 1 kOhm, as in the conversion decks. Every control and
@@ -86,64 +89,126 @@ at TS = 38 and TO = 14 a crossing 6.6 ns late at 0 mV and 11.7 ns early at 400 m
 the channel, enough for 4 LSB between model and transistors (failure record "Model against
 transistors: 4 LSB at full scale").
 
-Five decks run in parallel threads, two fronts at most a deck, because fronts that switch at
-different times force each other's time steps.
+Eight decks run in two parallel threads, two fronts at most a deck, because fronts that
+switch at different times force each other's time steps. The fitted levels leave out 250,
+300 and 325 mV, where the agree bench checks the model.
 
 | front | dV | TS | TO |
 |---|---|---|---|
-| l0, l75, l150, l400 | 0, 75, 150, 400 mV | 32 | 16 |
+| l0, l25, l50, l75, l110, l150, l200, l275, l400 | 0 to 400 mV | 32 | 16 |
 | s0, s63 | 75 mV | 0, 63 | 16 |
 | p0, p31 | 75 mV | 32 | 0, 31 |
+
+Fronts at 50 mV and below cross inside the window where INN's slope is measured, so they
+take the slope of l75.
+
+### Fit quality
+
+Every fit prints a figure of its quality, and a figure beyond its bound fails the run.
+
+| figure | bound | what it checks |
+|---|---|---|
+| `slope_fit_pct` | 0.5 % | the three slopes against one unit of 124 + TS (a trim step is 0.64 %) |
+| `pedestal_fit_lsb` | 0.5 LSB | the three pedestal differences against a line in TO |
+| `pedestal_scale_fit_lsb` | 0.5 LSB | the three differences against a line in the slope |
+| `comparator_fit_ns` | 0.5 ns | the three delays against V_os / S + t_d |
+| `knot_error_lsb` | 0.5 LSB | each inner level's terms against the straight line through its neighbours |
+
+The first four are the largest distance of a point from its least-squares line. Half an
+LSB is where a three-point line would move a trimmed zero code by one. The knot figure is
+what the model would be wrong by at a level if that level were left out, so a figure near
+the bound means the levels are too far apart for straight segments.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `slope_fit_pct` | 0.009 | 0.031 | 0.072 |
+| `pedestal_fit_lsb` | 0.048 | 0.057 | 0.077 |
+| `pedestal_scale_fit_lsb` | 0.007 | 0.000 | 0.040 |
+| `comparator_fit_ns` | 0.030 | 0.032 | 0.032 |
+| `knot_error_lsb` | 0.21 | 0.19 | 0.17 |
+
+These come from the inl runs in the INL table below. The trim's own sets at ss_cold and
+ff_hot read 0.030 and 0.027 LSB at most on the pedestal and 0.018 % on the slope.
+
+### Trim condition
+
+The tester trims every die at 27 C and nominal supplies, whatever corner it runs at later.
+So the model is trimmed on block parameters fitted at the corner's process at 27 C, 3.3 V
+and 1.2 V, with the tester's reset level of 1.4 V on VTINJ, and it converts on parameters
+fitted at the corner itself. The trim reads only at 0 and 300 mV, where the model takes its
+terms from the levels at 0 mV and at 275 and 400 mV, so the trim's set leaves out the
+levels at 110, 150 and 200 mV (`blocks.TRIM_DECKS`) and has no knot figure. At tt the corner
+is the trim's condition and one set serves both, fitted at the column's reset level of
+1.394 V rather than 1.4 V.
+
+Before this change the model was trimmed on the corner's own parameters, so at ff_hot it
+trimmed on an 85 C ramp that the tester never sees. The agree bench then read 3 LSB at
+ff_hot (failure record "Model trimmed at the corner's temperature").
 
 ## INL
 
 The `inl` bench trims the model with the production procedure (codes at 0 and 300 mV
-through VTINJ at 1.4 V, with TS = 32 and TO = 24). It then converts the corner's column
-reset level less dV for dV from -2 to 1026 LSB, one conversion a step, with the logic's
-RTL around the model. Each code must equal the one that the model's equations give. The
-transition level of code N is the dV at which CMP rises N clock periods after RUN,
-interpolated between neighbouring steps. INL is referred to the column input and taken
-against the end-point line through the transition levels of the first code above zero input
-and the code at full scale.
+through VTINJ at 1.4 V, with TS = 32 and TO = 24) on the trim condition's parameters. It
+then converts the corner's column reset level less dV for dV from -2 to 1026 LSB, one
+conversion a step, with the logic's RTL around the model and the corner's own parameters.
+Each code must equal the one that the model's equations give. The transition level of code
+N is the dV at which CMP rises N clock periods after RUN, interpolated between neighbouring
+steps. INL is referred to the column input and taken against the end-point line through the
+transition levels of the first code above zero input and the code at full scale.
 
-| corner | peak INL | code | run |
-|---|---|---|---|
-| tt | 0.96 LSB | 222 | `signoff sim signoff/bioslope.toml inl --corner tt` |
-| ss_cold | 0.77 LSB | 223 | `signoff sim signoff/bioslope.toml inl --corner ss_cold` |
-| ff_hot | 1.34 LSB | 224 | `signoff sim signoff/bioslope.toml inl --corner ff_hot` |
+| corner | TS | TO | peak INL | code | CPU |
+|---|---|---|---|---|---|
+| tt | 38 | 14 | 0.96 LSB | 222 | 162 s |
+| ss_cold | 53 | 14 | 0.77 LSB | 223 | 304 s |
+| ff_hot | 22 | 14 | 1.45 LSB | 311 | 279 s |
+
+Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER` on commit 67c0e87 (schematic
+leaves, extracted comparator, no mismatch). The CPU time is that of the whole command, with
+two block simulations at a time. On the four fitted levels before (commit 5e105df, trimmed
+on the corner's own parameters) the same runs read 0.96, 0.77 and 1.34 LSB in 84, 88 and
+88 s. At ff_hot the peak now sits at 110 mV (code 311), between the old levels at 75 and
+150 mV, where the four-level model had drawn a straight line under it. The bow is the
+transistors' own: it follows the input pair's gate capacitance on INN as one side of the
+pair turns off (`doc/linearity.md`). Peak INL is within the 1.5 LSB row at every corner and
+above 1.0 LSB at ff_hot.
 
 ![Model INL at tt](model-inl-tt.png)
 
-The figure comes from the model, with parameters from the block simulations of that tt run
-(schematic leaves, extracted comparator), drawn by `doc/plots/inl.py` from its `inl.csv`.
-The peak near 75 mV is the kink between the first two interpolation segments.
+The figure comes from the model, with parameters from the block simulations of that tt run,
+drawn by `doc/plots/inl.py` from its `inl.csv`.
 
 The row's planted fault diode-connects the ramp sink's cascode (its gate on its own drain
-instead of VCN), so the ramp current falls as RAMP does. On a patched copy of the tree the
-inl bench read 3.79 LSB at tt (code 414) and 33.4 LSB at ff_hot (code 391), both beyond the
-limit, and 1.29 LSB at ss_cold.
-
-One inl run took 95 s of CPU at tt, 95 s at ss_cold and 113 s at ff_hot (43 to 51 s wall
-time on three threads, with the machine's load near 4).
+instead of VCN), so the ramp current falls as RAMP does. On a copy of commit 67c0e87 with the
+patch applied the inl bench read FAULTTT LSB at tt and FAULTFF LSB at ff_hot, both beyond the
+limit.
 
 ## Agreement
 
 The `agree` bench trims the transistor channel (schematic leaves, extracted comparator) at
-27 C and converts 0 and 400 mV through VTINJ on the same die, beside the model trimmed by the
-same procedure. It also converts on the model with the transistors' trim words. The figure is
-the larger difference of the two.
+27 C and nominal supplies and converts 0, 250, 325 and 400 mV through VTINJ at the corner on
+the same die. Beside it the model is trimmed by the same procedure on the trim condition's
+parameters, and converts the same levels on the corner's own parameters, once with its own
+words and once with the transistors'. Two figures come out.
 
-| | TS | TO | code at 0 mV | code at 400 mV |
-|---|---|---|---|---|
-| transistors | 38 | 14 | 31 | 1053 |
-| model, own trim | 38 | 14 | 31 | 1053 |
-| model, transistors' words | 38 | 14 | 31 | 1053 |
+| figure | levels | row |
+|---|---|---|
+| `model_error_lsb` | 0 and 400 mV | `model_agreement`, 2 LSB at tt |
+| `model_error_unfitted_lsb` | 250 and 325 mV, and the trim's reading at 300 mV | `model_agreement_unfitted`, 2 LSB at every corner |
 
-The figure is 0 LSB (`signoff sim signoff/bioslope.toml agree --corner tt`). Both trims read
-52 at 0 mV and 848 at 300 mV. The crossings after RUN, at the transistors' words, are
-157.0 ns and 5265.5 ns on the model against 157.1 ns and 5265.0 ns on the transistors. At
-the trim words they are 264.0 ns and 4241.4 ns against 264.2 ns and 4243.3 ns. Note that the
-slope word sits near a rounding edge on this die (161.7 units for a span of 796 codes, where
-795 would give 161.5), so one code less in the model's 300 mV reading would move its slope
-word by one step and both codes at 400 mV by 6. Two runs took 220 s and 269 s of CPU (2.0
-and 2.3 min wall time, load near 4).
+None of the unfitted levels is a fitted one, so the second figure shows what the
+interpolation between levels costs. Each figure is the largest code difference of either
+trim.
+
+| corner | words (transistors, model) | 0 mV | 250 mV | 325 mV | 400 mV | trim at 300 mV | fitted | unfitted | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 38/14, 38/14 | 31, 31 | 669, 669 | 861, 861 | 1053, 1053 | 848, 848 | 0 | 0 | 309 s |
+| ss_cold | 53/14, 53/14 | 32, 32 | 672, 672 | 864, 864 | 1056, 1055 | 923, 923 | 1 | 0 | 429 s |
+| ff_hot | 22/14, 22/14 | 30, 30 | 669, 670 | 862, 863 | 1054, 1055 | 773, 773 | 1 | 1 | 423 s |
+
+Codes are transistors first, then the model with its own trim (which found the same words
+at every corner, so the codes on the transistors' words are the same). Runs:
+`signoff sim signoff/bioslope.toml agree --corner CORNER` on commits 75befd2 (tt) and
+67c0e87 (ss_cold, ff_hot), which differ only in tests. On commit 5e105df the bench read
+0 LSB at tt, 1 LSB at ss_cold and 3 LSB at ff_hot in 192, 180 and 170 s. The CPU time
+doubles at ss_cold and ff_hot because the model then needs the trim condition's parameters
+as well.
