@@ -1,4 +1,5 @@
 import math
+import tomllib
 import shutil
 import subprocess
 from pathlib import Path
@@ -236,27 +237,43 @@ def test_trim_set_leaves_out_the_middle_levels():
         assert found[f"bow_{point}_mv"] == pytest.approx(BOW[point], abs=1e-6)
 
 
-def test_judge_passes_within_and_fails_beyond_its_bounds():
-    within = {name: bound * 0.9 for name, bound in blocks.BOUNDS.items()}
-    blocks.judge(within)
-    for name, bound in blocks.BOUNDS.items():
-        for sign in (1, -1):
-            with pytest.raises(spice.SimulationError, match=name):
-                blocks.judge({**within, name: sign * bound * 1.1})
+def _fit_rows():
+    config = tomllib.loads((ROOT / "signoff" / "bioslope.toml").read_text())
+    return {row["figure"]: row for row in config["spec"] if row["figure"].startswith("inl.fit_")}
+
+
+def test_every_fit_figure_has_its_row_at_every_corner():
+    rows = _fit_rows()
+    assert sorted(rows) == sorted(f"inl.fit_{name}" for name in blocks.FIT_FIGURES)
+    for row in rows.values():
+        assert "corners" not in row and "min" not in row and row["max"] > 0
+
+
+def test_worst_fit_over_both_sets_either_order():
+    corner = {"slope_fit_pct": 0.1, "pedestal_fit_lsb": -0.3, "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.05,
+              "knot_error_lsb": 0.2}
+    trim = {"slope_fit_pct": 0.4, "pedestal_fit_lsb": 0.1, "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.01}
+    for sets in ([corner, trim], [trim, corner]):
+        assert blocks.worst_fit(sets) == pytest.approx({"slope_fit_pct": 0.4, "pedestal_fit_lsb": 0.3,
+                                                         "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.05,
+                                                         "knot_error_lsb": 0.2})
     with pytest.raises(spice.SimulationError, match="knot_error_lsb"):
-        blocks.judge({name: value for name, value in within.items() if name != "knot_error_lsb"})
-    blocks.judge({name: value for name, value in within.items() if name != "knot_error_lsb"}, skip=("knot_error_lsb",))
-    with pytest.raises(spice.SimulationError, match="nan"):
-        blocks.judge({**within, "slope_fit_pct": math.nan})
+        blocks.worst_fit([trim])
+    with pytest.raises(spice.SimulationError, match="comparator_fit_ns"):
+        blocks.worst_fit([{**corner, "comparator_fit_ns": math.nan}, trim])
+    with pytest.raises(spice.SimulationError, match="pedestal_fit_lsb"):
+        blocks.worst_fit([corner, {name: value for name, value in trim.items() if name != "pedestal_fit_lsb"}])
 
 
-def test_judge_fails_on_a_bent_pedestal():
+def test_a_bent_pedestal_misses_its_row():
+    rows = _fit_rows()
+    _, straight = blocks.parameters(_measures())
+    for name in blocks.FIT_FIGURES[:4]:
+        assert straight[name] < rows[f"inl.fit_{name}"]["max"] / 10
     values = _measures()
     values["l75_inp_0"] -= 0.3e-3          # the middle pedestal point 0.3 mV high: 0.5 LSB off the line
     _, checks = blocks.parameters(values)
-    assert checks["pedestal_fit_lsb"] > blocks.BOUNDS["pedestal_fit_lsb"]
-    with pytest.raises(spice.SimulationError, match="pedestal_fit_lsb"):
-        blocks.judge(checks)
+    assert checks["pedestal_fit_lsb"] > rows["inl.fit_pedestal_fit_lsb"]["max"]
 
 
 def test_trim_condition_reads_the_corner(monkeypatch):

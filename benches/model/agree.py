@@ -59,7 +59,7 @@ def main():
         channel = pool.submit(transistor_codes, level)
         parameters = pool.submit(parameter_sets, 1)
         transistor_words, transistor_trim_codes, transistors = channel.result()
-        trim_parameters, parameters = parameters.result()
+        trim_parameters, parameters, _ = parameters.result()
 
     model_words, model_trim_zero, model_trim_high = trim_model(trim_parameters)
     own = model_codes(parameters, model_words, level, "model_agree")

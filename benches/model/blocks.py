@@ -54,6 +54,7 @@ DECKS = {
     "l275": [Front("l275", 275)],
     "far": [Front("l400", 400)],
 }
+
 # The trim reads at 0 and 300 mV alone, where the model interpolates from the levels at
 # 0 mV and at 275 and 400 mV, so the trim's own set leaves the middle levels out.
 TRIM_DECKS = ("low", "levels", "slopes", "pedestals", "l275", "far")
@@ -61,18 +62,9 @@ SLOPE_FRONTS = ("s0", "l75", "s63")
 PEDESTAL_FRONTS = ("p0", "l75", "p31")
 LEVEL_FRONTS = {point: f"l{point}" for point in POINTS_MV}
 
-# Bounds on the fit-quality figures. The slope and pedestal trims rest on the sink being
-# linear in 124 + TS and the pedestal in TO, and a 3-point line that misses its middle point
-# by half an LSB would already move a trimmed zero code by one. The knot figure is the
-# error at each inner level if it were left out and interpolated from its neighbours: past
-# 0.5 LSB the levels are too far apart for straight segments between them.
-BOUNDS = {
-    "slope_fit_pct": 0.5,
-    "pedestal_fit_lsb": 0.5,
-    "pedestal_scale_fit_lsb": 0.5,
-    "comparator_fit_ns": 0.5,
-    "knot_error_lsb": 0.5,
-}
+# Fit-quality figures. Their bounds are rows of signoff/bioslope.toml, so that a bad fit fails
+# the sign-off while the bench still prints its INL.
+FIT_FIGURES = ("slope_fit_pct", "pedestal_fit_lsb", "pedestal_scale_fit_lsb", "comparator_fit_ns", "knot_error_lsb")
 
 
 def bits(word, width):
@@ -342,19 +334,16 @@ def write(parameters_found, path, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def judge(checks, bounds=BOUNDS, skip=()):
-    """Fail when a fit-quality figure is missing, not a number or beyond its bound."""
-    beyond = []
-    for name, bound in bounds.items():
-        if name in skip:
-            continue
-        value = checks.get(name)
-        if value is None or not math.isfinite(value):
-            raise spice.SimulationError(f"fit-quality figure {name} is {value!r}")
-        if abs(value) > bound:
-            beyond.append(f"{name} = {value:.3g} (bound {bound:g})")
-    if beyond:
-        raise spice.SimulationError("the model's fit is out of bounds: " + "; ".join(beyond))
+def worst_fit(sets):
+    """Each fit-quality figure at its worst over the parameter sets' checks; a missing or non-finite one raises.
+    The knot figure comes from the sets that hold every level."""
+    found = {}
+    for name in FIT_FIGURES:
+        values = [checks.get(name) for checks in sets if name in checks or name != "knot_error_lsb"]
+        if not values or any(value is None or not math.isfinite(value) for value in values):
+            raise spice.SimulationError(f"fit-quality figure {name} is {values!r}")
+        found[name] = max(abs(value) for value in values)
+    return found
 
 
 def trim_condition():
@@ -368,7 +357,7 @@ def trim_condition():
 
 
 def characterise(workers=WORKERS, trim=False):
-    """Simulate the blocks and write the model's parameter file; returns its path.
+    """Simulate the blocks and write the model's parameter file; returns its path and the fit-quality figures.
 
     By default at the run's corner and its column's reset level. With trim, at the corner's
     process at 27 C and nominal supplies with VTINJ's reset level of 1.4 V, as the tester trims."""
@@ -385,7 +374,6 @@ def characterise(workers=WORKERS, trim=False):
     found, checks = parameters(simulate(reset_level, workers, nominal=trim, decks=decks), decks)
     for name, value in {**found, **checks}.items():
         spice.figure(f"{prefix}_{name}", value)
-    judge(checks, skip=("knot_error_lsb",) if trim else ())
     path = spice.folder() / f"{prefix}.params"
     write(found, path, label)
-    return path
+    return path, checks

@@ -32,12 +32,14 @@ def sweep(parameters, words, level):
 
 
 def parameter_sets(workers=blocks.WORKERS):
-    """The model's parameters for the trim and for the corner's own conversions. At a corner that is
-    the trim's own condition one set serves both, fitted at the column's reset level."""
-    corner = blocks.characterise(workers)
+    """The model's parameter files for the trim and for the corner's own conversions, and the fit-quality
+    figures at their worst over both. At a corner that is the trim's own condition one set serves both,
+    fitted at the column's reset level."""
+    corner, checks = blocks.characterise(workers)
     if blocks.trim_condition():
-        return corner, corner
-    return blocks.characterise(workers, trim=True), corner
+        return corner, corner, blocks.worst_fit([checks])
+    trimmed, trim_checks = blocks.characterise(workers, trim=True)
+    return trimmed, corner, blocks.worst_fit([checks, trim_checks])
 
 
 def end_points(results):
@@ -62,7 +64,9 @@ def end_points(results):
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     level = column_levels(corner)[0]
-    trim_parameters, parameters = parameter_sets()
+    trim_parameters, parameters, fits = parameter_sets()
+    for name, value in fits.items():
+        spice.figure(f"fit_{name}", value)
     words, trim_zero, trim_high = trim_model(trim_parameters)
     spice.figure("trim_code_0mv", trim_zero)
     spice.figure("trim_code_300mv", trim_high)
