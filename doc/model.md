@@ -104,7 +104,13 @@ take the slope of l75.
 
 ### Fit quality
 
-Every fit prints a figure of its quality, and a figure beyond its bound fails the run.
+Every fit prints a figure of its quality. The inl bench prints each one at its worst over
+the corner's set and the trim condition's (`fit_slope_fit_pct` and so on), and each has a
+row of the project's own at every corner (`model_fit_slope`, `model_fit_pedestal`,
+`model_fit_pedestal_scale`, `model_fit_comparator` and `model_fit_knots`), so a bad fit
+fails the sign-off. The bench itself carries on, so that the INL row still reads its
+figure; a bench that stops gives the row no value, and signoff takes no value as no catch
+of a planted fault.
 
 | figure | bound | what it checks |
 |---|---|---|
@@ -178,9 +184,12 @@ The figure comes from the model, with parameters from the block simulations of t
 drawn by `doc/plots/inl.py` from its `inl.csv`.
 
 The row's planted fault diode-connects the ramp sink's cascode (its gate on its own drain
-instead of VCN), so the ramp current falls as RAMP does. On a copy of commit 67c0e87 with the
-patch applied the inl bench read FAULTTT LSB at tt and FAULTFF LSB at ff_hot, both beyond the
-limit.
+instead of VCN), so the ramp current falls as RAMP does. On a copy of commit 1ee1611 with the
+patch applied the inl bench read 4.82 LSB at tt (code 735), beyond the limit, and its knot
+figure read 2.16 LSB, so `model_fit_knots` failed too. At ff_hot the model, trimmed at 27 C,
+never crossed at 384.8 mV within the 1088-period run, and the bench stopped with that error
+(its knot figure was 24.6 LSB). Before the trim condition was modelled the same fault read
+33.4 LSB at ff_hot.
 
 ## Agreement
 
