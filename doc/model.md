@@ -99,7 +99,7 @@ switch at different times force each other's time steps. The fitted levels leave
 | s0, s63 | 75 mV | 0, 63 | 16 |
 | p0, p31 | 75 mV | 32 | 0, 31 |
 
-Fronts at 50 mV and below cross inside the window where INN's slope is measured, so they
+Fronts at 50 mV and below can cross inside the window where INN's slope is measured, so they
 take the slope of l75.
 
 ### Fit quality
@@ -109,8 +109,8 @@ the corner's set and the trim condition's (`fit_slope_fit_pct` and so on), and e
 row of the project's own at every corner (`model_fit_slope`, `model_fit_pedestal`,
 `model_fit_pedestal_scale`, `model_fit_comparator` and `model_fit_knots`), so a bad fit
 fails the sign-off. The bench itself carries on, so that the INL row still reads its
-figure; a bench that stops gives the row no value, and signoff takes no value as no catch
-of a planted fault.
+figure. A bench that stops gives the row no value, which signoff counts as an error and not
+as the catch of a planted fault.
 
 | figure | bound | what it checks |
 |---|---|---|
@@ -129,12 +129,11 @@ the bound means the levels are too far apart for straight segments.
 |---|---|---|---|
 | `slope_fit_pct` | 0.009 | 0.031 | 0.072 |
 | `pedestal_fit_lsb` | 0.048 | 0.057 | 0.077 |
-| `pedestal_scale_fit_lsb` | 0.007 | 0.000 | 0.040 |
-| `comparator_fit_ns` | 0.030 | 0.032 | 0.032 |
+| `pedestal_scale_fit_lsb` | 0.007 | 0.010 | 0.040 |
+| `comparator_fit_ns` | 0.030 | 0.032 | 0.033 |
 | `knot_error_lsb` | 0.21 | 0.19 | 0.17 |
 
-These come from the inl runs in the INL table below. The trim's own sets at ss_cold and
-ff_hot read 0.030 and 0.027 LSB at most on the pedestal and 0.018 % on the slope.
+These are the inl runs of the INL table below, each at its worst over both sets.
 
 ### Trim condition
 
@@ -164,12 +163,12 @@ transition levels of the first code above zero input and the code at full scale.
 
 | corner | TS | TO | peak INL | code | CPU |
 |---|---|---|---|---|---|
-| tt | 38 | 14 | 0.96 LSB | 222 | 162 s |
-| ss_cold | 53 | 14 | 0.77 LSB | 223 | 304 s |
-| ff_hot | 22 | 14 | 1.45 LSB | 311 | 279 s |
+| tt | 38 | 14 | 0.96 LSB | 222 | 161 s |
+| ss_cold | 53 | 14 | 0.77 LSB | 223 | 257 s |
+| ff_hot | 22 | 14 | 1.45 LSB | 311 | 266 s |
 
-Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER` on commit 67c0e87 (schematic
-leaves, extracted comparator, no mismatch). The CPU time is that of the whole command, with
+Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER` on commit eeae8be (tt on
+1ee1611, the same code), schematic leaves, extracted comparator, no mismatch. The CPU time is that of the whole command, with
 two block simulations at a time. On the four fitted levels before (commit 5e105df, trimmed
 on the corner's own parameters) the same runs read 0.96, 0.77 and 1.34 LSB in 84, 88 and
 88 s. At ff_hot the peak now sits at 110 mV (code 311), between the old levels at 75 and
@@ -180,8 +179,9 @@ above 1.0 LSB at ff_hot.
 
 ![Model INL at tt](model-inl-tt.png)
 
-The figure comes from the model, with parameters from the block simulations of that tt run,
-drawn by `doc/plots/inl.py` from its `inl.csv`.
+The figure comes from the model, with parameters from the block simulations of the tt run
+on commit 67c0e87 (the same figures as the table's), drawn by `doc/plots/inl.py` from its
+`inl.csv`.
 
 The row's planted fault diode-connects the ramp sink's cascode (its gate on its own drain
 instead of VCN), so the ramp current falls as RAMP does. On a copy of commit 1ee1611 with the
