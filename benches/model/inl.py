@@ -9,7 +9,7 @@ from benches.model import blocks, icarus, linearity
 
 LSB = 0.4 / 1024
 PERIOD_NS = 5.0
-INJECT_LEVEL = 1.4
+INJECT_LEVEL = blocks.INJECT_LEVEL
 SWEEP = range(-2, 1027)        # dV in LSB, one conversion each, past both ends of the range
 
 

@@ -218,6 +218,6 @@ Codes are transistors first, then the model with its own trim (which found the s
 at every corner, so the codes on the transistors' words are the same). Runs:
 `signoff sim signoff/bioslope.toml agree --corner CORNER` on commits 75befd2 (tt) and
 67c0e87 (ss_cold, ff_hot), which differ only in tests. On commit 5e105df the bench read
-0 LSB at tt, 1 LSB at ss_cold and 3 LSB at ff_hot in 192, 180 and 170 s. The CPU time
-doubles at ss_cold and ff_hot because the model then needs the trim condition's parameters
-as well.
+0 LSB at tt, 1 LSB at ss_cold and 3 LSB at ff_hot in 192, 180 and 170 s. The CPU time has
+grown by the two transistor conversions between the fitted levels and by the longer block
+list, and at ss_cold and ff_hot by the trim condition's blocks as well.
