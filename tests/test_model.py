@@ -1,4 +1,5 @@
 import math
+import tomllib
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,9 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
 TRUTH = {"slope_unit_uv_ns": 0.48, "pedestal_base_periods": 0.6, "pedestal_step_periods": 2.06,
          "comparator_offset_mv": 0.3, "comparator_delay_ns": 14.0}
-STORE = {0: -0.3, 75: -4.7, 150: -8.0, 400: -11.0}
-KICK = {0: -0.4, 75: -3.8, 150: -6.1, 400: -7.8}
-BOW = {0: 0.05, 75: -0.1, 150: -0.3, 400: -1.6}
+STORE = {0: -0.3, 25: -1.9, 50: -3.4, 75: -4.7, 110: -6.5, 150: -8.0, 200: -9.1, 275: -10.1, 400: -11.0}
+KICK = {0: -0.4, 25: -1.5, 50: -2.7, 75: -3.8, 110: -5.1, 150: -6.1, 200: -6.8, 275: -7.3, 400: -7.8}
+BOW = {0: 0.05, 25: 0.0, 50: -0.05, 75: -0.1, 110: -0.2, 150: -0.3, 200: -0.5, 275: -0.9, 400: -1.6}
 
 
 def _measures(truth=TRUTH, store=STORE, kick=KICK, bow=BOW):
@@ -199,3 +200,88 @@ def test_model_refuses_bad_parameters(tmp_path):
     assert done.returncode != 0 and "unread line" in done.stdout
     done = _run_model(tmp_path, tmp_path / "absent.params", "0 1.4 0.1 32 16 1088\n")
     assert done.returncode != 0 and "cannot open" in done.stdout
+
+
+# fit-quality figures and their bounds
+
+def test_residual_and_knot_known_answers():
+    # the line through (0, 0), (1, 1), (2, 0) is y = 1/3: the middle point lies 2/3 off it
+    assert blocks.residual([0, 1, 2], [0, 1, 0]) == pytest.approx(2 / 3)
+    assert blocks.residual([0, 1, 2], [0, 2, 4]) == pytest.approx(0, abs=1e-12)
+    assert blocks.knot_error([0, 1, 2], [0, 1, 0]) == pytest.approx(1)
+    assert blocks.knot_error([0, 1, 2], [0, -1, 0]) == pytest.approx(1)
+    # the worst inner level, whichever comes first
+    assert blocks.knot_error([0, 10, 20, 40], [0, 0.5, 0, 3]) == pytest.approx(4 / 3)
+    assert blocks.knot_error([0, 10, 20, 40], [0, 1.5, 0, -1]) == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="rise"):
+        blocks.knot_error([0, 20, 10], [0, 1, 0])
+    with pytest.raises(ValueError):
+        blocks.knot_error([0, 10], [0, 1])
+
+
+def test_knot_figure_from_the_fronts():
+    # straight level terms leave no knot error; a bow 0.39 mV off the line at 110 mV is 1 LSB
+    store = {point: -0.02 * point for point in STORE}
+    kick = {point: -0.01 * point for point in KICK}
+    bow = {point: 0.0 for point in BOW}
+    assert blocks.parameters(_measures(store=store, kick=kick, bow=bow))[1]["knot_error_lsb"] == pytest.approx(0, abs=1e-6)
+    bow[110] = 0.4 / 1024 * 1e3
+    assert blocks.parameters(_measures(store=store, kick=kick, bow=bow))[1]["knot_error_lsb"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_trim_set_leaves_out_the_middle_levels():
+    found, checks = blocks.parameters(_measures(), blocks.TRIM_DECKS)
+    assert "knot_error_lsb" not in checks
+    assert sorted(int(name.split("_")[1]) for name in found if name.startswith("store_")) == [0, 25, 50, 75, 275, 400]
+    for point in (0, 275, 400):
+        assert found[f"bow_{point}_mv"] == pytest.approx(BOW[point], abs=1e-6)
+
+
+def _fit_rows():
+    config = tomllib.loads((ROOT / "signoff" / "bioslope.toml").read_text())
+    return {row["figure"]: row for row in config["spec"] if row["figure"].startswith("inl.fit_")}
+
+
+def test_every_fit_figure_has_its_row_at_every_corner():
+    rows = _fit_rows()
+    assert sorted(rows) == sorted(f"inl.fit_{name}" for name in blocks.FIT_FIGURES)
+    for row in rows.values():
+        assert "corners" not in row and "min" not in row and row["max"] > 0
+
+
+def test_worst_fit_over_both_sets_either_order():
+    corner = {"slope_fit_pct": 0.1, "pedestal_fit_lsb": -0.3, "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.05,
+              "knot_error_lsb": 0.2}
+    trim = {"slope_fit_pct": 0.4, "pedestal_fit_lsb": 0.1, "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.01}
+    for sets in ([corner, trim], [trim, corner]):
+        assert blocks.worst_fit(sets) == pytest.approx({"slope_fit_pct": 0.4, "pedestal_fit_lsb": 0.3,
+                                                         "pedestal_scale_fit_lsb": 0.2, "comparator_fit_ns": 0.05,
+                                                         "knot_error_lsb": 0.2})
+    with pytest.raises(spice.SimulationError, match="knot_error_lsb"):
+        blocks.worst_fit([trim])
+    with pytest.raises(spice.SimulationError, match="comparator_fit_ns"):
+        blocks.worst_fit([{**corner, "comparator_fit_ns": math.nan}, trim])
+    with pytest.raises(spice.SimulationError, match="pedestal_fit_lsb"):
+        blocks.worst_fit([corner, {name: value for name, value in trim.items() if name != "pedestal_fit_lsb"}])
+
+
+def test_a_bent_pedestal_misses_its_row():
+    rows = _fit_rows()
+    _, straight = blocks.parameters(_measures())
+    for name in blocks.FIT_FIGURES[:4]:
+        assert straight[name] < rows[f"inl.fit_{name}"]["max"] / 10
+    values = _measures()
+    values["l75_inp_0"] -= 0.3e-3          # the middle pedestal point 0.3 mV high: 0.5 LSB off the line
+    _, checks = blocks.parameters(values)
+    assert checks["pedestal_fit_lsb"] > rows["inl.fit_pedestal_fit_lsb"]["max"]
+
+
+def test_trim_condition_reads_the_corner(monkeypatch):
+    for temp, vdd, vddl, wanted in (("27", "3.3", "1.2", True), ("85", "3.45", "1.32", False), ("27", "3.15", "1.2", False)):
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        monkeypatch.setenv("SIGNOFF_VDDL", vddl)
+        assert blocks.trim_condition() is wanted
+    monkeypatch.delenv("SIGNOFF_VDDL")
+    with pytest.raises(spice.SimulationError):
+        blocks.trim_condition()
