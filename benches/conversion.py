@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -24,6 +25,7 @@ CODE_BITS = 11
 CONTROLS = ["pdown", "sel", "rst", "shs", "shr", "tinj", "rrst", "step", "run", "lrst", "eq"]
 TRIM = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "to4", "to3", "to2", "to1", "to0"]
 CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+LOGIC_TOP = Path(__file__).parent / "cosim" / "cosim_top.sv"
 
 
 @dataclasses.dataclass
@@ -61,6 +63,27 @@ class Plan:
 
     def run_start(self, index):
         return self.starts()[0][index] + (LATENCY + BEFORE_RUN) * PERIOD
+
+
+def top_conversions(top=LOGIC_TOP):
+    """How many run lengths the logic's bench top holds, from its CONVERSIONS parameter."""
+    try:
+        text = Path(top).read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"can't read the logic's bench top: {error}") from None
+    found = re.findall(r"localparam\s+int\s+CONVERSIONS\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{top} does not set CONVERSIONS exactly once")
+    return int(found[0])
+
+
+def check_count(plan, top=LOGIC_TOP):
+    """The bench top reuses its run lengths from conversion CONVERSIONS on, so a longer plan
+    would silently run the first conversions' lengths again: refuse it."""
+    limit = top_conversions(top)
+    if len(plan.conversions) > limit:
+        raise ValueError(f"a plan of {len(plan.conversions)} conversions, but the logic's bench top holds "
+                         f"{limit} run lengths: split it into decks of {limit} or fewer")
 
 
 def _vvp():
@@ -108,6 +131,7 @@ def body(plan, extra="", save=()):
 
 
 def body_lines(plan, image="./cosim.vvp", save=()):
+    check_count(plan)
     starts, end = plan.starts()
     arguments = [image, f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
     arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]

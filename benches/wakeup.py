@@ -13,7 +13,9 @@ import dataclasses
 
 from . import conversion, spice
 
-COLD_DELAYS = [0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6]
+# The cold sweep starts well below the wake-up time, so that its pick is a measurement
+# and not the grid's first point.
+COLD_DELAYS = [0.1e-6, 0.25e-6, 0.5e-6, 1.0e-6, 2.0e-6]
 WARM_DELAYS = [0.0, 0.5e-6, 1.0e-6, 2.0e-6]
 # Tried only when a start misses at 2 us, so that a miss prints a delay above the limit.
 LATE = 2.5e-6
@@ -142,6 +144,8 @@ def main():
                   f"({start.code - settled_code:+d}), slope {start.slope * 1e-3:.3f} uV/ns, "
                   f"{'awake' if is_awake(start) else 'not awake'}")
         picks[kind] = wake_time([(start.delay, is_awake(start)) for start in mine])
+        if picks[kind] is not None and picks[kind] == mine[0].delay > 0:
+            print(f"* every {kind} start is awake, so {picks[kind] * 1e6:.2f} us is a bound, not a measurement")
         if picks[kind] is not None:
             spice.figure(f"{kind}_wake_us", picks[kind] * 1e6)
     spice.figure("settled_code", settled_code)

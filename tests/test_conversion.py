@@ -28,3 +28,32 @@ def test_missing_image_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spice.SimulationError):
         conversion._vvp()
+
+
+def _plan(count):
+    return conversion.Plan([conversion.Conversion(0.0, 128) for _ in range(count)])
+
+
+def test_top_holds_eight_run_lengths():
+    assert conversion.top_conversions() == 8
+    assert len([line for line in conversion.body_lines(_plan(8)) if "_trun when" in line]) == 8
+
+
+def test_plan_longer_than_the_top_fails():
+    with pytest.raises(ValueError, match="9 conversions"):
+        conversion.body_lines(_plan(9))
+    with pytest.raises(ValueError):
+        conversion.check_count(_plan(12))
+
+
+def test_unreadable_top_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        conversion.top_conversions(tmp_path / "missing.sv")
+    garbled = tmp_path / "top.sv"
+    garbled.write_text("localparam int CONVERSIONS = ;\n")
+    with pytest.raises(spice.SimulationError):
+        conversion.check_count(_plan(1), garbled)
+    twice = tmp_path / "twice.sv"
+    twice.write_text("localparam int CONVERSIONS = 8;\nlocalparam int CONVERSIONS = 16;\n")
+    with pytest.raises(spice.SimulationError):
+        conversion.top_conversions(twice)
