@@ -19,6 +19,7 @@ POWERED = 1.0e-6          # supplies, logic reset and level shifters settled
 LATENCY = 2.5             # START edge to SEL rising, in cycles; START moves half a period from the clock edges
 INJECT_LEVEL = 1.4        # tester's reset level on VTINJ
 LSB = 0.4 / 1024
+ZERO = 32                 # code of zero input
 CODE_BITS = 11
 
 # bench nodes of the logic, in the order of its subcircuit
@@ -41,6 +42,7 @@ class Plan:
     ts: int = 32
     to: int = 16
     iphoto: float = 0.0
+    photodiode: float = 2.0     # PD's level at the start of the transient
     crossing: bool = True       # measure the comparator's rise in each conversion
     power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
     tail: float = 0.0           # simulated time after the last conversion
@@ -168,7 +170,7 @@ def body_lines(plan, image="./cosim.vvp", save=()):
         f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else plan.level}",
         "rinj vtinj_s vtinj 1k",
         f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
-        ".ic v(pd)=2.0",
+        f".ic v(pd)={plan.photodiode:.6g}",
         "",
         "xlogic vddl 0 rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
@@ -202,7 +204,7 @@ class Result:
 
     @property
     def ideal(self):
-        return 32 + (self.reset - self.signal) / LSB
+        return ZERO + (self.reset - self.signal) / LSB
 
 
 def codes(plan, values, vddl):
@@ -285,13 +287,19 @@ def same_die(trimmed, measured, name):
                                     f"first {differ[0]}")
 
 
-def convert(name, plan, nominal=False, extra="", save=(), trimmed=None):
-    """Simulate a plan and read its codes. The run's supplies are checked, and against the draws
-    of the trim deck (TRIMMED) the die too."""
-    vdda, vddl = (3.3, 1.2) if nominal else corner_supplies()
+def convert(name, plan, nominal=False, extra="", save=(), trimmed=None, condition=None):
+    """Simulate a plan and read its codes, at the corner, at nominal or at a CONDITION of
+    (temperature, VDDA, VDDL). The run's supplies are checked, and against the draws of the trim
+    deck (TRIMMED) the die too."""
+    if nominal:
+        vdda, vddl = spice.NOMINAL[1:]
+    elif condition is not None:
+        vdda, vddl = condition[1:]
+    else:
+        vdda, vddl = corner_supplies()
     found = channel_devices()
     extra = "\n".join(die_lines(found)) + "\n" + extra
-    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal)
+    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal, condition=condition)
     check_supplies(values, vdda, vddl)
     draws = die(values)
     if trimmed is not None:

@@ -19,6 +19,9 @@ REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VP
 REVERSAL_LIMIT = 5e-9       # one clock period: a late CMP edge then moves a code by one count at most
 
 
+NOMINAL = (27.0, 3.3, 1.2)       # the tester's trim condition: C, VDDA, VDDL
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -49,11 +52,15 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def deck(title, body, nominal=False):
-    """The corner's header, the cells and the bench body; nominal runs at 27 C, 3.3 V and 1.2 V (the trim condition)."""
+def deck(title, body, nominal=False, condition=None):
+    """The corner's header, the cells and the bench body; nominal runs at 27 C, 3.3 V and 1.2 V (the trim
+    condition), and a CONDITION of (temperature, VDDA, VDDL) at those."""
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}"]
     if nominal:
-        lines += [".temp 27", ".param vdd=3.3 vddl=1.2"]
+        condition = NOMINAL
+    if condition is not None:
+        temperature, vdd, vddl = condition
+        lines += [f".temp {temperature:g}", f".param vdd={vdd:g} vddl={vddl:g}"]
     lines += [f".include {os.environ['SIGNOFF_NETLIST']}", body.strip(), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -73,10 +80,10 @@ def parse(text, temperature=None):
     return values
 
 
-def run(name, title, body, nominal=False, minutes=20):
+def run(name, title, body, nominal=False, minutes=20, condition=None):
     """Write NAME.sp in the run folder, simulate it in batch mode and return its measures."""
     path = folder() / f"{name}.sp"
-    path.write_text(deck(title, body, nominal))
+    path.write_text(deck(title, body, nominal, condition))
     log = folder() / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), stdout=out, stderr=subprocess.STDOUT,
@@ -84,7 +91,12 @@ def run(name, title, body, nominal=False, minutes=20):
     text = log.read_text(errors="replace")
     if done.returncode:
         raise SimulationError(f"ngspice exit {done.returncode} on {path.name}: {text[-400:]}")
-    temperature = 27.0 if nominal else float(os.environ["SIGNOFF_TEMP"])
+    if nominal:
+        temperature = NOMINAL[0]
+    elif condition is not None:
+        temperature = condition[0]
+    else:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     count, largest, text = reversals(text)
     if count:
         print(f"* {name}: the logic ran ahead of a rejected analog step {count} times, at most "

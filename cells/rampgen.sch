@@ -293,16 +293,8 @@ C {lab_pin.sym} 4220 -170 0 0 {name=l125 lab=RUNB}
 C {lab_pin.sym} 4180 -140 0 0 {name=l126 lab=RUN}
 C {lab_pin.sym} 4220 -110 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 4220 -140 0 0 {name=l128 lab=VSS}
-T {pedestal: one unit is 0.105 I_RAMP, 1 um by 12.4 um;
-narrower units lose 5 % of their share at ff_hot} 4550 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -800 0 0 {name=MPF l=65u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 4520 -830 0 0 {name=l129 lab=VDDA}
-C {lab_pin.sym} 4480 -800 0 0 {name=l130 lab=PG}
-C {lab_pin.sym} 4520 -770 0 0 {name=l131 lab=WP}
-C {lab_pin.sym} 4520 -800 0 0 {name=l132 lab=VDDA}
-T {fixed 0.02 I_RAMP} 4560 -850 0 0 0.2 0.2 {}
+T {pedestal units: MPT's own 3 um by 7.5 um device, five in series, about
+0.101 I_RAMP a unit; stacks below} 4550 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -580 0 0 {name=MPOC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -328,13 +320,6 @@ C {lab_pin.sym} 4520 -110 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 4520 -140 0 0 {name=l144 lab=VDDA}
 T {otherwise to VSS} 4560 -190 0 0 0.2 0.2 {}
 T {TO0: 1 unit} 4850 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -800 0 0 {name=MPO0 l=12.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 4820 -830 0 0 {name=l145 lab=VDDA}
-C {lab_pin.sym} 4780 -800 0 0 {name=l146 lab=PG}
-C {lab_pin.sym} 4820 -770 0 0 {name=l147 lab=PO0}
-C {lab_pin.sym} 4820 -800 0 0 {name=l148 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -580 0 0 {name=MTO0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -359,13 +344,6 @@ C {lab_pin.sym} 4780 -140 0 0 {name=l158 lab=TO0}
 C {lab_pin.sym} 4820 -110 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 4820 -140 0 0 {name=l160 lab=VSS}
 T {TO1: 2 units} 5150 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -800 0 0 {name=MPO1 l=12.4u w=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 5120 -830 0 0 {name=l161 lab=VDDA}
-C {lab_pin.sym} 5080 -800 0 0 {name=l162 lab=PG}
-C {lab_pin.sym} 5120 -770 0 0 {name=l163 lab=PO1}
-C {lab_pin.sym} 5120 -800 0 0 {name=l164 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -580 0 0 {name=MTO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -388,13 +366,6 @@ C {lab_pin.sym} 5080 -140 0 0 {name=l174 lab=TO1}
 C {lab_pin.sym} 5120 -110 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 5120 -140 0 0 {name=l176 lab=VSS}
 T {TO2: 4 units} 5450 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -800 0 0 {name=MPO2 l=12.4u w=1u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 5420 -830 0 0 {name=l177 lab=VDDA}
-C {lab_pin.sym} 5380 -800 0 0 {name=l178 lab=PG}
-C {lab_pin.sym} 5420 -770 0 0 {name=l179 lab=PO2}
-C {lab_pin.sym} 5420 -800 0 0 {name=l180 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -580 0 0 {name=MTO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -417,13 +388,6 @@ C {lab_pin.sym} 5380 -140 0 0 {name=l190 lab=TO2}
 C {lab_pin.sym} 5420 -110 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 5420 -140 0 0 {name=l192 lab=VSS}
 T {TO3: 8 units} 5750 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -800 0 0 {name=MPO3 l=12.4u w=1u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 5720 -830 0 0 {name=l193 lab=VDDA}
-C {lab_pin.sym} 5680 -800 0 0 {name=l194 lab=PG}
-C {lab_pin.sym} 5720 -770 0 0 {name=l195 lab=PO3}
-C {lab_pin.sym} 5720 -800 0 0 {name=l196 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -580 0 0 {name=MTO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -446,13 +410,6 @@ C {lab_pin.sym} 5680 -140 0 0 {name=l206 lab=TO3}
 C {lab_pin.sym} 5720 -110 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 5720 -140 0 0 {name=l208 lab=VSS}
 T {TO4: 16 units} 6050 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -800 0 0 {name=MPO4 l=12.4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 6020 -830 0 0 {name=l209 lab=VDDA}
-C {lab_pin.sym} 5980 -800 0 0 {name=l210 lab=PG}
-C {lab_pin.sym} 6020 -770 0 0 {name=l211 lab=PO4}
-C {lab_pin.sym} 6020 -800 0 0 {name=l212 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -580 0 0 {name=MTO4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -597,9 +554,9 @@ C {lab_pin.sym} 880 1530 0 0 {name=l292 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 1500 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 1470 0 0 {name=l293 lab=ND}
 C {lab_pin.sym} 960 1530 0 0 {name=l294 lab=VSS}
-T {C_RAMP 9.6 pF: ten MIM units a little under C_R,
-so that tt trims near TS = 32} 3000 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1500 0 0 {name=CR model=cap_cmim w=25.3e-6 l=25.3e-6 m=10 spiceprefix=X}
+T {C_RAMP 9.2 pF: ten MIM units, sized so that the whole
+channel trims near TS = 32 at tt} 3000 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1500 0 0 {name=CR model=cap_cmim w=24.8e-6 l=24.8e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 3000 1470 0 0 {name=lcr1 lab=RAMP}
 C {lab_pin.sym} 3000 1530 0 0 {name=lcr2 lab=VSS}
 T {wake-up kicks: PDB's rising edge lifts IBR, NG and VCN
@@ -613,3 +570,220 @@ C {lab_pin.sym} 3500 1530 0 0 {name=lck1b lab=PDB}
 C {sg13g2_pr/cap_cmim.sym} 3700 1500 0 0 {name=CK2 model=cap_cmim w=6.1e-6 l=6.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 1470 0 0 {name=lck2a lab=VCN}
 C {lab_pin.sym} 3700 1530 0 0 {name=lck2b lab=PDB}
+T {TO0: 1 stack of five} 4860 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 1800 0 0 {name=MPO0_1 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 4820 1770 0 0 {name=lpo0 lab=VDDA}
+C {lab_pin.sym} 4780 1800 0 0 {name=lpo1 lab=PG}
+C {lab_pin.sym} 4820 1830 0 0 {name=lpo2 lab=PO0S1}
+C {lab_pin.sym} 4820 1800 0 0 {name=lpo3 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 2000 0 0 {name=MPO0_2 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 4820 1970 0 0 {name=lpo4 lab=PO0S1}
+C {lab_pin.sym} 4780 2000 0 0 {name=lpo5 lab=PG}
+C {lab_pin.sym} 4820 2030 0 0 {name=lpo6 lab=PO0S2}
+C {lab_pin.sym} 4820 2000 0 0 {name=lpo7 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 2200 0 0 {name=MPO0_3 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 4820 2170 0 0 {name=lpo8 lab=PO0S2}
+C {lab_pin.sym} 4780 2200 0 0 {name=lpo9 lab=PG}
+C {lab_pin.sym} 4820 2230 0 0 {name=lpo10 lab=PO0S3}
+C {lab_pin.sym} 4820 2200 0 0 {name=lpo11 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 2400 0 0 {name=MPO0_4 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 4820 2370 0 0 {name=lpo12 lab=PO0S3}
+C {lab_pin.sym} 4780 2400 0 0 {name=lpo13 lab=PG}
+C {lab_pin.sym} 4820 2430 0 0 {name=lpo14 lab=PO0S4}
+C {lab_pin.sym} 4820 2400 0 0 {name=lpo15 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 2600 0 0 {name=MPO0_5 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 4820 2570 0 0 {name=lpo16 lab=PO0S4}
+C {lab_pin.sym} 4780 2600 0 0 {name=lpo17 lab=PG}
+C {lab_pin.sym} 4820 2630 0 0 {name=lpo18 lab=PO0}
+C {lab_pin.sym} 4820 2600 0 0 {name=lpo19 lab=VDDA}
+T {TO1: 2 stacks of five} 5160 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 1800 0 0 {name=MPO1_1 l=7.5u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5120 1770 0 0 {name=lpo20 lab=VDDA}
+C {lab_pin.sym} 5080 1800 0 0 {name=lpo21 lab=PG}
+C {lab_pin.sym} 5120 1830 0 0 {name=lpo22 lab=PO1S1}
+C {lab_pin.sym} 5120 1800 0 0 {name=lpo23 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 2000 0 0 {name=MPO1_2 l=7.5u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5120 1970 0 0 {name=lpo24 lab=PO1S1}
+C {lab_pin.sym} 5080 2000 0 0 {name=lpo25 lab=PG}
+C {lab_pin.sym} 5120 2030 0 0 {name=lpo26 lab=PO1S2}
+C {lab_pin.sym} 5120 2000 0 0 {name=lpo27 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 2200 0 0 {name=MPO1_3 l=7.5u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5120 2170 0 0 {name=lpo28 lab=PO1S2}
+C {lab_pin.sym} 5080 2200 0 0 {name=lpo29 lab=PG}
+C {lab_pin.sym} 5120 2230 0 0 {name=lpo30 lab=PO1S3}
+C {lab_pin.sym} 5120 2200 0 0 {name=lpo31 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 2400 0 0 {name=MPO1_4 l=7.5u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5120 2370 0 0 {name=lpo32 lab=PO1S3}
+C {lab_pin.sym} 5080 2400 0 0 {name=lpo33 lab=PG}
+C {lab_pin.sym} 5120 2430 0 0 {name=lpo34 lab=PO1S4}
+C {lab_pin.sym} 5120 2400 0 0 {name=lpo35 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 2600 0 0 {name=MPO1_5 l=7.5u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5120 2570 0 0 {name=lpo36 lab=PO1S4}
+C {lab_pin.sym} 5080 2600 0 0 {name=lpo37 lab=PG}
+C {lab_pin.sym} 5120 2630 0 0 {name=lpo38 lab=PO1}
+C {lab_pin.sym} 5120 2600 0 0 {name=lpo39 lab=VDDA}
+T {TO2: 4 stacks of five} 5460 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 1800 0 0 {name=MPO2_1 l=7.5u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5420 1770 0 0 {name=lpo40 lab=VDDA}
+C {lab_pin.sym} 5380 1800 0 0 {name=lpo41 lab=PG}
+C {lab_pin.sym} 5420 1830 0 0 {name=lpo42 lab=PO2S1}
+C {lab_pin.sym} 5420 1800 0 0 {name=lpo43 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 2000 0 0 {name=MPO2_2 l=7.5u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5420 1970 0 0 {name=lpo44 lab=PO2S1}
+C {lab_pin.sym} 5380 2000 0 0 {name=lpo45 lab=PG}
+C {lab_pin.sym} 5420 2030 0 0 {name=lpo46 lab=PO2S2}
+C {lab_pin.sym} 5420 2000 0 0 {name=lpo47 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 2200 0 0 {name=MPO2_3 l=7.5u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5420 2170 0 0 {name=lpo48 lab=PO2S2}
+C {lab_pin.sym} 5380 2200 0 0 {name=lpo49 lab=PG}
+C {lab_pin.sym} 5420 2230 0 0 {name=lpo50 lab=PO2S3}
+C {lab_pin.sym} 5420 2200 0 0 {name=lpo51 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 2400 0 0 {name=MPO2_4 l=7.5u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5420 2370 0 0 {name=lpo52 lab=PO2S3}
+C {lab_pin.sym} 5380 2400 0 0 {name=lpo53 lab=PG}
+C {lab_pin.sym} 5420 2430 0 0 {name=lpo54 lab=PO2S4}
+C {lab_pin.sym} 5420 2400 0 0 {name=lpo55 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 2600 0 0 {name=MPO2_5 l=7.5u w=3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5420 2570 0 0 {name=lpo56 lab=PO2S4}
+C {lab_pin.sym} 5380 2600 0 0 {name=lpo57 lab=PG}
+C {lab_pin.sym} 5420 2630 0 0 {name=lpo58 lab=PO2}
+C {lab_pin.sym} 5420 2600 0 0 {name=lpo59 lab=VDDA}
+T {TO3: 8 stacks of five} 5760 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 1800 0 0 {name=MPO3_1 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 1770 0 0 {name=lpo60 lab=VDDA}
+C {lab_pin.sym} 5680 1800 0 0 {name=lpo61 lab=PG}
+C {lab_pin.sym} 5720 1830 0 0 {name=lpo62 lab=PO3S1}
+C {lab_pin.sym} 5720 1800 0 0 {name=lpo63 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2000 0 0 {name=MPO3_2 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 1970 0 0 {name=lpo64 lab=PO3S1}
+C {lab_pin.sym} 5680 2000 0 0 {name=lpo65 lab=PG}
+C {lab_pin.sym} 5720 2030 0 0 {name=lpo66 lab=PO3S2}
+C {lab_pin.sym} 5720 2000 0 0 {name=lpo67 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2200 0 0 {name=MPO3_3 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 2170 0 0 {name=lpo68 lab=PO3S2}
+C {lab_pin.sym} 5680 2200 0 0 {name=lpo69 lab=PG}
+C {lab_pin.sym} 5720 2230 0 0 {name=lpo70 lab=PO3S3}
+C {lab_pin.sym} 5720 2200 0 0 {name=lpo71 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2400 0 0 {name=MPO3_4 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 2370 0 0 {name=lpo72 lab=PO3S3}
+C {lab_pin.sym} 5680 2400 0 0 {name=lpo73 lab=PG}
+C {lab_pin.sym} 5720 2430 0 0 {name=lpo74 lab=PO3S4}
+C {lab_pin.sym} 5720 2400 0 0 {name=lpo75 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2600 0 0 {name=MPO3_5 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 2570 0 0 {name=lpo76 lab=PO3S4}
+C {lab_pin.sym} 5680 2600 0 0 {name=lpo77 lab=PG}
+C {lab_pin.sym} 5720 2630 0 0 {name=lpo78 lab=PO3}
+C {lab_pin.sym} 5720 2600 0 0 {name=lpo79 lab=VDDA}
+T {TO4: 16 stacks of five} 6060 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1800 0 0 {name=MPO4_1 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 1770 0 0 {name=lpo80 lab=VDDA}
+C {lab_pin.sym} 5980 1800 0 0 {name=lpo81 lab=PG}
+C {lab_pin.sym} 6020 1830 0 0 {name=lpo82 lab=PO4S1}
+C {lab_pin.sym} 6020 1800 0 0 {name=lpo83 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2000 0 0 {name=MPO4_2 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 1970 0 0 {name=lpo84 lab=PO4S1}
+C {lab_pin.sym} 5980 2000 0 0 {name=lpo85 lab=PG}
+C {lab_pin.sym} 6020 2030 0 0 {name=lpo86 lab=PO4S2}
+C {lab_pin.sym} 6020 2000 0 0 {name=lpo87 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2200 0 0 {name=MPO4_3 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 2170 0 0 {name=lpo88 lab=PO4S2}
+C {lab_pin.sym} 5980 2200 0 0 {name=lpo89 lab=PG}
+C {lab_pin.sym} 6020 2230 0 0 {name=lpo90 lab=PO4S3}
+C {lab_pin.sym} 6020 2200 0 0 {name=lpo91 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2400 0 0 {name=MPO4_4 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 2370 0 0 {name=lpo92 lab=PO4S3}
+C {lab_pin.sym} 5980 2400 0 0 {name=lpo93 lab=PG}
+C {lab_pin.sym} 6020 2430 0 0 {name=lpo94 lab=PO4S4}
+C {lab_pin.sym} 6020 2400 0 0 {name=lpo95 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2600 0 0 {name=MPO4_5 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 2570 0 0 {name=lpo96 lab=PO4S4}
+C {lab_pin.sym} 5980 2600 0 0 {name=lpo97 lab=PG}
+C {lab_pin.sym} 6020 2630 0 0 {name=lpo98 lab=PO4}
+C {lab_pin.sym} 6020 2600 0 0 {name=lpo99 lab=VDDA}
+T {off bits steer to VSS: a stack that floats below an open
+switch slowed every transient step by half} 4740 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 3000 0 0 {name=MDO0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4820 2970 0 0 {name=ldo0 lab=PO0}
+C {lab_pin.sym} 4780 3000 0 0 {name=ldo1 lab=TO0}
+C {lab_pin.sym} 4820 3030 0 0 {name=ldo2 lab=VSS}
+C {lab_pin.sym} 4820 3000 0 0 {name=ldo3 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 3000 0 0 {name=MDO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 5120 2970 0 0 {name=ldo4 lab=PO1}
+C {lab_pin.sym} 5080 3000 0 0 {name=ldo5 lab=TO1}
+C {lab_pin.sym} 5120 3030 0 0 {name=ldo6 lab=VSS}
+C {lab_pin.sym} 5120 3000 0 0 {name=ldo7 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 3000 0 0 {name=MDO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 5420 2970 0 0 {name=ldo8 lab=PO2}
+C {lab_pin.sym} 5380 3000 0 0 {name=ldo9 lab=TO2}
+C {lab_pin.sym} 5420 3030 0 0 {name=ldo10 lab=VSS}
+C {lab_pin.sym} 5420 3000 0 0 {name=ldo11 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 3000 0 0 {name=MDO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 5720 2970 0 0 {name=ldo12 lab=PO3}
+C {lab_pin.sym} 5680 3000 0 0 {name=ldo13 lab=TO3}
+C {lab_pin.sym} 5720 3030 0 0 {name=ldo14 lab=VSS}
+C {lab_pin.sym} 5720 3000 0 0 {name=ldo15 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 3000 0 0 {name=MDO4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 6020 2970 0 0 {name=ldo16 lab=PO4}
+C {lab_pin.sym} 5980 3000 0 0 {name=ldo17 lab=TO4}
+C {lab_pin.sym} 6020 3030 0 0 {name=ldo18 lab=VSS}
+C {lab_pin.sym} 6020 3000 0 0 {name=ldo19 lab=VDDA}

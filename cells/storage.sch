@@ -7,7 +7,10 @@ E {}
 T {Analog CDS store: signal on C_S, reset on C_R, ramp on the bottom plate of C_R} -400 -360 0 0 0.3 0.3 {}
 T {equal switches, so their charge
 injection is common mode;
-gate sees VDDA: L = 0.6 um} -60 -330 0 0 0.2 0.2 {}
+gate sees VDDA: L = 0.6 um; 0.5 um
+wide, because the part of the charge
+that does not cancel moved the zero
+code by 1.4 LSB over the VDDA range} -60 -330 0 0 0.2 0.2 {}
 T {1 pF each: kT/C of the pair
 is 91 uV at 27 C} 280 -330 0 0 0.2 0.2 {}
 T {top plates on the comparator
@@ -22,16 +25,16 @@ C {iopin.sym} -380 -210 0 0 {name=p4 lab=RAMP}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=INP}
 C {opin.sym} -300 -150 0 0 {name=p6 lab=INN}
 C {iopin.sym} -380 -120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=COL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=SHS}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=COL}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=SHR}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=INN}

@@ -18,10 +18,12 @@ def test_figures_read_and_garbled_value_fails():
 
 def test_flags_at_both_ends_and_on_missed_rows():
     assert dies.flags({"ts_word": 32, "to_word": 16, "code": 32, "gain_error_pct": 0.2}) == []
-    assert len(dies.flags({"ts_word": 60, "to_word": 3})) == 2
-    assert len(dies.flags({"ts_word": 3, "to_word": 28})) == 2
-    assert dies.flags({"ts_word": 4, "to_word": 27}) == []
-    assert dies.flags({"code": 28}) and dies.flags({"code": 36})
+    assert len(dies.flags({"ts_word": 56, "to_word": 7})) == 2
+    assert len(dies.flags({"ts_word": 7, "to_word": 24})) == 2
+    assert dies.flags({"ts_word": 8, "to_word": 23}) == []
+    assert dies.flags({"ts_word": 55, "to_word": 8}) == []
+    assert dies.flags({"code": 29}) and dies.flags({"code": 35})
+    assert dies.flags({"code": 30}) == [] and dies.flags({"code": 34}) == []
     assert dies.flags({"gain_error_pct": -1.6}) and dies.flags({"gain_error_pct": 1.6})
     assert not dies.flags({"gain_error_pct": 1.4})
 

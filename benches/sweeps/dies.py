@@ -8,8 +8,10 @@ from pathlib import Path
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SAMPLED = re.compile(r"_sample_\d+$")
 TS_TOP, TO_TOP = 63, 31
-MARGIN = 4
-ZERO_CODE = (29, 35)
+# a die is listed with a trim word within MARGIN of an end, or a zero code outside ZERO_CODE,
+# which is the row's 29 to 35 less 1 LSB of margin a side
+MARGIN = 8
+ZERO_CODE = (30, 34)
 GAIN_PCT = 1.5
 
 

@@ -1,0 +1,32 @@
+# Zero code drifting 2 LSB from its 27 C trim at ff_hot
+
+**Seen in:** `signoff sim signoff/bioslope.toml zero --corner ff_hot --samples 0` on 5e105df,
+schematic channel with the extracted comparator: the nominal die trimmed at 27 C and 3.3 V
+read code 29 (crossing 29.49 clock periods) at 85 C and 3.45 V, about 2 LSB below its trim.
+
+**Cause:** two terms, both in the ramp and the stores, neither in the comparator.
+
+- The pedestal units (1 um by 12.4 um, fixed part 1 um by 65 um) mirrored MPT's 3 um by
+  7.5 um diode. Their share of the sink current falls 1.6 % from 27 to 85 C at ff, found in a DC
+  run of bias and rampgen alone (0.1057 to 0.1040 of I_RAMP). On a pedestal of about 34 LSB
+  that is -0.55 LSB.
+- The stores' switches (1 um by 0.6 um) inject charge that does not cancel between INP and
+  INN. SHS opens with C_R still on the column, while SHR opens 1 T after RRST, with RAMP
+  floating, and together with the start of STEP. The part left over grows with the switches'
+  gate swing, which is VDDA. With the pedestal fixed, a zero conversion at ff and 0 C crossed
+  1.43 clock periods earlier at 3.45 V than at 3.15 V, and the difference of INN and INP before
+  STEP moved by -0.42 mV of it. The ff_hot corner runs at 3.45 V, 0.15 V above the trim, which
+  gives the remaining -0.7 LSB.
+
+The comparator's share was measured in the drift bench as the time from INN crossing INP to
+CMP rising, against its value at 27 C and 3.3 V. At ff it moves by -0.07 to +0.08 LSB over the
+four conditions, so its offset and delay drift are not the cause.
+
+**Fix:** the pedestal bits are stacks of five of MPT's own units (3 um by 7.5 um in series,
+m = 1 to 16), about 0.101 of I_RAMP a unit, and hold their share within 0.1 % from 0 to 85 C.
+An off bit steers its stack to VSS instead of floating, because a floating stack slowed the
+transient by half (zero deck 45 s against 30 s at ff_hot). The fixed part is gone, since the
+trim removes any constant pedestal. The store switches are 0.5 um wide, which halves their
+charge: the same conversions then differ by 0.71 clock periods between the supply ends.
+`signoff sim signoff/bioslope.toml drift --corner ff_hot --samples 0` then gave a largest drift
+of -0.44 LSB (0 C, 3.45 V), schematic channel with the extracted comparator.
