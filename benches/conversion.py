@@ -43,6 +43,7 @@ class Plan:
     to: int = 16
     iphoto: float = 0.0
     photodiode: float = 2.0     # PD's level at the start of the transient
+    hold_photodiode: bool = False   # hold PD at that level until POWERED
     crossing: bool = True       # measure the comparator's rise in each conversion
     power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
     tail: float = 0.0           # simulated time after the last conversion
@@ -128,6 +129,17 @@ def _inject_points(plan):
     return points
 
 
+def _hold_lines(plan):
+    """A bench switch that holds PD at its start level through power-up: the supplies' rise
+    otherwise discharges PD, and the first conversion reads a pixel reset from near 0 V."""
+    if not plan.hold_photodiode:
+        return []
+    return [f"vpdstart pd_start 0 {plan.photodiode:.6g}",
+            f"vpdhold pd_hold 0 pwl(0 1 {POWERED:.6e} 1 {POWERED + 1e-9:.6e} 0)",
+            "spdhold pd pd_start pd_hold 0 pdhold",
+            ".model pdhold sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
+
+
 def body(plan, extra="", save=()):
     return "\n".join(body_lines(plan, _vvp(), save)) + "\n" + extra
 
@@ -171,6 +183,7 @@ def body_lines(plan, image="./cosim.vvp", save=()):
         "rinj vtinj_s vtinj 1k",
         f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
         f".ic v(pd)={plan.photodiode:.6g}",
+        *_hold_lines(plan),
         "",
         "xlogic vddl 0 rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",

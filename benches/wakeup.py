@@ -13,9 +13,9 @@ import dataclasses
 
 from . import conversion, spice
 
-# The cold sweep starts well below the wake-up time, so that its pick is a measurement
-# and not the grid's first point.
-COLD_DELAYS = [0.1e-6, 0.25e-6, 0.5e-6, 1.0e-6, 2.0e-6]
+# The cold sweep starts at enable itself, so that its pick is a measurement and not the grid's
+# first point: a start at 0.1 us already read its settled code at every corner.
+COLD_DELAYS = [0.0, 0.5e-6, 1.0e-6, 2.0e-6]
 WARM_DELAYS = [0.0, 0.5e-6, 1.0e-6, 2.0e-6]
 # Tried only when a start misses at 2 us, so that a miss prints a delay above the limit.
 LATE = 2.5e-6

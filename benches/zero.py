@@ -6,11 +6,12 @@ from pathlib import Path
 from . import conversion, spice
 
 RUN_LENGTH = 128
-# A soft reset charges the photodiode along a logarithm of the time spent in reset, so each
-# reset lifts a dark pixel by nVt ln((k + 1) / k) after k of them: 17 mV at ff_hot for the second
-# one after power-up. The dark deck therefore starts PD where this much reset leaves it, as
-# after a thousand lines, and the lag of its conversions is then under 0.1 LSB.
-HISTORY = 500e-6
+# A soft reset charges the photodiode along a logarithm of the time spent in reset, and RST's
+# falling edge takes some of it back, so a dark pixel's reset level creeps for many lines after
+# power-up (17 mV between the first two conversions at ff_hot). The dark deck therefore starts PD
+# where LINES resets at the conversion's own period leave it, from a deck of the pixel alone.
+LINES = 400
+RESET = 100                 # RST's length in clock periods
 
 
 def farther(codes):
@@ -27,19 +28,23 @@ def inject(words, trimmed):
 
 
 def settled_photodiode():
-    """PD of a dark pixel after HISTORY in reset at the corner, from the pixel alone."""
+    """PD of a dark pixel just before the reset of line LINES at the corner, from the pixel alone."""
     vdda, _ = conversion.corner_supplies()
+    line = (conversion.BEFORE_RUN + RUN_LENGTH + conversion.GAP) * conversion.PERIOD
+    width = RESET * conversion.PERIOD
+    edge = 0.5e-9
     body = "\n".join([
         f".include {Path.cwd()}/benches/lib/photodiode.sp",
         f"vdda vdda 0 {vdda:g}",
-        "xpix vdda vdda 0 pd col 0 pixel3t",
+        f"vrst rst 0 pulse(0 {vdda:g} {line - width:.6e} {edge:.1e} {edge:.1e} {width - edge:.6e} {line:.6e})",
+        "xpix vdda rst 0 pd col 0 pixel3t",
         "xpd pd 0 photodiode iphoto=0",
         "vcol col 0 0",
         ".ic v(pd)=2.0",
-        f".tran {HISTORY / 1000:.3e} {HISTORY:.3e} uic",
+        f".tran {line / 50:.3e} {LINES * line:.6e} uic",
         ".save v(pd)",
-        f".meas tran pd_settled find v(pd) at={HISTORY:.6e}",
-        f".meas tran pd_before find v(pd) at={HISTORY / 2:.6e}",
+        f".meas tran pd_settled find v(pd) at={(LINES - 1) * line:.6e}",
+        f".meas tran pd_before find v(pd) at={(LINES // 2 - 1) * line:.6e}",
     ])
     values = spice.run("zero_history", "bioslope dark pixel history", body)
     for name in ("pd_settled", "pd_before"):
@@ -50,11 +55,11 @@ def settled_photodiode():
 
 
 def dark(words, trimmed):
-    """The pixel with no light, from a settled photodiode: the first conversion resets it, the second reads it."""
-    plan = conversion.Plan([conversion.Conversion(None, RUN_LENGTH), conversion.Conversion(None, RUN_LENGTH)],
-                           ts=words.ts, to=words.to, iphoto=0.0, photodiode=settled_photodiode())
-    results, _ = conversion.convert("zero_dark", plan, trimmed=trimmed)
-    return results[1]
+    """One conversion of the pixel with no light, its photodiode held at its settled level through power-up."""
+    plan = conversion.Plan([conversion.Conversion(None, RUN_LENGTH)], ts=words.ts, to=words.to, iphoto=0.0,
+                           photodiode=settled_photodiode(), hold_photodiode=True)
+    (result,), _ = conversion.convert("zero_dark", plan, trimmed=trimmed)
+    return result
 
 
 def main():

@@ -293,8 +293,8 @@ C {lab_pin.sym} 4220 -170 0 0 {name=l125 lab=RUNB}
 C {lab_pin.sym} 4180 -140 0 0 {name=l126 lab=RUN}
 C {lab_pin.sym} 4220 -110 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 4220 -140 0 0 {name=l128 lab=VSS}
-T {pedestal units: MPT's own 3 um by 7.5 um device, five in series, about
-0.101 I_RAMP a unit; stacks below} 4550 -880 0 0 0.2 0.2 {}
+T {pedestal: MPT's own 3 um by 7.5 um unit; five in series give one step,
+about 0.101 I_RAMP, and one unit gives 4.94 steps; stacks below} 4550 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -580 0 0 {name=MPOC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -678,72 +678,72 @@ C {lab_pin.sym} 5420 2570 0 0 {name=lpo56 lab=PO2S4}
 C {lab_pin.sym} 5380 2600 0 0 {name=lpo57 lab=PG}
 C {lab_pin.sym} 5420 2630 0 0 {name=lpo58 lab=PO2}
 C {lab_pin.sym} 5420 2600 0 0 {name=lpo59 lab=VDDA}
-T {TO3: 8 stacks of five} 5760 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 1800 0 0 {name=MPO3_1 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+T {TO3: 3 stacks of five and one unit} 5760 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 1800 0 0 {name=MPO3_1 l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 5720 1770 0 0 {name=lpo60 lab=VDDA}
 C {lab_pin.sym} 5680 1800 0 0 {name=lpo61 lab=PG}
 C {lab_pin.sym} 5720 1830 0 0 {name=lpo62 lab=PO3S1}
 C {lab_pin.sym} 5720 1800 0 0 {name=lpo63 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2000 0 0 {name=MPO3_2 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2000 0 0 {name=MPO3_2 l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 5720 1970 0 0 {name=lpo64 lab=PO3S1}
 C {lab_pin.sym} 5680 2000 0 0 {name=lpo65 lab=PG}
 C {lab_pin.sym} 5720 2030 0 0 {name=lpo66 lab=PO3S2}
 C {lab_pin.sym} 5720 2000 0 0 {name=lpo67 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2200 0 0 {name=MPO3_3 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2200 0 0 {name=MPO3_3 l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 5720 2170 0 0 {name=lpo68 lab=PO3S2}
 C {lab_pin.sym} 5680 2200 0 0 {name=lpo69 lab=PG}
 C {lab_pin.sym} 5720 2230 0 0 {name=lpo70 lab=PO3S3}
 C {lab_pin.sym} 5720 2200 0 0 {name=lpo71 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2400 0 0 {name=MPO3_4 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2400 0 0 {name=MPO3_4 l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 5720 2370 0 0 {name=lpo72 lab=PO3S3}
 C {lab_pin.sym} 5680 2400 0 0 {name=lpo73 lab=PG}
 C {lab_pin.sym} 5720 2430 0 0 {name=lpo74 lab=PO3S4}
 C {lab_pin.sym} 5720 2400 0 0 {name=lpo75 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2600 0 0 {name=MPO3_5 l=7.5u w=3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 2600 0 0 {name=MPO3_5 l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 5720 2570 0 0 {name=lpo76 lab=PO3S4}
 C {lab_pin.sym} 5680 2600 0 0 {name=lpo77 lab=PG}
 C {lab_pin.sym} 5720 2630 0 0 {name=lpo78 lab=PO3}
 C {lab_pin.sym} 5720 2600 0 0 {name=lpo79 lab=VDDA}
-T {TO4: 16 stacks of five} 6060 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1800 0 0 {name=MPO4_1 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+T {TO4: 1 stack of five and three units} 6060 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1800 0 0 {name=MPO4_1 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 6020 1770 0 0 {name=lpo80 lab=VDDA}
 C {lab_pin.sym} 5980 1800 0 0 {name=lpo81 lab=PG}
 C {lab_pin.sym} 6020 1830 0 0 {name=lpo82 lab=PO4S1}
 C {lab_pin.sym} 6020 1800 0 0 {name=lpo83 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2000 0 0 {name=MPO4_2 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2000 0 0 {name=MPO4_2 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 6020 1970 0 0 {name=lpo84 lab=PO4S1}
 C {lab_pin.sym} 5980 2000 0 0 {name=lpo85 lab=PG}
 C {lab_pin.sym} 6020 2030 0 0 {name=lpo86 lab=PO4S2}
 C {lab_pin.sym} 6020 2000 0 0 {name=lpo87 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2200 0 0 {name=MPO4_3 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2200 0 0 {name=MPO4_3 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 6020 2170 0 0 {name=lpo88 lab=PO4S2}
 C {lab_pin.sym} 5980 2200 0 0 {name=lpo89 lab=PG}
 C {lab_pin.sym} 6020 2230 0 0 {name=lpo90 lab=PO4S3}
 C {lab_pin.sym} 6020 2200 0 0 {name=lpo91 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2400 0 0 {name=MPO4_4 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2400 0 0 {name=MPO4_4 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 6020 2370 0 0 {name=lpo92 lab=PO4S3}
 C {lab_pin.sym} 5980 2400 0 0 {name=lpo93 lab=PG}
 C {lab_pin.sym} 6020 2430 0 0 {name=lpo94 lab=PO4S4}
 C {lab_pin.sym} 6020 2400 0 0 {name=lpo95 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2600 0 0 {name=MPO4_5 l=7.5u w=3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 2600 0 0 {name=MPO4_5 l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 6020 2570 0 0 {name=lpo96 lab=PO4S4}
@@ -787,3 +787,19 @@ C {lab_pin.sym} 6020 2970 0 0 {name=ldo16 lab=PO4}
 C {lab_pin.sym} 5980 3000 0 0 {name=ldo17 lab=TO4}
 C {lab_pin.sym} 6020 3030 0 0 {name=ldo18 lab=VSS}
 C {lab_pin.sym} 6020 3000 0 0 {name=ldo19 lab=VDDA}
+T {whole units in the upper bits: a stack has five times a unit's gate for a fifth of
+its current, and PG slewed for 5 us at wake-up with every bit in stacks} 4740 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 3300 0 0 {name=MPO3U l=7.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5720 3270 0 0 {name=lpu0 lab=VDDA}
+C {lab_pin.sym} 5680 3300 0 0 {name=lpu1 lab=PG}
+C {lab_pin.sym} 5720 3330 0 0 {name=lpu2 lab=PO3}
+C {lab_pin.sym} 5720 3300 0 0 {name=lpu3 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 3300 0 0 {name=MPO4U l=7.5u w=3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 6020 3270 0 0 {name=lpu4 lab=VDDA}
+C {lab_pin.sym} 5980 3300 0 0 {name=lpu5 lab=PG}
+C {lab_pin.sym} 6020 3330 0 0 {name=lpu6 lab=PO4}
+C {lab_pin.sym} 6020 3300 0 0 {name=lpu7 lab=VDDA}

@@ -8,9 +8,9 @@ T {Analog CDS store: signal on C_S, reset on C_R, ramp on the bottom plate of C_
 T {equal switches, so their charge
 injection is common mode;
 gate sees VDDA: L = 0.6 um; 0.5 um
-wide, because the part of the charge
-that does not cancel moved the zero
-code by 1.4 LSB over the VDDA range} -60 -330 0 0 0.2 0.2 {}
+wide, because at 1 um the charge that
+does not cancel moved the zero code by
+1.4 LSB over the VDDA range} -60 -330 0 0 0.2 0.2 {}
 T {1 pF each: kT/C of the pair
 is 91 uV at 27 C} 280 -330 0 0 0.2 0.2 {}
 T {top plates on the comparator

@@ -56,15 +56,19 @@ def test_wake_up_is_the_later_sweep():
 
 def test_cold_sweep_starts_below_half_a_microsecond():
     from benches.wakeup import COLD_DELAYS
-    assert min(COLD_DELAYS) < 0.5e-6
+    assert min(COLD_DELAYS) == 0.0
     assert COLD_DELAYS == sorted(COLD_DELAYS)
     # a start that misses at the first point and passes from the second picks the second
-    flags = [False, True, True, True, True]
+    flags = [False, True, True, True]
     entries = list(zip(COLD_DELAYS, flags))
     assert wake_time(entries) == COLD_DELAYS[1]
     assert wake_time(entries[::-1]) == COLD_DELAYS[1]
     # a late miss moves the pick above it in either order
-    flags = [False, False, True, False, True]
+    flags = [False, True, False, True]
     entries = list(zip(COLD_DELAYS, flags))
-    assert wake_time(entries) == COLD_DELAYS[4]
-    assert wake_time(entries[::-1]) == COLD_DELAYS[4]
+    assert wake_time(entries) == COLD_DELAYS[3]
+    assert wake_time(entries[::-1]) == COLD_DELAYS[3]
+    # every start awake: the pick is the start at enable
+    entries = [(delay, True) for delay in COLD_DELAYS]
+    assert wake_time(entries) == 0.0
+    assert wake_time(entries[::-1]) == 0.0

@@ -22,11 +22,11 @@ The comparator's share was measured in the drift bench as the time from INN cros
 CMP rising, against its value at 27 C and 3.3 V. At ff it moves by -0.07 to +0.08 LSB over the
 four conditions, so its offset and delay drift are not the cause.
 
-**Fix:** the pedestal bits are stacks of five of MPT's own units (3 um by 7.5 um in series,
-m = 1 to 16), about 0.101 of I_RAMP a unit, and hold their share within 0.1 % from 0 to 85 C.
-An off bit steers its stack to VSS instead of floating, because a floating stack slowed the
-transient by half (zero deck 45 s against 30 s at ff_hot). The fixed part is gone, since the
-trim removes any constant pedestal. The store switches are 0.5 um wide, which halves their
-charge: the same conversions then differ by 0.71 clock periods between the supply ends.
-`signoff sim signoff/bioslope.toml drift --corner ff_hot --samples 0` then gave a largest drift
-of -0.44 LSB (0 C, 3.45 V), schematic channel with the extracted comparator.
+**Fix:** every pedestal current now comes from MPT's own 3 um by 7.5 um unit. One step is a
+stack of five units in series (about 0.101 of I_RAMP, holding its share within 0.1 % from 0 to
+85 C in the same DC run), TO0 to TO2 are 1, 2 and 4 stacks, TO3 is 3 stacks and a single unit
+(4.94 steps) and TO4 one stack and three units. An off bit steers its stack to VSS instead of
+floating, because a floating stack slowed every transient by half (zero deck 45 s against 30 s
+at ff_hot). The fixed part is gone, since the trim removes any constant pedestal. The store
+switches are 0.5 um wide, which halves their charge: at ff and 0 C the zero conversions then
+differ by 0.71 clock periods between the supply ends, against 1.43 at 1 um.
