@@ -30,3 +30,16 @@ floating, because a floating stack slowed every transient by half (zero deck 45 
 at ff_hot). The fixed part is gone, since the trim removes any constant pedestal. The store
 switches are 0.5 um wide, which halves their charge: at ff and 0 C the zero conversions then
 differ by 0.71 clock periods between the supply ends, against 1.43 at 1 um.
+
+`signoff sim signoff/bioslope.toml drift --corner CORNER --samples 0` on the final cells
+(schematic channel with the extracted comparator) then gave these drifts from the 27 C trim at
+3.3 V, in LSB from the crossing times:
+
+| Corner | 0 C, 3.15 V | 0 C, 3.45 V | 85 C, 3.15 V | 85 C, 3.45 V | Comparator's share |
+|---|---|---|---|---|---|
+| tt | +0.23 | -0.44 | +0.57 | -0.14 | -0.09 to +0.15 |
+| ss_cold | +0.24 | -0.46 | +0.71 | -0.04 | -0.11 to +0.20 |
+| ff_hot | +0.28 | -0.46 | +0.46 | -0.30 | -0.07 to +0.08 |
+
+What is left is mostly the switches' supply term (about -0.7 LSB from 3.15 to 3.45 V) and, at
+85 C, up to 0.2 LSB of comparator delay drift at ss_cold.
