@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -18,12 +19,14 @@ POWERED = 1.0e-6          # supplies, logic reset and level shifters settled
 LATENCY = 2.5             # START edge to SEL rising, in cycles; START moves half a period from the clock edges
 INJECT_LEVEL = 1.4        # tester's reset level on VTINJ
 LSB = 0.4 / 1024
+ZERO = 32                 # code of zero input
 CODE_BITS = 11
 
 # bench nodes of the logic, in the order of its subcircuit
 CONTROLS = ["pdown", "sel", "rst", "shs", "shr", "tinj", "rrst", "step", "run", "lrst", "eq"]
 TRIM = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "to4", "to3", "to2", "to1", "to0"]
 CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+LOGIC_TOP = Path(__file__).parent / "cosim" / "cosim_top.sv"
 
 
 @dataclasses.dataclass
@@ -39,6 +42,8 @@ class Plan:
     ts: int = 32
     to: int = 16
     iphoto: float = 0.0
+    photodiode: float = 2.0     # PD's level at the start of the transient
+    hold_photodiode: bool = False   # hold PD at that level until POWERED
     crossing: bool = True       # measure the comparator's rise in each conversion
     power_down: list = None     # PDN as (time, level) steps; powered up throughout by default
     tail: float = 0.0           # simulated time after the last conversion
@@ -61,6 +66,27 @@ class Plan:
 
     def run_start(self, index):
         return self.starts()[0][index] + (LATENCY + BEFORE_RUN) * PERIOD
+
+
+def top_conversions(top=LOGIC_TOP):
+    """How many run lengths the logic's bench top holds, from its CONVERSIONS parameter."""
+    try:
+        text = Path(top).read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"can't read the logic's bench top: {error}") from None
+    found = re.findall(r"localparam\s+int\s+CONVERSIONS\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{top} does not set CONVERSIONS exactly once")
+    return int(found[0])
+
+
+def check_count(plan, top=LOGIC_TOP):
+    """The bench top reuses its run lengths from conversion CONVERSIONS on, so a longer plan
+    would silently run the first conversions' lengths again: refuse it."""
+    limit = top_conversions(top)
+    if len(plan.conversions) > limit:
+        raise ValueError(f"a plan of {len(plan.conversions)} conversions, but the logic's bench top holds "
+                         f"{limit} run lengths: split it into decks of {limit} or fewer")
 
 
 def _vvp():
@@ -103,11 +129,23 @@ def _inject_points(plan):
     return points
 
 
+def _hold_lines(plan):
+    """A bench switch that holds PD at its start level through power-up: the supplies' rise
+    otherwise discharges PD, and the first conversion reads a pixel reset from near 0 V."""
+    if not plan.hold_photodiode:
+        return []
+    return [f"vpdstart pd_start 0 {plan.photodiode:.6g}",
+            f"vpdhold pd_hold 0 pwl(0 1 {POWERED:.6e} 1 {POWERED + 1e-9:.6e} 0)",
+            "spdhold pd pd_start pd_hold 0 pdhold",
+            ".model pdhold sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
+
+
 def body(plan, extra="", save=()):
     return "\n".join(body_lines(plan, _vvp(), save)) + "\n" + extra
 
 
 def body_lines(plan, image="./cosim.vvp", save=()):
+    check_count(plan)
     starts, end = plan.starts()
     arguments = [image, f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
     arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]
@@ -144,7 +182,8 @@ def body_lines(plan, image="./cosim.vvp", save=()):
         f"vinj vtinj_s 0 {_pwl(_inject_points(plan)) if plan.inject else plan.level}",
         "rinj vtinj_s vtinj 1k",
         f"xpd pd 0 photodiode iphoto={plan.iphoto:.6g}",
-        ".ic v(pd)=2.0",
+        f".ic v(pd)={plan.photodiode:.6g}",
+        *_hold_lines(plan),
         "",
         "xlogic vddl 0 rst_n start pdn cmp " + " ".join(CONTROLS + TRIM + CODE) + " ovf done logic",
         "xch vdda vddl 0 ibias vtinj pd " + " ".join(CONTROLS + TRIM) + " cmp channel",
@@ -178,7 +217,7 @@ class Result:
 
     @property
     def ideal(self):
-        return 32 + (self.reset - self.signal) / LSB
+        return ZERO + (self.reset - self.signal) / LSB
 
 
 def codes(plan, values, vddl):
@@ -261,13 +300,19 @@ def same_die(trimmed, measured, name):
                                     f"first {differ[0]}")
 
 
-def convert(name, plan, nominal=False, extra="", save=(), trimmed=None):
-    """Simulate a plan and read its codes. The run's supplies are checked, and against the draws
-    of the trim deck (TRIMMED) the die too."""
-    vdda, vddl = (3.3, 1.2) if nominal else corner_supplies()
+def convert(name, plan, nominal=False, extra="", save=(), trimmed=None, condition=None):
+    """Simulate a plan and read its codes, at the corner, at nominal or at a CONDITION of
+    (temperature, VDDA, VDDL). The run's supplies are checked, and against the draws of the trim
+    deck (TRIMMED) the die too."""
+    if nominal:
+        vdda, vddl = spice.NOMINAL[1:]
+    elif condition is not None:
+        vdda, vddl = condition[1:]
+    else:
+        vdda, vddl = corner_supplies()
     found = channel_devices()
     extra = "\n".join(die_lines(found)) + "\n" + extra
-    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal)
+    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal, condition=condition)
     check_supplies(values, vdda, vddl)
     draws = die(values)
     if trimmed is not None:
