@@ -45,15 +45,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 -130 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -2380 -70 0 0 {name=l10 lab=TAIL2}
-C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBC}
+C {lab_pin.sym} -2420 -100 0 0 {name=l11 lab=IBL}
 C {lab_pin.sym} -2380 -100 0 0 {name=l12 lab=VDDA}
-T {second-stage tail, 30 uA} -2360 -125 0 0 0.2 0.2 {}
+T {second-stage tail, 30 uA, on IBL} -2360 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 100 0 0 {name=M4 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -2380 70 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} -2380 130 0 0 {name=l14 lab=TAIL3}
-C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBC}
+C {lab_pin.sym} -2420 100 0 0 {name=l15 lab=IBL}
 C {lab_pin.sym} -2380 100 0 0 {name=l16 lab=VDDA}
 T {decision tail, 30 uA} -2360 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 300 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -61,14 +61,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -2380 270 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} -2380 330 0 0 {name=l18 lab=SETB}
-C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBC}
+C {lab_pin.sym} -2420 300 0 0 {name=l19 lab=IBL}
 C {lab_pin.sym} -2380 300 0 0 {name=l20 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2200 300 0 0 {name=M38 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -2180 270 0 0 {name=l317 lab=VDDA}
 C {lab_pin.sym} -2180 330 0 0 {name=l318 lab=SETB}
-C {lab_pin.sym} -2220 300 0 0 {name=l319 lab=IBC}
+C {lab_pin.sym} -2220 300 0 0 {name=l319 lab=IBL}
 C {lab_pin.sym} -2180 300 0 0 {name=l320 lab=VDDA}
 T {SETB pull-up, 15 uA in two copies} -2360 275 0 0 0.2 0.2 {}
 T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
@@ -76,7 +76,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
-C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
+C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=D1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
 T {A half, body to tail for tail room
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1440 -530 0 0 {name=l25 lab=TAIL1}
-C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=OUT1P}
+C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=D1P}
 C {lab_pin.sym} -1480 -500 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} -1440 -500 0 0 {name=l28 lab=TAIL1}
 T {B half} -1420 -525 0 0 0.2 0.2 {}
@@ -93,7 +93,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1000 -530 0 0 {name=l29 lab=TAIL1}
-C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=OUT1P}
+C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=D1P}
 C {lab_pin.sym} -1040 -500 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} -1000 -500 0 0 {name=l32 lab=TAIL1}
 T {B half} -980 -525 0 0 0.2 0.2 {}
@@ -101,7 +101,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.6u w=24u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
-C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
+C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=D1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves, 29 um2 a side, give
@@ -185,9 +185,9 @@ C {lab_pin.sym} -1440 700 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -1480 670 0 0 {name=l71 lab=DA}
 C {lab_pin.sym} -1440 670 0 0 {name=l72 lab=VSS}
 T {matched mirror} -1420 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -1020 670 0 0 {name=M17 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} -1000 640 0 0 {name=l73 lab=SETB}
 C {lab_pin.sym} -1000 700 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -1040 670 0 0 {name=l75 lab=DB}
@@ -374,3 +374,55 @@ C {lab_pin.sym} 1740 200 0 0 {name=l328 lab=VSS}
 T {gate capacitance on NOR1 and NOR2: with both
 series PMOS off, the SET and LRST edges pushed the
 floating node 0.3 V above VDDA} 1300 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -280 0 0 {name=M41 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -560 -310 0 0 {name=l329 lab=D1N}
+C {lab_pin.sym} -560 -250 0 0 {name=l330 lab=OUT1N}
+C {lab_pin.sym} -600 -280 0 0 {name=l331 lab=VSS}
+C {lab_pin.sym} -560 -280 0 0 {name=l332 lab=D1N}
+T {cascode, gate at VSS, body to source: the
+pair's drains stay still, so the later stages'
+swing at the decision and OUT1's swing near the
+crossing no longer reach INP and INN through C_gd} -540 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -100 0 0 {name=M42 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -560 -130 0 0 {name=l333 lab=D1P}
+C {lab_pin.sym} -560 -70 0 0 {name=l334 lab=OUT1P}
+C {lab_pin.sym} -600 -100 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} -560 -100 0 0 {name=l336 lab=D1P}
+T {matched cascode} -540 -125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2400 900 0 0 {name=M43 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -2380 870 0 0 {name=l345 lab=VDDA}
+C {lab_pin.sym} -2380 930 0 0 {name=l346 lab=IBN}
+C {lab_pin.sym} -2420 900 0 0 {name=l347 lab=IBC}
+C {lab_pin.sym} -2380 900 0 0 {name=l348 lab=VDDA}
+T {copy of the 5 uA for IBL. The later stages'
+tails and the SETB pull-up hang on IBL, so their
+swing at the decision stays off IBC} -2360 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2400 1100 0 0 {name=M44 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -2380 1070 0 0 {name=l349 lab=IBN}
+C {lab_pin.sym} -2380 1130 0 0 {name=l350 lab=VSS}
+C {lab_pin.sym} -2420 1100 0 0 {name=l351 lab=IBN}
+C {lab_pin.sym} -2380 1100 0 0 {name=l352 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2200 1100 0 0 {name=M45 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -2180 1070 0 0 {name=l353 lab=IBL}
+C {lab_pin.sym} -2180 1130 0 0 {name=l354 lab=VSS}
+C {lab_pin.sym} -2220 1100 0 0 {name=l355 lab=IBN}
+C {lab_pin.sym} -2180 1100 0 0 {name=l356 lab=VSS}
+T {NMOS mirror} -2160 1075 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 900 0 0 {name=M46 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -2180 870 0 0 {name=l357 lab=VDDA}
+C {lab_pin.sym} -2180 930 0 0 {name=l358 lab=IBL}
+C {lab_pin.sym} -2220 900 0 0 {name=l359 lab=IBL}
+C {lab_pin.sym} -2180 900 0 0 {name=l360 lab=VDDA}
+T {IBL diode, as M1} -2160 875 0 0 0.2 0.2 {}

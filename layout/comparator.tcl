@@ -44,6 +44,10 @@ proc terminal_via {x y side} {
 # Resistor terminals are the top end, the bottom end and the guard ring.
 set devices {
     XM1  sg13_hv_pmos {w 4 l 1}     {IBC IBC VDDA VDDA}
+    XM43 sg13_hv_pmos {w 4 l 1}     {IBN IBC VDDA VDDA}
+    XM44 sg13_hv_nmos {w 4 l 4}     {IBN IBN VSS VSS}
+    XM45 sg13_hv_nmos {w 4 l 4}     {IBL IBN VSS VSS}
+    XM46 sg13_hv_pmos {w 4 l 1}     {IBL IBL VDDA VDDA}
     XM2  sg13_hv_pmos {w 16 l 1}    {TAIL1 IBC VDDA VDDA}
     XM37 sg13_hv_pmos {w 16 l 1}    {TAIL1 IBC VDDA VDDA}
     XR1D rppd         {w 1 l 23.75}  {VSS R1M3 VSS}
@@ -55,11 +59,13 @@ set devices {
     XR2A rppd         {w 1 l 23.75}  {OUT1P R2M1 VSS}
     XR1A rppd         {w 1 l 23.75}  {OUT1N R1M1 VSS}
     XD1  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
-    XM6  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
-    XM7  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
-    XM8  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
-    XM9  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
+    XM6  sg13_hv_pmos {w 24 l 0.6}  {D1N INP TAIL1 TAIL1}
+    XM7  sg13_hv_pmos {w 24 l 0.6}  {D1P INN TAIL1 TAIL1}
+    XM8  sg13_hv_pmos {w 24 l 0.6}  {D1P INN TAIL1 TAIL1}
+    XM9  sg13_hv_pmos {w 24 l 0.6}  {D1N INP TAIL1 TAIL1}
     XD2  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
+    XM41 sg13_hv_pmos {w 8 l 0.5}   {OUT1N VSS D1N D1N}
+    XM42 sg13_hv_pmos {w 8 l 0.5}   {OUT1P VSS D1P D1P}
     XM10 sg13_hv_nmos {w 1 l 0.6}   {OUT1P EQ OUT1N VSS}
     XR3D rppd         {w 0.5 l 19.42} {VSS R3M3 VSS}
     XR4D rppd         {w 0.5 l 19.42} {VSS R4M3 VSS}
@@ -69,17 +75,17 @@ set devices {
     XR4B rppd         {w 0.5 l 19.42} {R4M2 R4M1 VSS}
     XR4A rppd         {w 0.5 l 19.42} {OUT2P R4M1 VSS}
     XR3A rppd         {w 0.5 l 19.42} {OUT2N R3M1 VSS}
-    XM3  sg13_hv_pmos {w 24 l 1}    {TAIL2 IBC VDDA VDDA}
+    XM3  sg13_hv_pmos {w 24 l 1}    {TAIL2 IBL VDDA VDDA}
     XM11 sg13_hv_pmos {w 16 l 0.5}  {OUT2N OUT1P TAIL2 TAIL2}
     XM12 sg13_hv_pmos {w 16 l 0.5}  {OUT2P OUT1N TAIL2 TAIL2}
-    XM4  sg13_hv_pmos {w 24 l 1}    {TAIL3 IBC VDDA VDDA}
+    XM4  sg13_hv_pmos {w 24 l 1}    {TAIL3 IBL VDDA VDDA}
     XM13 sg13_hv_pmos {w 8 l 0.5}   {DA OUT2P TAIL3 TAIL3}
     XM14 sg13_hv_pmos {w 8 l 0.5}   {DB OUT2N TAIL3 TAIL3}
     XM15 sg13_hv_nmos {w 1 l 0.45}  {DA DA VSS VSS}
     XM16 sg13_hv_nmos {w 1 l 0.45}  {DB DA VSS VSS}
-    XM17 sg13_hv_nmos {w 3 l 0.45}  {SETB DB VSS VSS}
-    XM5  sg13_hv_pmos {w 6 l 1}     {SETB IBC VDDA VDDA}
-    XM38 sg13_hv_pmos {w 6 l 1}     {SETB IBC VDDA VDDA}
+    XM17 sg13_hv_nmos {w 4 l 0.6}   {SETB DB VSS VSS}
+    XM5  sg13_hv_pmos {w 6 l 1}     {SETB IBL VDDA VDDA}
+    XM38 sg13_hv_pmos {w 6 l 1}     {SETB IBL VDDA VDDA}
     XM33 sg13_hv_nmos {w 1 l 0.6}   {SETB PD VSS VSS}
     XM18 sg13_hv_pmos {w 1 l 0.4}   {SET SETB VDDA VDDA}
     XM19 sg13_hv_nmos {w 0.5 l 0.6} {SET SETB VSS VSS}
