@@ -76,7 +76,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
-C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=D1N}
+C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
 T {A half, body to tail for tail room
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1440 -530 0 0 {name=l25 lab=TAIL1}
-C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=D1P}
+C {lab_pin.sym} -1440 -470 0 0 {name=l26 lab=OUT1P}
 C {lab_pin.sym} -1480 -500 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} -1440 -500 0 0 {name=l28 lab=TAIL1}
 T {B half} -1420 -525 0 0 0.2 0.2 {}
@@ -93,7 +93,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -500 0 0 {name=M8 l=0.6u w=24u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -1000 -530 0 0 {name=l29 lab=TAIL1}
-C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=D1P}
+C {lab_pin.sym} -1000 -470 0 0 {name=l30 lab=OUT1P}
 C {lab_pin.sym} -1040 -500 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} -1000 -500 0 0 {name=l32 lab=TAIL1}
 T {B half} -980 -525 0 0 0.2 0.2 {}
@@ -101,7 +101,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.6u w=24u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
 C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
-C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=D1N}
+C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
 T {A half. Two halves, 29 um2 a side, give
@@ -374,25 +374,6 @@ C {lab_pin.sym} 1740 200 0 0 {name=l328 lab=VSS}
 T {gate capacitance on NOR1 and NOR2: with both
 series PMOS off, the SET and LRST edges pushed the
 floating node 0.3 V above VDDA} 1300 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -580 -280 0 0 {name=M41 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} -560 -310 0 0 {name=l329 lab=D1N}
-C {lab_pin.sym} -560 -250 0 0 {name=l330 lab=OUT1N}
-C {lab_pin.sym} -600 -280 0 0 {name=l331 lab=VSS}
-C {lab_pin.sym} -560 -280 0 0 {name=l332 lab=D1N}
-T {cascode, gate at VSS, body to source: the
-pair's drains stay still, so the later stages'
-swing at the decision and OUT1's swing near the
-crossing no longer reach INP and INN through C_gd} -540 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -580 -100 0 0 {name=M42 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} -560 -130 0 0 {name=l333 lab=D1P}
-C {lab_pin.sym} -560 -70 0 0 {name=l334 lab=OUT1P}
-C {lab_pin.sym} -600 -100 0 0 {name=l335 lab=VSS}
-C {lab_pin.sym} -560 -100 0 0 {name=l336 lab=D1P}
-T {matched cascode} -540 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 900 0 0 {name=M43 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}

@@ -59,13 +59,11 @@ set devices {
     XR2A rppd         {w 1 l 23.75}  {OUT1P R2M1 VSS}
     XR1A rppd         {w 1 l 23.75}  {OUT1N R1M1 VSS}
     XD1  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
-    XM6  sg13_hv_pmos {w 24 l 0.6}  {D1N INP TAIL1 TAIL1}
-    XM7  sg13_hv_pmos {w 24 l 0.6}  {D1P INN TAIL1 TAIL1}
-    XM8  sg13_hv_pmos {w 24 l 0.6}  {D1P INN TAIL1 TAIL1}
-    XM9  sg13_hv_pmos {w 24 l 0.6}  {D1N INP TAIL1 TAIL1}
+    XM6  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
+    XM7  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
+    XM8  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
+    XM9  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
     XD2  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
-    XM41 sg13_hv_pmos {w 8 l 0.5}   {OUT1N VSS D1N D1N}
-    XM42 sg13_hv_pmos {w 8 l 0.5}   {OUT1P VSS D1P D1P}
     XM10 sg13_hv_nmos {w 1 l 0.6}   {OUT1P EQ OUT1N VSS}
     XR3D rppd         {w 0.5 l 19.42} {VSS R3M3 VSS}
     XR4D rppd         {w 0.5 l 19.42} {VSS R4M3 VSS}

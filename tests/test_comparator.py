@@ -112,3 +112,16 @@ def test_offset_log_lines():
         read_offset("offset_mv = 1\noffset_mv = 2\n")
     with pytest.raises(ValueError):
         read_offset("offset_mv = nan\n")
+
+
+def test_overdrive_step_needs_a_settled_preamp():
+    from benches.comparator.overdrive import delay_ns
+    assert delay_ns({"delay_ns": 12.5, "out_before": 0.0, "preamp_before": -0.08}, "case") == 12.5
+    with pytest.raises(spice.SimulationError):
+        delay_ns({"delay_ns": 12.5, "out_before": 0.0, "preamp_before": -0.55}, "case")
+    with pytest.raises(spice.SimulationError):
+        delay_ns({"delay_ns": 12.5, "out_before": 0.0, "preamp_before": 0.55}, "case")
+    with pytest.raises(spice.SimulationError):
+        delay_ns({"delay_ns": 12.5, "out_before": 1.2, "preamp_before": 0.0}, "case")
+    with pytest.raises(spice.SimulationError):
+        delay_ns({"delay_ns": 12.5, "out_before": 0.0}, "case")

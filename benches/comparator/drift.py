@@ -14,6 +14,10 @@ OFFSET_DECK = Path("benches/comparator/offset.sp")
 def offset_mv(temperature):
     text = OFFSET_DECK.read_text().replace("$ROOT", str(Path.cwd()))
     lines = [line for line in text.strip().split("\n")[1:] if line.strip().lower() != ".end"]
+    # The extracted netlist's first DC point can meet a singular matrix between two rppd
+    # segments (ss_cold, 85 C). The sweep recovers with the same trip point, but the warning
+    # voids the run, so every node gets 1 TOhm to ground, which moves no figure.
+    lines.insert(0, ".option rshunt=1e12")
     name = f"offset_{temperature:g}c"
     values = run_at(name, f"{name}: comparator offset at {temperature:g} C", "\n".join(lines), temperature)
     if "offset_mv" not in values:

@@ -5,10 +5,11 @@ import os
 from pathlib import Path
 
 from benches import spice
-from benches.comparator.levels import column_levels
+from benches.comparator.levels import levels_at
 
 OVERDRIVES_MV = (0.5, 1, 2, 5, 10, 20, 50, 100)
-WORKERS = 3
+WORKERS = 2
+SATURATED_V = 0.3           # preamp output, against about 0.6 V where it clips
 
 
 def label(overdrive_mv):
@@ -21,19 +22,21 @@ def body(template, level, overdrive_mv):
 
 
 def delay_ns(values, name):
-    """The step's delay; a deck whose output had risen before the step fails."""
-    for key in ("delay_ns", "out_before"):
+    """The step's delay; a deck whose output had risen, or whose preamp sat clipped, before the step fails."""
+    for key in ("delay_ns", "out_before", "preamp_before"):
         if key not in values:
             raise spice.SimulationError(f"{name} measured no {key}")
     if values["out_before"] > 0.1:
         raise spice.SimulationError(f"{name}: OUT was {values['out_before']:.3g} V before the step")
+    if abs(values["preamp_before"]) > SATURATED_V:
+        raise spice.SimulationError(f"{name}: the preamp sat at {values['preamp_before']:.3g} V before the step")
     return values["delay_ns"]
 
 
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     template = Path("benches/comparator/overdrive.sp")
-    cases = [(end, level, overdrive) for end, level in zip(("hi", "lo"), column_levels(corner))
+    cases = [(end, level, overdrive) for end, level in zip(("hi", "lo"), levels_at(float(os.environ["SIGNOFF_TEMP"])))
              for overdrive in OVERDRIVES_MV]
 
     def one(case):

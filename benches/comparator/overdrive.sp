@@ -2,7 +2,7 @@
 
 .include $ROOT/benches/lib/reference.sp
 .param tshs=300n tshr=600n trun=700n tlrst={trun+20n} tstop=900n
-.param pedestal=13.3m rest=1.0 edge=1n
+.param start=2m rest=1.0 edge=1n
 
 * IBC sink: the bench reference into a kit NMOS mirror
 .subckt sink VDDA IBC VSS
@@ -35,9 +35,10 @@ rshr shr_in shr 200
 req eq_in eq 200
 rlrst lrst_in lrst 200
 
-* ramp node: the pedestal from SHR open, then one step that leaves INN the overdrive below INP
-* once the latch is free
-vramp rampsrc 0 pwl(0 {rest} {tshr} {rest} {trun} {rest+pedestal} {tlrst+20n} {rest+pedestal} {tlrst+20n+edge} {rest-overdrive})
+* ramp node: INN moves 2 mV above INP from SHR open, which the preamp carries without
+* saturating (gain about 40), then one step leaves INN the overdrive below INP once the
+* latch is free
+vramp rampsrc 0 pwl(0 {rest} {tshr} {rest} {trun} {rest+start} {tlrst+20n} {rest+start} {tlrst+20n+edge} {rest-overdrive})
 
 vlevel level 0 {vlevel}
 xbias vdda ibc 0 sink
@@ -46,10 +47,12 @@ xflop q qn 0 out vddl vddl 0 sg13g2_dfrbp_1
 
 * input difference
 ein vin 0 inn inp 1
-.save v(vin) v(out)
+eout vout 0 xdut.out2p xdut.out2n 1
+.save v(vin) v(vout) v(out)
 .tran 0.2n {tstop}
 
 * delay from INN crossing INP to OUT at half VDDL
 .meas tran delay trig v(vin) val=0 td={tlrst} fall=1 targ v(out) val={vddl/2} td={tlrst} rise=1
 .meas tran delay_ns param='delay*1e9'
 .meas tran out_before find v(out) at={tlrst+19n}
+.meas tran preamp_before find v(vout) at={tlrst+19n}

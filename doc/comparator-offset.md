@@ -38,9 +38,14 @@ runs `signoff sim signoff/comparator.toml offset --corner tt --schematic --sampl
 | pair 7 x 0.4 um, two a side (first cut) | 30 | -0.15 mV | 3.07 mV | 7.4 mV |
 | pair 18 x 0.5 um, two a side, 20 uA first stage | 100 | -0.05 mV | 1.89 mV | 4.9 mV |
 | pair 24 x 0.6 um, two a side, 20 uA first stage | 100 | -0.03 mV | 1.50 mV | 3.9 mV |
-| pair 24 x 0.6 um, two a side, 40 uA first stage (now) | 100 | 0.15 mV | 1.42 mV | 3.9 mV |
+| pair 24 x 0.6 um, two a side, 40 uA first stage | 100 | 0.15 mV | 1.42 mV | 3.9 mV |
+| as above, with the IBL mirror and cascoded drains (commit 1abd5ec) | 100 | 0.09 mV | 1.42 mV | 3.8 mV |
 
-The mean of about 0.15 mV is the decision stage tripping a little before DB reaches
+The separate IBL line for the later stages and the cascodes that were tried on the pair's
+drains (`doc/failures/comparator-kick.md`) left the spread where it was, because neither
+adds a device whose mismatch reaches the input ahead of the first stage's gain.
+
+The mean of about 0.1 mV is the decision stage tripping a little before DB reaches
 balance. The second row is why the pair grew past 18 um: its first 30 dies read 1.62 mV, and the
 sigma of 30 samples is uncertain by about 13 %, so 30 dies alone would have passed a pair
 that misses the budget.
@@ -51,8 +56,9 @@ The larger pair loads each store with more gate capacitance. From the operating 
 10 uA a device (tt, 27 C), one 24 x 0.6 um device has C_gs of about 26 fF (overlap
 included) and C_gd of about 4 fF of overlap, so a side carries about 60 fF against the
 plan's budget of about 20 fF. The bulk is tied to the tail, so C_gb (about 11 fF a device)
-moves with the tail as well. The kick that this budget limits scales with it, about three
-times the planned figure. No figure of the project judges the kick on its own. The
+moves with the tail as well. The kick bench (`benches/comparator/kick.py`) judges the charge that reaches INN when the
+comparator decides. It comes mostly through the bias line and the tail, not through this
+capacitance alone, and is 0.003 to 0.005 fC on the extracted layout. The
 linearity run near zero (`make linearity`, `doc/linearity.md`) shows a smooth bow of about
 -1 LSB at 75 mV with no near-zero step, on the schematic with the extracted comparator.
 
