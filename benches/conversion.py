@@ -140,11 +140,11 @@ def _hold_lines(plan):
             ".model pdhold sw vt=0.5 vh=0.1 ron=1k roff=1e16"]
 
 
-def body(plan, extra="", save=()):
-    return "\n".join(body_lines(plan, _vvp(), save)) + "\n" + extra
+def body(plan, extra="", save=(), step=PERIOD):
+    return "\n".join(body_lines(plan, _vvp(), save, step)) + "\n" + extra
 
 
-def body_lines(plan, image="./cosim.vvp", save=()):
+def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
     check_count(plan)
     starts, end = plan.starts()
     arguments = [image, f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
@@ -190,7 +190,7 @@ def body_lines(plan, image="./cosim.vvp", save=()):
         "",
         # One clock period caps the step: with a 1 ns cap a trim run took 2.4 times as long,
         # and the crossings moved by under 0.1 ps.
-        f".tran {PERIOD:.0e} {end:.6e} uic",
+        f".tran {step:.4g} {end:.6e} uic",
         ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", "vdda", "vddl", *save]),
     ]
     for index, conversion in enumerate(plan.conversions):
@@ -300,6 +300,24 @@ def same_die(trimmed, measured, name):
                                     f"first {differ[0]}")
 
 
+# A step cap of one clock period is enough almost everywhere. Where the solver still stops on
+# "timestep too small" (seen at ff_hot and 0 C next to a logic edge), the deck is simulated
+# once more with half the cap, and a second stop fails the run.
+STEP_CAPS = (PERIOD, PERIOD / 2)
+
+
+def simulate(name, plan, extra, save, nominal, condition, caps=STEP_CAPS):
+    """spice.run on the plan's deck, again at the next step cap after a timestep stop."""
+    for index, cap in enumerate(caps):
+        try:
+            return spice.run(name, f"bioslope {name}", body(plan, extra, save, cap), nominal=nominal,
+                             condition=condition)
+        except spice.TimestepError as error:
+            if index + 1 == len(caps):
+                raise
+            print(f"* {name}: {error}; simulated again with a {caps[index + 1] * 1e9:.3g} ns step cap", flush=True)
+
+
 def convert(name, plan, nominal=False, extra="", save=(), trimmed=None, condition=None):
     """Simulate a plan and read its codes, at the corner, at nominal or at a CONDITION of
     (temperature, VDDA, VDDL). The run's supplies are checked, and against the draws of the trim
@@ -312,7 +330,7 @@ def convert(name, plan, nominal=False, extra="", save=(), trimmed=None, conditio
         vdda, vddl = corner_supplies()
     found = channel_devices()
     extra = "\n".join(die_lines(found)) + "\n" + extra
-    values = spice.run(name, f"bioslope {name}", body(plan, extra, save), nominal=nominal, condition=condition)
+    values = simulate(name, plan, extra, save, nominal, condition)
     check_supplies(values, vdda, vddl)
     draws = die(values)
     if trimmed is not None:

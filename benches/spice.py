@@ -26,6 +26,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TimestepError(SimulationError):
+    """The transient stopped on 'timestep too small'."""
+
+
 def reversals(text, limit=REVERSAL_LIMIT):
     """The logic's time reversals in a log, as (count, largest gap in s), and the log without them.
 
@@ -90,6 +94,9 @@ def run(name, title, body, nominal=False, minutes=20, condition=None):
                               timeout=minutes * 60)
     text = log.read_text(errors="replace")
     if done.returncode:
+        stop = re.search(r"(?mi)^.*timestep too small.*$", text)
+        if stop:
+            raise TimestepError(f"ngspice exit {done.returncode} on {path.name}: {stop.group(0).strip()}")
         raise SimulationError(f"ngspice exit {done.returncode} on {path.name}: {text[-400:]}")
     if nominal:
         temperature = NOMINAL[0]

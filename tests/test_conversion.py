@@ -57,3 +57,44 @@ def test_unreadable_top_fails(tmp_path):
     twice.write_text("localparam int CONVERSIONS = 8;\nlocalparam int CONVERSIONS = 16;\n")
     with pytest.raises(spice.SimulationError):
         conversion.top_conversions(twice)
+
+
+# the second step cap after a timestep stop
+def _simulate(monkeypatch, outcomes):
+    decks = []
+
+    def run(name, title, body, nominal=False, condition=None):
+        decks.append(body)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(conversion, "_vvp", lambda: "./cosim.vvp")
+    return decks, conversion.simulate("gain", _plan(1), "", (), False, None)
+
+
+def _cap(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".tran ")).split()[1]
+
+
+def test_timestep_stop_runs_again_at_half_the_cap(monkeypatch):
+    decks, values = _simulate(monkeypatch, [spice.TimestepError("timestep too small"), {"done": 1.0}])
+    assert values == {"done": 1.0}
+    assert [_cap(deck) for deck in decks] == ["5e-09", "2.5e-09"]
+
+
+def test_first_run_that_passes_is_not_repeated(monkeypatch):
+    decks, _ = _simulate(monkeypatch, [{"done": 1.0}])
+    assert [_cap(deck) for deck in decks] == ["5e-09"]
+
+
+def test_second_timestep_stop_fails(monkeypatch):
+    with pytest.raises(spice.TimestepError):
+        _simulate(monkeypatch, [spice.TimestepError("first"), spice.TimestepError("second")])
+
+
+def test_other_failures_are_not_repeated(monkeypatch):
+    with pytest.raises(spice.SimulationError, match="singular"):
+        _simulate(monkeypatch, [spice.SimulationError("singular matrix"), {"done": 1.0}])
