@@ -7,7 +7,9 @@ the fix that the design now carries and the bench or run that covers it. Rows C1
 the second reading; they were worked on paper first and then simulated as the last column
 says. Rows D1 to D4 were found in simulation; D1 changed two blocks' ports, so both went
 through the same review. Rows L1 to L9 come from the review of the first channel on the
-schematic, which read every netlist, bench and log of a whole CI run. Every result quoted in
+schematic, which read every netlist, bench and log of a whole CI run. Rows S1 to S11 come
+from the review of the signed-off channel, and rows A1 to A6 from the review of the
+column-parallel array's plan, whose rows are not built yet. Every result quoted in
 the README names its run.
 
 .. list-table::
@@ -100,7 +102,7 @@ the README names its run.
      - medium
      - The gain bench also converts at 75 and 150 mV at every corner and prints the
        deviation from the straight line through 0 and 400 mV.
-     - ``gain`` (bow figures printed); the model's fit is not built yet.
+     - ``gain`` (bow figures printed); ``inl`` with the model's fit at nine levels (S3).
    * - C4
      - A wake-up test near zero input passes while the ramp current still settles,
        since pedestal and slope scale together.
@@ -163,7 +165,7 @@ the README names its run.
      - The fronts carry the channel's column (column load, inject switch, deselected
        pixel) and the sequencer's timing from SHS on, and the pedestal is fitted against
        INP at the crossing. Both trims then give TS = 38 and TO = 14 and the same codes.
-     - ``agree`` at tt; ``inl`` at every corner; ``tests/test_model.py`` (fronts' timing
+     - ``agree`` and ``inl`` at every corner; ``tests/test_model.py`` (fronts' timing
        and column, pedestal fit). ``doc/failures/model-agreement.md``.
    * - L1
      - The ramp current chain ran in weak inversion on 1 to 4 um2 units: slope spread about
@@ -238,6 +240,163 @@ the README names its run.
      - Texts mended; unrecorded figures dropped from the notes; crossings run as a make
        target and recorded.
      - ``make crossings`` (``doc/crossings.md``); this table.
+   * - S1
+     - The zero code at ff_hot sat on its lower limit (29), because it drifted by about
+       -2 LSB from the 27 C trim. About -0.55 LSB was the pedestal-to-sink ratio, whose
+       sources mirrored a diode of another geometry.
+     - high
+     - The pedestal bits are stacks of the slope reference's own 3 by 7.5 um unit, whose
+       share of the ramp current holds within 0.07 % over 0 to 85 C. The rest of the drift
+       was the store switches' injection, which scales with VDDA and does not cancel
+       between INP and INN; the SHS and SHR switches are 0.5 um wide instead of 1 um.
+     - ``drift`` (nominal die trimmed at 27 C, converted at 0 and 85 C at both supply
+       ends) and its row ``zero_drift`` (1 LSB) at every corner; ``zero``;
+       ``doc/failures/zero-drift.md``.
+   * - S2
+     - The zero row never converted at the dark pixel's own column level, and no transistor
+       run converted the pixel at full scale.
+     - high
+     - The zero bench also converts the dark pixel at its settled column level and prints
+       the code farther from 32. The channel bench adds a full-scale pixel conversion (RUN
+       1088). Both have rows of the project's own, which are not met yet (the dark pixel's
+       reset lag, and a full-scale loss in the pixel path whose cause is open).
+     - ``zero_code_both`` and ``channel_full_scale`` rows (pending);
+       ``doc/failures/dark-pixel-lag.md``, ``doc/failures/full-scale-pixel.md``.
+   * - S3
+     - INL was 1.34 LSB at ff_hot, and the model could not be wrong between its four
+       fitted levels, where agreement was also judged. About 60 fF of input-pair gate
+       capacitance a side on INN, and its level dependence, made the bow.
+     - high
+     - The model's level terms come from block simulations at nine levels over 0 to 400 mV,
+       with five fit-quality figures bounded by rows, and the model is trimmed on blocks at
+       27 C and nominal supplies. ``agree`` also compares 250 and 325 mV and the 300 mV
+       trim reading. The comparator's capacitance was not cut: cascodes on the pair's
+       drains and a lower tail current made the bow worse, and a smaller pair breaks the
+       offset budget, so INL stays above the 1.0 LSB aim at ff_hot.
+     - ``inl`` and its ``model_fit_*`` rows at every corner; ``agree`` with
+       ``model_agreement_unfitted`` at every corner; ``make linearity`` at tt, ss_cold and
+       ff_hot (``doc/linearity.md``); ``doc/failures/comparator-inl-capacitance.md``.
+   * - S4
+     - The slope trim sat off centre: over 30 dies ss_cold needed TS 47 to 58, five words
+       from the top.
+     - medium
+     - C_RAMP is 9.2 pF, so the nominal die trims to TS 31 at tt, 46 at ss_cold and 17 at
+       ff_hot. The leftover bias branch and the always-on pedestal source are still in place:
+       stopping the source outside STEP dumps its drain charge onto RAMP, which brings back
+       supply drift.
+     - ``ramp`` and ``gain`` print the trim words at every corner; the 30-die record on the
+       final design is not run yet (pending).
+   * - S5
+     - The gain row rests on a drift-free 5 uA reference, and the datasheet allowed the
+       system's reference more drift than the 30-die run leaves.
+     - medium
+     - The datasheet gives the system's reference 0.33 % between trim and use (57 ppm/K),
+       which is what the worst of 90 dies at 85 C and 3.15 V leaves.
+     - ``doc/datasheet.md``; ``doc/mismatch.md``.
+   * - S6
+     - The flow's count read 0 from a blank KLayout report, and nothing read the timing
+       script's violator and unconstrained-endpoint sections. Both corners used nominal RC.
+     - medium
+     - The reader fails on a report of another cell or deck, or one that lists no rule, on
+       any violator line and on any ``check_setup`` finding other than the first
+       synchroniser flop and ``cmp``. The slow corner is timed with max RC and the fast one
+       with min RC (the nominal extraction scaled by 1.12 and 0.88).
+     - ``flow``; ``tests/test_flow.py`` (a test for each reader and each failure).
+   * - S7
+     - Measurement code had no tests: the INL end points, ``conversion.Result.ideal``,
+       ``python3 -m trim`` and the model's parameter writer. The model's INL was trimmed
+       on blocks at the corner's own temperature and supplies.
+     - medium
+     - Known-answer tests for each, with swapped levels, a factor of 2 in the LSB and
+       missing or garbled input. ``python3 -m trim`` now refuses digits that are not ASCII.
+       ``Result.ideal`` returning nan for a nan level is listed as a miss.
+     - ``tests/test_known_answers.py``; ``inl``.
+   * - S8
+     - In the comparator's layout INP's track carried 11.4 fF against INN's 9.7 fF, with
+       unequal coupling to the first stage's outputs; M17 was an hv NMOS of L = 0.45 um
+       whose gate can rise toward VDDA.
+     - medium
+     - M17 is 4 by 0.6 um, so every hv NMOS whose gate can see VDDA has L of at least
+       0.6 um. The layout is still one row of devices, 301 um wide, and its inputs are not
+       yet routed symmetrically.
+     - ``signoff/comparator.toml`` (DRC, LVS, extracted delay, and the ``width`` row,
+       pending).
+   * - S9
+     - Smaller points: the ramp's noise term over its budget, the channel's current over its
+       budget, a leftover bias branch and an always-on pedestal source in the ramp
+       generator, a wake-up figure that was the sweep's first point, an overdrive curve
+       from a saturated preamp, ``comp_delay`` at 0 C levels at 85 C, docs that named
+       people and machine paths, and ``.ci/run`` without ``patch``.
+     - low
+     - The wake-up sweep starts at enable; the overdrive curve steps from a settled preamp;
+       ``comp_delay`` takes each temperature's own column levels; the docs were mended; CI
+       installs ``patch``. The ramp's noise term and the channel's current are still above
+       their budgets.
+     - ``wakeup``, ``make curves``, ``comp_delay``, ``noise``, ``active``.
+   * - S10
+     - The logic's bench top held eight run lengths and took ``conversion % 8``, so a ninth
+       conversion silently ran the first one's length.
+     - medium
+     - The pedestal bits are stacks of the slope reference's own 3 by 7.5 um unit, whose
+       share of the ramp current holds within 0.07 % over 0 to 85 C. The rest of the drift
+       was the store switches' injection, which scales with VDDA and does not cancel
+       between INP and INN; the SHS and SHR switches are 0.5 um wide instead of 1 um.0
+     - ``drift`` (nominal die trimmed at 27 C, converted at 0 and 85 C at both supply
+       ends) and its row ``zero_drift`` (1 LSB) at every corner; ``zero``;
+       ``doc/failures/zero-drift.md``.0
+   * - S11
+     - The column levels that ``comp_delay``, ``gain`` and ``linearity`` read were typed in
+       from an earlier headroom run.
+     - medium
+     - The pedestal bits are stacks of the slope reference's own 3 by 7.5 um unit, whose
+       share of the ramp current holds within 0.07 % over 0 to 85 C. The rest of the drift
+       was the store switches' injection, which scales with VDDA and does not cancel
+       between INP and INN; the SHS and SHR switches are 0.5 um wide instead of 1 um.1
+     - ``drift`` (nominal die trimmed at 27 C, converted at 0 and 85 C at both supply
+       ends) and its row ``zero_drift`` (1 LSB) at every corner; ``zero``;
+       ``doc/failures/zero-drift.md``.1
+   * - A1
+     - Two array edges, each with its own ramp generator, shared one TS word, so about one
+       die in four missed the gain row on one edge.
+     - high
+     - The array block is one edge of 256 columns with its own ramp generator and trim
+       words.
+     - Not built yet: the array's gain row with mismatch.
+   * - A2
+     - A comparator at 25 uA can't make 20 ns at ss_cold, and a slow comparator's drift
+       over 0 to 85 C is worth almost 2 LSB.
+     - high
+     - The comparator's later stages run from a bias line of their own (IBL), and its delay
+       and drift are measured on the extracted layout at each corner. Its current was kept,
+       because the delay row holds (18.3 ns at ss_cold).
+     - ``comp_delay`` in both configurations; ``comp_drift`` with the
+       ``comp_delay_drift`` row (2.5 ns). The array's rows are not built yet.
+   * - A3
+     - Column offsets of +-12 mV around a zero at 32 overflow or clip the 1088 T run.
+     - high
+     - The array's shared TO puts the raw zero at 64, the run is 1152 T, and readout gives
+       the raw code minus a 7-bit word.
+     - Not built yet: the array's zero and full-scale rows.
+   * - A4
+     - Crosstalk of a flat field through the shared ramp: kick and load step of 256
+       columns on one line.
+     - high
+     - Kick charge at most 0.02 fC a column: the IBL line keeps the latch's pull-ups off the
+       tail bias, so a decision no longer moves the first stage's tail. The ramp driver and
+       the crosstalk figure are not built yet.
+     - ``kick`` with the ``comparator_kick`` row (0.02 fC);
+       ``doc/failures/comparator-kick.md``. Crosstalk by the model is not built yet.
+   * - A5
+     - Offset words from one conversion carry its read noise.
+     - medium
+     - Each word is the mean of 32 conversions.
+     - Not built yet: the array's trim tests with noisy codes.
+   * - A6
+     - A 3.3 V control line across 8 mm delays SHR past RRST and STEP at the far columns.
+     - medium
+     - The array's sequence opens SHR at least 4 T before STEP and RRST; controls are
+       rebuffered every 32 columns.
+     - Not built yet: the slice driven through the control lines' wire loads.
 
 Tests of the parts
 ------------------
@@ -253,7 +412,7 @@ faults are patches that ``signoff run`` applies to a copy of the tree.
      - Test
      - Planted fault
    * - Real-number model (``model/``)
-     - ``inl`` at every corner and ``agree`` at tt, each with its own block simulations;
+     - ``inl`` and ``agree`` at every corner, each with its own block simulations;
        ``tests/test_model.py`` (parameter file, fits, transition levels)
      - ``rampgen_cascode_diode.patch``: the ramp sink's cascode gate on its drain, caught
        by the ``inl`` row
@@ -264,7 +423,8 @@ faults are patches that ``signoff run`` applies to a copy of the tree.
      - ``counter_overflow_edge.patch``: overflow taken from the window's end, caught by
        the ``logic_bench`` row
    * - Logic through the stock OpenROAD flow (``flow/``)
-     - ``flow`` (routing, antenna and DRC markers, slack at slow and fast with 5 % derate);
+     - ``flow`` (routing, antenna and DRC markers, slack at slow with max RC and fast with
+       min RC, 5 % derate, violator and ``check_setup`` sections);
        ``tests/test_flow.py``. Chip-level density rules are printed and not counted.
      - none
    * - Comparator layout (``layout/``)

@@ -259,3 +259,36 @@ def test_model_refuses_a_bad_line(tmp_path, line, message):
     path.write_text(path.read_text() + line + "\n")
     done = _convert(tmp_path, path, "0 1.4 0.25 32 16 1088\n")
     assert done.returncode != 0 and message in done.stdout
+
+
+# INL of a model that does not reach full scale
+
+def _short(first_overflow):
+    """The ideal sweep, with every conversion from FIRST_OVERFLOW LSB on read as an overflow."""
+    return [dataclasses.replace(r, code=1087, overflow=True, crossing_ns=-1.0)
+            if round(r.dv / LSB) >= first_overflow else r for r in _sweep(bow_lsb=0.0)]
+
+
+def test_unconverted_finds_the_overflows_within_the_range():
+    assert inl.unconverted(_sweep()) == []
+    failed = inl.unconverted(_short(1000))
+    assert [round(r.dv / LSB) for r in failed] == list(range(1000, 1025))
+
+
+def test_overflow_inl_known_answer():
+    # zero reads 32; 1000 LSB should read 1032 and reads 1087
+    assert inl.overflow_inl(_short(1000)) == (55.0, 1000)
+    assert inl.overflow_inl(_short(1024)) == (31.0, 1024)
+
+
+def test_overflow_inl_of_a_whole_sweep_is_its_error():
+    results = _sweep(bow_lsb=0.0)
+    results[300] = dataclasses.replace(results[300], code=results[300].code + 3)
+    assert inl.overflow_inl(results) == (3.0, round(results[300].dv / LSB))
+
+
+def test_overflow_inl_needs_zero_and_every_step():
+    with pytest.raises(ValueError, match="zero input"):
+        inl.overflow_inl(_short(0))
+    with pytest.raises(ValueError, match="no conversion"):
+        inl.overflow_inl([r for r in _short(1000) if round(r.dv / LSB) != 512])

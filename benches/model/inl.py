@@ -25,10 +25,27 @@ def trim_model(parameters):
 
 def sweep(parameters, words, level):
     conversions = [icarus.Conversion(step * LSB, words.ts, words.to, level) for step in SWEEP]
-    results = icarus.run("model_sweep", parameters, conversions)
-    if missing := [result.dv for result in results if result.crossing_ns < 0 and 0 <= result.dv <= 0.4]:
-        raise spice.SimulationError(f"no comparator rise at dV = {missing[0]:.6f} V within the run")
-    return results
+    return icarus.run("model_sweep", parameters, conversions)
+
+
+def unconverted(results):
+    """Conversions within the input range that did not cross in the run, or overflowed."""
+    return [result for result in results
+            if 0 <= round(result.dv / LSB) <= 1024 and (result.crossing_ns < 0 or result.overflow)]
+
+
+def overflow_inl(results):
+    """Peak |code error| in LSB, with its dV step, against the ideal line from the zero-input code, for a
+    trimmed model that does not convert the whole input range. Conversions that did not cross keep the
+    code that the logic gives them (the overflow code)."""
+    codes = {round(result.dv / LSB): result for result in results}
+    if missing := [step for step in range(1025) if step not in codes]:
+        raise ValueError(f"no conversion at {missing[0]} LSB")
+    zero = codes[0]
+    if zero.overflow or zero.crossing_ns < 0:
+        raise ValueError("zero input did not convert")
+    worst, where = max((abs(codes[step].code - (zero.code + step)), step) for step in range(1025))
+    return float(worst), where
 
 
 def parameter_sets(workers=blocks.WORKERS):
@@ -74,6 +91,15 @@ def main():
     spice.figure("to_word", words.to)
 
     results = sweep(parameters, words, level)
+    if failed := unconverted(results):
+        # The end-point line needs a full-scale code, which this model doesn't give.
+        print(f"* {len(failed)} conversions within the input range did not cross in the run, the first at "
+              f"{failed[0].dv * 1e3:.2f} mV: INL is taken against the ideal line from the zero-input code, "
+              f"with those conversions at the overflow code", flush=True)
+        worst, step = overflow_inl(results)
+        spice.figure("inl_dv_lsb", step)
+        spice.figure("inl_lsb", worst)
+        return
     rising = [result for result in results if result.crossing_ns >= 0]
     levels = linearity.transitions([result.dv * 1e3 for result in rising], [result.crossing_ns for result in rising],
                                    PERIOD_NS)
