@@ -113,7 +113,8 @@ bench) and a comparator gate wired to the wrong net in the layout (caught by LVS
 The flow's KLayout deck also reports 15 density and coverage markers on the block (Activ,
 GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). These rules hold over a whole chip after
 its fill, so the `flow` bench prints them as `density_markers` and does not count them as
-violations (`doc/flow.md`). Both timing corners use the flow's nominal RC extraction.
+violations (`doc/flow.md`). The slow corner is timed with max RC and the fast corner with min
+RC, the nominal extraction scaled by 1.12 and 0.88.
 
 The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
 recorded with commit f5aa237 in `doc/comparator-offset.md`). The ramp's slope spread is
@@ -146,7 +147,7 @@ make layout         # the comparator's GDS in build/layout/ (Magic with the kit'
 make offset         # comparator offset over 100 dies (doc/comparator-offset.md)
 make mismatch       # zero and gain benches over 30 dies a corner, outside CI
 make crossings      # each block's shortest bench at the crossings of the ranges, outside CI
-make linearity      # transistor linearity near zero after trim, tt and ss_cold (doc/linearity.md)
+make linearity      # transistor linearity after trim, tt, ss_cold and ff_hot (doc/linearity.md)
 make curves         # comparator delay against a step overdrive at tt, for the datasheet
 make plots RUN=...  # the datasheet's curves from a whole signoff run's folder
 make table RUN=...  # the datasheet's electrical table from the same folder
