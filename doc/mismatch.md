@@ -1,9 +1,13 @@
 # Mismatch over 30 dies a corner
 
 `make mismatch` runs the zero bench and the gain bench over 30 dies at tt, ss_cold and
-ff_hot (`benches/sweeps/mismatch.toml`), then lists every die whose trim word lies within 4
-of either end of its range or that misses the zero or gain row
-(`python3 -m benches.sweeps.dies`).
+ff_hot (`benches/sweeps/mismatch.toml`), then lists every die whose trim word lies within 8
+of either end of its range, whose zero code lies outside 30 to 34, or that misses the gain
+row (`python3 -m benches.sweeps.dies`).
+
+The runs below are of the design before the pedestal was rebuilt from the slope reference's
+units, C_RAMP moved to 9.2 pF and the store switches narrowed, and they were listed against
+the earlier bound of 4 words. `make mismatch` has not been run on the present design yet.
 
 ## Zero bench
 
