@@ -6,9 +6,25 @@ converts dV = 0, 6, 12.5, 25, 37.5, 75, 150 and 300 mV on the same die, all in o
 clock periods, and its bow against the straight line through the readings at 0 and 300 mV.
 
 Run: `make linearity`, that is `signoff sim benches/sweeps/linearity.toml linearity --corner
-tt,ss_cold,ff_hot -j 2`, on commit 67c0e87 (2026-12-23, 526 s wall, 773 s CPU). The channel is
-on the schematic and the comparator is the extracted layout of `layout/` as signed off at
-commit 5e105df, before the comparator's rework on its own branch. No mismatch samples.
+tt,ss_cold,ff_hot -j 2`, on commit 9078071 (2026-12-23), the design of this tree: pedestal
+from the slope reference's units, C_RAMP 9.2 pF, 0.5 um store switches and the comparator with
+its IBL line, extracted. No mismatch samples.
+
+| dV (mV) | 0 | 6 | 12.5 | 25 | 37.5 | 75 | 150 | 300 |
+|---|---|---|---|---|---|---|---|---|
+| code, tt (TS 31, TO 15) | 33 | 48 | 64 | 96 | 128 | 224 | 416 | 802 |
+| bow from crossings, tt (LSB) | 0 | -0.14 | -0.29 | -0.52 | -0.72 | -1.01 | -0.72 | 0 |
+| code, ss_cold (TS 46, TO 15) | 33 | 48 | 65 | 97 | 128 | 224 | 417 | 801 |
+| bow from crossings, ss_cold (LSB) | 0 | -0.12 | -0.25 | -0.45 | -0.61 | -0.85 | -0.52 | 0 |
+| code, ff_hot (TS 17, TO 15) | 32 | 47 | 64 | 95 | 127 | 222 | 413 | 796 |
+| bow from crossings, ff_hot (LSB) | 0 | -0.17 | -0.33 | -0.62 | -0.85 | -1.29 | -1.17 | 0 |
+
+The bow is within 0.05 LSB of the run below at every point, so the pedestal, C_RAMP, switch
+and comparator changes left the transfer's shape as it was. It still comes from the input
+pair's gate capacitance on INN (`doc/failures/comparator-inl-capacitance.md`).
+
+An earlier run on commit 67c0e87 (526 s wall, 773 s CPU), with the comparator as signed off
+at 5e105df and the earlier ramp generator and stores:
 
 | dV (mV) | 0 | 6 | 12.5 | 25 | 37.5 | 75 | 150 | 300 |
 |---|---|---|---|---|---|---|---|---|
