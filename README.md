@@ -76,34 +76,51 @@ schematic with estimated wire loads. INL comes from the real-number model (`mode
 `doc/model.md`), whose parameters come from block simulations at the same corner. The
 datasheet is `doc/datasheet.md`.
 
-Figures from `.ci/run` on a clean clone of commit 96c7ef0 (2026-12-23, 24 minutes on 8 cores
-shared with a mismatch run at low priority; 159 CPU minutes). Both configurations ended
-SIGNOFF PASS: bioslope with 29 of 29 rows and 3 of 3 planted faults caught, comparator with
-zero DRC errors, LVS matched and its layout fault caught.
+Figures from `.ci/run` on a clean clone of commit 9078071 (2026-12-23, 38 minutes on 8 cores,
+part of it shared with a `make linearity` run). Both configurations ended SIGNOFF OPEN, with
+every locked row met and every planted fault caught: bioslope with 38 of 41 rows, comparator
+with zero DRC errors, LVS matched, its delay met and its layout fault caught. The rows that
+are missed are rows of the project's own and stand in `signoff/pending` with their best
+figures: the dark-pixel zero code, the full-scale pixel conversion, INL with 0.5 LSB of
+margin, and the comparator's width for the array's 64 um column slice.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.59 % | tt, 85 C, 3.15 V | schematic |
-| Zero-input code, eight mismatch samples | 29 to 35 | 29 to 34 | every corner (29 at ff_hot) | schematic |
-| Comparator delay, channel bench | 20 ns | 17.15 ns | ss_cold, 85 C | schematic, comparator extracted |
-| Comparator delay, comparator alone | 20 ns | 17.01 ns | ss_cold, 85 C | extracted |
-| Wake-up from rest (stretch 1 us) | 2 us | 0.5 us | every corner | schematic |
-| Power-down current | 100 nA | 4.1 nA | ff_hot | schematic |
-| Active power | 0.6 mW | 0.461 mW | tt | schematic |
-| Readout noise, full scale (estimate; stretch 250 uV) | 400 uV | 220 uV | ff_hot | schematic |
-| INL referred to the column input | 1.5 LSB | 1.34 LSB | ff_hot (0.96 at tt) | model |
-| Model against transistors, zero and full scale | 2 LSB | 0 LSB | tt | model and schematic |
-| Whole channel, code minus ideal, tt | +-4 LSB | -1.12 LSB | tt | schematic |
-| Whole channel, code minus ideal | +-4 LSB | -2.15 LSB | ff_hot | schematic |
-| Logic bench around the model | 0 failures | 0 (188 cases) | | RTL |
+| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.68 % | ff_hot, 85 C, 3.15 V | schematic |
+| Zero-input code through VTINJ, eight mismatch samples | 29 to 35 | 32 to 34 | every corner | schematic |
+| Comparator delay, channel bench | 20 ns | 18.22 ns | ss_cold, 85 C | schematic, comparator extracted |
+| Comparator delay, comparator alone | 20 ns | 18.10 ns | ss_cold, 85 C | extracted |
+| Wake-up from rest (stretch 1 us) | 2 us | 0 us (the sweep's start at enable) | every corner | schematic |
+| Power-down current | 100 nA | 51.1 nA | ff_hot | schematic |
+| Active power | 0.6 mW | 0.505 mW | tt | schematic |
+| Readout noise, full scale (estimate; stretch 250 uV) | 400 uV | 221 uV | ff_hot | schematic |
+| INL referred to the column input | 1.5 LSB | 1.48 LSB | ff_hot (1.04 at tt) | model |
+| Model against transistors, zero and full scale | 2 LSB | 1 LSB | tt | model and schematic |
+| Whole channel near zero, code minus ideal, tt | +-4 LSB | +0.15 LSB | tt | schematic |
+| Whole channel near zero, code minus ideal | +-4 LSB | +0.66 LSB | ss_cold | schematic |
+| Logic bench around the model | 0 failures | 0 | | RTL |
 | Outputs unknown after reset | 0 | 0 | | RTL |
 | Routing and DRC violations after the stock OpenROAD flow | 0 | 0 | | routed logic |
-| Worst slack, slow / fast corner, 5 % derate | 0 ns | 0.305 / 0.097 ns | hold binds at both | routed logic |
+| Worst slack, slow (max RC) / fast (min RC), 5 % derate | 0 ns | 0.312 / 0.094 ns | hold binds at both | routed logic |
 | Column load headroom | 0.35 V | 0.467 V | ss_cold | schematic |
-| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.72 % | ff_hot / ss_cold | schematic |
-| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -13.33 mV / +12.44 mV | ff_hot | schematic |
+| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.71 % | ff_hot / ss_cold | schematic |
+| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -12.94 mV / +12.05 mV | ff_hot / ss_cold | schematic |
 | Device voltage beyond its supply, converting | 0.1 V | 0.083 V | lv devices, ss_cold | schematic |
 | Device voltage beyond its supply, powered down | 0.1 V | 0 V | every corner | schematic |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| Zero-code drift of the nominal die from its 27 C trim, 0 and 85 C, both supply ends | 1 LSB | 0.71 LSB | ss_cold | schematic |
+| Comparator kick onto the floating INN store | 0.02 fC | 0.008 fC | ff_hot | extracted |
+| Comparator delay drift, 0 to 85 C | 2.5 ns | 1.29 ns | ss_cold | extracted |
+| Model against transistors at unfitted levels (250, 325 mV, 300 mV trim reading) | 2 LSB | 1 LSB | ff_hot | model and schematic |
+| Model fit quality (five figures) | 0.5 % / LSB / ns | 0.21 LSB (knots) | ss_cold | model |
+| Zero code, the farther of VTINJ and the dark pixel (pending) | 29 to 35 | 37 | ff_hot | schematic |
+| Full-scale pixel conversion, code minus ideal (pending) | +-4 LSB | -5.26 LSB | ss_cold | schematic |
+| INL with 0.5 LSB of margin (pending) | 1.0 LSB | 1.48 LSB | ff_hot | model |
+| Comparator width (pending) | 64 um | 301 um | | layout |
 
 The planted faults are a column sink drawn 0.4 um long (caught by the headroom row), the ramp
 sink's cascode gate tied to its drain (caught by the INL row through the model's block
@@ -117,19 +134,21 @@ violations (`doc/flow.md`). The slow corner is timed with max RC and the fast co
 RC, the nominal extraction scaled by 1.12 and 0.88.
 
 The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
-recorded with commit f5aa237 in `doc/comparator-offset.md`). The ramp's slope spread is
+recorded with commit c035de9 in `doc/comparator-offset.md`). The ramp's slope spread is
 1.15 % sigma over 30 dies at tt on the schematic (recorded with commit 30c6f75 in
 `doc/ramp-mismatch.md`). Over 30 dies at each of tt, ss_cold and ff_hot on the schematic with
-the extracted comparator, every die met the zero row (codes 29 to 34, run on 7bf1843) and the
-gain row at 85 C and 3.15 V (-1.17 to +0.29 %, run on e9d6457), with no trim word within 4 of
-an end (`make mismatch`, `doc/mismatch.md`). In the CI run of 96c7ef0 the schematic's noise
-estimate at zero input is 142 to 185 uV over the three corners, against 170 to 220 uV at full
+the extracted comparator, every die of the design before this one met the zero row (codes 29
+to 34, run on 7bf1843) and the gain row at 85 C and 3.15 V (-1.17 to +0.29 %, run on
+e9d6457), with no trim word within 4 of an end (`make mismatch`, `doc/mismatch.md`). That run
+has not been repeated on the present design. In the CI run of 9078071 the schematic's noise
+estimate at zero input is 141 to 183 uV over the three corners, against 171 to 221 uV at full
 scale, which the row judges. The noise figure is a
 `.noise` estimate with the storage capacitors' kT/C added analytically, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 A release check (`signoff run ... --release` on both configurations, with nothing pending)
-ended SIGNOFF PASS on both and repeated every figure above (`doc/release.md`).
+ended SIGNOFF PASS on both for the design before this one (`doc/release.md`). The present
+design has rows pending and has not been through a release check.
 
 ## Using it
 

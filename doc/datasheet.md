@@ -84,8 +84,9 @@ period N after the edge that raised RUN, so the synchroniser's latency does not 
 code. With no crossing the code is RL - 1 (1087) and ovf is set. Setting pd in any phase
 drops the conversion at once, and the next start converts from power-down.
 
-A conversion may start 0.5 us after pd is cleared, from rest or after a short power-down (wakeup
-bench at every corner, CI run of 96c7ef0, schematic; 0.5 us is the shortest delay tried).
+A conversion may start as soon as pd is cleared, from rest or after a short power-down (wakeup
+bench at every corner, CI run of 9078071, schematic; the sweep starts at enable, so 0 us is a
+bound, not a measured settling time).
 The first conversion reads like every other, so none has to be discarded.
 
 ## Trim procedure
@@ -108,35 +109,35 @@ A die whose words fall outside 0 to 63 or 0 to 31 is rejected with the reason.
 
 Least, typical and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.15 V,
 0 C, wcs passives) and ff_hot (ff, 3.45 V, 85 C, bcs passives), after trim at 27 C, from the
-CI run of commit 96c7ef0 (2026-12-23). The channel is simulated from its schematics with
+CI run of commit 9078071 (2026-12-23). The channel is simulated from its schematics with
 estimated wire loads and with the comparator's extracted layout. Rows marked model come from
 the real-number model with parameters from block simulations at the same corner. Typ is
 blank where the row has no plain tt run (the gain row runs at the supply and temperature
 ends, the zero row on mismatch dies). The table is written by `make table` from that run's
 folder, except the comparator-alone row, which is taken from the same run's comparator
-configuration. The wake-up figure is the shortest delay tried.
+configuration. The wake-up figure is the shortest delay tried, which is the enable itself.
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Full-scale gain error after trim | VDDA 3.15 and 3.45 V, 0 and 85 C | -0.5859 |  | 0.4883 | % |
-| Zero-input code after trim | eight dies a corner | 29 |  | 34 | LSB |
-| Whole-channel code error, pixel to code | near zero input | -2.149 | -1.119 | -0.5846 | LSB |
-| INL, referred to the column input | model | 0.7745 | 0.9569 | 1.335 | LSB |
-| Model against transistors, zero and full scale | model and schematic | 0 | 0 | 0 | LSB |
-| Comparator delay at the nominal slope, in the channel | 0 and 85 C | 13.37 |  | 17.15 | ns |
-| Comparator delay at the nominal slope, comparator alone | 0 and 85 C, extracted | 13.34 |  | 17.01 | ns |
-| Readout noise, full-scale input | .noise estimate | 170.2 | 188.1 | 220.1 | uV rms |
-| Readout noise, zero input | .noise estimate | 142 | 156.1 | 184.6 | uV rms |
-| Wake-up, enable to a conversion within 2 LSB | from rest | 0.5 | 0.5 | 0.5 | us |
-| Active power, analog domain | converting | 0.4431 | 0.4614 | 0.4799 | mW |
-| Power-down current, analog domain | bench reference counted | 0.8582 | 1.157 | 4.135 | nA |
+| Full-scale gain error after trim | VDDA 3.15 and 3.45 V, 0 and 85 C | -0.6836 |  | 0.3906 | % |
+| Zero-input code after trim | eight dies a corner | 32 |  | 34 | LSB |
+| Whole-channel code error, pixel to code | near zero input | 0.09696 | 0.1549 | 0.656 | LSB |
+| INL, referred to the column input | model | 0.8089 | 1.038 | 1.481 | LSB |
+| Model against transistors, zero and full scale | model and schematic | 0 | 1 | 1 | LSB |
+| Comparator delay at the nominal slope | 0 and 85 C | 15.01 |  | 18.22 | ns |
+| Comparator delay at the nominal slope, comparator alone | 0 and 85 C, extracted | 15.2 |  | 18.1 | ns |
+| Readout noise, full-scale input | .noise estimate | 171.1 | 189.1 | 220.8 | uV rms |
+| Readout noise, zero input | .noise estimate | 140.8 | 154.7 | 182.6 | uV rms |
+| Wake-up, enable to a conversion within 2 LSB | from rest | 0 | 0 | 0 | us |
+| Active power, analog domain | converting | 0.4835 | 0.5048 | 0.5264 | mW |
+| Power-down current, analog domain | bench reference counted | 16.04 | 30.24 | 51.09 | nA |
 | Column load headroom | full-scale column | 0.4674 | 0.6955 | 0.9431 | V |
-| Ramp slope at INN after trim | trimmed at 27 C | 78.02 | 78.11 | 78.21 | uV/ns |
-| Slope trim, TS = 0 against mid-code |  | -20.44 | -20.43 | -20.42 | % |
-| Slope trim, TS = 63 against mid-code |  | 19.71 | 19.78 | 19.95 | % |
-| Start trim, TO = 0 against mid-code |  | -13.65 | -13.52 | -13.33 | mV |
-| Start trim, TO = 31 against mid-code |  | 12.44 | 12.62 | 12.73 | mV |
-| Largest hv terminal voltage, converting | V_GS or V_DS, magnitude | 3.219 | 3.376 | 3.53 | V |
+| Ramp slope at INN after trim | trimmed at 27 C | 77.93 | 78.21 | 78.21 | uV/ns |
+| Slope trim, TS = 0 against mid-code |  | -20.43 | -20.42 | -20.42 | % |
+| Slope trim, TS = 63 against mid-code |  | 19.71 | 19.77 | 19.94 | % |
+| Start trim, TO = 0 against mid-code |  | -13.01 | -13.01 | -12.94 | mV |
+| Start trim, TO = 31 against mid-code |  | 12.04 | 12.06 | 12.06 | mV |
+| Largest hv terminal voltage, converting | V_GS or V_DS, magnitude | 3.217 | 3.374 | 3.528 | V |
 | Largest lv terminal voltage, converting | V_GS or V_DS, magnitude | 1.163 | 1.274 | 1.379 | V |
 
 The noise figures are `.noise` estimates with the storage capacitors' kT/C added, because
@@ -149,7 +150,7 @@ schematic. Over 30 dies at each of tt, ss_cold and ff_hot, with the extracted co
 zero code lay between 29 and 34 (`make mismatch` on 7bf1843) and no die needed a trim word
 within 4 of an end of its range. At 85 C and 3.15 V the gain error of the same number of dies
 lay between -1.17 % (ff_hot) and +0.29 % (`make mismatch` on e9d6457, `doc/mismatch.md`). The
-comparator's offset is 1.42 mV sigma over 100 dies (`make offset`, recorded with f5aa237) and
+comparator's offset is 1.42 mV sigma over 100 dies (`make offset`, recorded with c035de9) and
 the ramp's slope spread 1.15 % sigma over 30 dies at tt (recorded with 30c6f75).
 
 ## What the system must hold
@@ -162,7 +163,7 @@ the ramp's slope spread 1.15 % sigma over 30 dies at tt (recorded with 30c6f75).
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
 
 The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest
-terminal voltage of any hv device while converting is 3.53 V (ff_hot, CI run of 96c7ef0, schematic), 0.08 V beyond the
+terminal voltage of any hv device while converting is 3.53 V (ff_hot, CI run of 9078071, schematic), 0.08 V beyond the
 supply, and at no corner does a device see more than 0.1 V beyond its own supply, converting
 or powered down (the project's device-voltage rows). The
 kit's process specification gives the hv devices' rating. That document could not be read by
