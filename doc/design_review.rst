@@ -368,7 +368,7 @@ the README names its run.
      - high
      - The comparator's later stages run from a bias line of their own (IBL), and its delay
        and drift are measured on the extracted layout at each corner. Its current was kept,
-       because the delay row holds (18.3 ns at ss_cold).
+       because the delay row holds (18.2 ns at ss_cold, 85 C, in the CI run of 9078071).
      - ``comp_delay`` in both configurations; ``comp_drift`` with the
        ``comp_delay_drift`` row (2.5 ns). The array's rows are not built yet.
    * - A3

@@ -10,4 +10,13 @@ ten runs of the row met it (worst -0.88 % at ff_hot, 85 C, 3.15 V).
 and the shim can't roll the logic back past a rejected step (the trap described for the
 Icarus shim in the tool notes).
 
-**Left open:** the gain row reads no value at ff_hot and 0 C on this commit.
+**What stopped it:** the analog solver, not the shim. The log ends with "Timestep too small"
+on the level shifter of TINJ at 10.37 us, next to a logic edge, after the shim's time
+reversals. The same deck ran through with a step cap of 2.5 ns instead of 5 ns (about 40 %
+more CPU), and also with the trapezoidal method, which we did not adopt because it would move
+every other figure.
+
+**Fix:** a conversion deck that stops on "Timestep too small" is simulated once more with half
+the step cap, and a second stop fails the run (`benches/conversion.py`, with tests). In the CI
+run of 9078071 no deck needed the second run, because the ramp generator and stores of that
+design moved the solver's steps.
