@@ -356,16 +356,22 @@ def print_voltages(found, pairs, values):
         print(f"* class {kind}: largest |V_GS| on {gate_path}, largest |V_DS| on {drain_path}")
 
 
-def trim_words(name="trim"):
+def trim_readings(name="trim"):
     """The production trim at 27 C and nominal supplies: codes at 0 and 300 mV through VTINJ.
-    Returns the words and the die's threshold draws, which every measure deck must repeat."""
+    Returns the words, both codes and the die's threshold draws, which every measure deck must repeat."""
     import trim
 
     plan = Plan([Conversion(0.0, 256), Conversion(0.3, 1088)], ts=trim.procedure.READ_TS, to=trim.procedure.READ_TO)
     results, values = convert(name, plan, nominal=True)
-    words = trim.solve([(0, results[0].code), (300, results[1].code)])
-    spice.figure("trim_code_0mv", results[0].code)
-    spice.figure("trim_code_300mv", results[1].code)
+    codes = [result.code for result in results]
+    return trim.solve([(0, codes[0]), (300, codes[1])]), codes, die(values)
+
+
+def trim_words(name="trim"):
+    """trim_readings, with its codes and words printed; returns the words and the die's draws."""
+    words, codes, draws = trim_readings(name)
+    spice.figure("trim_code_0mv", codes[0])
+    spice.figure("trim_code_300mv", codes[1])
     spice.figure("ts_word", words.ts)
     spice.figure("to_word", words.to)
-    return words, die(values)
+    return words, draws

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -70,29 +69,13 @@ def missing_cells(netlist_text, root):
     return lines
 
 
-def deck_text(title, body, temperature):
-    """A deck at the corner's process and supplies, at TEMPERATURE."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".temp {temperature:g}",
-             f".include {netlist}"]
-    lines += missing_cells(netlist.read_text(errors="replace"), Path.cwd())
-    lines += [body.strip(), ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def run_at(name, title, body, temperature, minutes=20):
-    """Simulate a deck body at TEMPERATURE in the run folder and return its measures."""
-    folder = spice.folder()
-    path = folder / f"{name}.sp"
-    path.write_text(deck_text(title, body, temperature))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
-    text = log.read_text(errors="replace")
-    if done.returncode:
-        raise spice.SimulationError(f"ngspice exit {done.returncode} on {path.name}: {text[-400:]}")
-    return spice.parse(text, temperature)
+    """Simulate a deck body at the corner's process and supplies and at TEMPERATURE, with the level
+    deck's blocks that the configuration doesn't list, and return its measures."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    includes = missing_cells(netlist, Path.cwd())
+    vdda, vddl = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDL"))
+    return spice.run(name, title, "\n".join(includes + [body]), minutes=minutes, condition=(temperature, vdda, vddl))
 
 
 def level_body():

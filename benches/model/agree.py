@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 
-import trim
 from benches import conversion, spice
 from benches.comparator.levels import column_levels
 from benches.model import icarus
@@ -14,19 +13,9 @@ UNFITTED = [(0.25, 768), (0.325, 960)]      # levels that no block front is fitt
 TRIM_HIGH_MV = 300
 
 
-def transistor_trim():
-    """The production trim at 27 C and nominal supplies, as conversion.trim_words runs it, with its codes.
-    Returns the words, the codes at 0 and 300 mV, and the die's threshold draws."""
-    plan = conversion.Plan([conversion.Conversion(0.0, 256), conversion.Conversion(TRIM_HIGH_MV * 1e-3, 1088)],
-                           ts=trim.procedure.READ_TS, to=trim.procedure.READ_TO)
-    results, values = conversion.convert("trim", plan, nominal=True)
-    codes = [result.code for result in results]
-    return trim.solve([(0, codes[0]), (TRIM_HIGH_MV, codes[1])]), codes, conversion.die(values)
-
-
 def transistor_codes(level):
     """Trim at 27 C and nominal supplies, then every conversion on the same die at the corner."""
-    words, trim_codes, trimmed = transistor_trim()
+    words, trim_codes, trimmed = conversion.trim_readings()
     plan = conversion.Plan([conversion.Conversion(dv, length) for dv, length in POINTS + UNFITTED], ts=words.ts,
                            to=words.to, level=level)
     results, _ = conversion.convert("agree", plan, trimmed=trimmed)
