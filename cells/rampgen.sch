@@ -50,16 +50,6 @@ C {lab_pin.sym} -20 -580 0 0 {name=l6 lab=IBR}
 C {lab_pin.sym} 20 -550 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -580 0 0 {name=l8 lab=VSS}
 T {one unit for the rest-level stack} 60 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -360 0 0 {name=MVB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 -390 0 0 {name=l9 lab=VA}
-C {lab_pin.sym} -20 -360 0 0 {name=l10 lab=IBR}
-C {lab_pin.sym} 20 -330 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 -360 0 0 {name=l12 lab=VSS}
-T {follower pull-down, about 6 uA: the follower
-only sources, and a store that was floating
-kicks RAMP at SHR} 60 -410 0 0 0.2 0.2 {}
 T {fixed part: 15.5 units = 124 / 8} 350 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -800 0 0 {name=MDF l=15u w=1u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

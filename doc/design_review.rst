@@ -135,9 +135,9 @@ the README names its run.
        (``signoff sim signoff/bioslope.toml wakeup``, schematic), so a wake-up test at
        zero input failed, and a trim read on that conversion was off by as much.
      - high
-     - Closed by the sampling order of L3. MVB, a 6 uA pull-down on V_A added first, is
-       still in the ramp generator: a scratch run without it at ss_cold gave the same
-       codes, but the other corners were not run without it.
+     - Closed by the sampling order of L3. MVB, a 6 uA pull-down on V_A added first, has
+       been removed since: ``ramp`` at every corner, ``wakeup`` at ss_cold and ``gain`` at
+       ff_hot gave the same figures without it.
      - ``wakeup`` from rest at every corner; no bench runs a warm-up conversion.
    * - D3
      - The input pair that meets the 1.7 mV offset sigma (L4) has about 60 fF of
@@ -281,9 +281,9 @@ the README names its run.
        from the top.
      - medium
      - C_RAMP is 9.2 pF, so the nominal die trims to TS 31 at tt, 46 at ss_cold and 17 at
-       ff_hot. The leftover bias branch and the always-on pedestal source are still in place:
-       stopping the source outside STEP dumps its drain charge onto RAMP, which brings back
-       supply drift.
+       ff_hot. The leftover bias branch (MVB) is removed. The pedestal source still runs
+       outside STEP: stopping it dumps its drain charge onto RAMP, which brings back supply
+       drift.
      - ``ramp`` and ``gain`` print the trim words at every corner; the 30-die record on the
        final design is not run yet (pending).
    * - S5
@@ -330,8 +330,9 @@ the README names its run.
      - low
      - The wake-up sweep starts at enable; the overdrive curve steps from a settled preamp;
        ``comp_delay`` takes each temperature's own column levels; the docs were mended; CI
-       installs ``patch``. The ramp's noise term and the channel's current are still above
-       their budgets.
+       installs ``patch``; the ramp generator's leftover bias branch is removed. The ramp's
+       noise term and the channel's current are still above their budgets, and the pedestal
+       source still runs outside STEP (S4).
      - ``wakeup``, ``make curves``, ``comp_delay``, ``noise``, ``active``.
    * - S10
      - The logic's bench top held eight run lengths and took ``conversion % 8``, so a ninth

@@ -36,10 +36,15 @@ before RUN leave the bias lines 3.1 us to settle even at a delay of 0. The gain 
 fell from 1.75 LSB to at most 0.88 LSB at 150 mV at tt (`signoff sim signoff/bioslope.toml
 gain --corner tt -j 2`, all four supply and temperature points).
 
-With the new order MVB may no longer be needed. A copy of the tree with MVB deleted from the
-ramp generator (not committed) gave at ss_cold the same wake-up (0.5 us, every start within
-0 LSB, `wakeup --corner ss_cold -j 1`) and, at 3.15 V and 0 C, the same gain codes (33, 224,
-417 and 1057), with crossing times within 0.08 T of the run with MVB (`gain --corner ss_cold
--j 1 --at vdd=3.15 --at temp=0`), both on the schematic. The settled slope moved from 79.60 to
-79.45 uV/ns, which the slope trim takes up. The ramp bench and the other corners were not run
-without MVB.
+With the new order MVB is no longer needed. A copy of the tree with MVB deleted from the
+ramp generator gave at ss_cold the same wake-up (0.5 us, every start within 0 LSB,
+`wakeup --corner ss_cold -j 1`) and, at 3.15 V and 0 C, the same gain codes (33, 224, 417
+and 1057), with crossing times within 0.08 T of the run with MVB (`gain --corner ss_cold -j 1
+--at vdd=3.15 --at temp=0`), both on the schematic.
+
+MVB was then removed from `cells/rampgen.sch`. On the schematic with the extracted
+comparator, the ramp bench at tt, ss_cold and ff_hot gave the same trim-range figures as the
+CI run of 9078071 (slope at TS = 0 and 63 within 0.07 %, start trim within 0.06 mV) and trim
+words of 32, 46 and 17. The wakeup bench at ss_cold still read every start at its settled
+code, the gain bench at ff_hot, 85 C and 3.15 V gave the same -0.68 % and the active bench
+at tt drew 146.5 uA instead of 153.0 uA (0.484 mW).
