@@ -1,4 +1,4 @@
-# Comparator layout: kit device generators in one row, every net on its own Metal4 track.
+# Comparator layout for the 64 um column slice: kit device generators in rows, mirrored about the slice's axis.
 # Run with the kit's magicrc: magic -dnull -noconsole -rcfile ... layout/comparator.tcl
 
 set out build/layout/magic
@@ -9,12 +9,15 @@ tool box
 snap internal
 
 # geometry (um)
+set slice 64.0       ;# the array's column slice
+set axis 32.0        ;# mirror axis of the analog rows
 set gap 2.0          ;# between device boxes, wide enough for unrelated NWell
 set packed 0.6       ;# between two resistors, whose guard rings are both VSS
-set pitch 0.8        ;# Metal4 track pitch
-set line 0.24        ;# Metal3 and Metal4 wire width
+set pitch 0.8        ;# Metal4 track and Metal5 riser pitch
+set clear 2.0        ;# from a row to its nearest track
+set line 0.24        ;# Metal3 and Metal5 wire width
 set pad 0.32         ;# metal around a via
-set cut 0.2          ;# via2 and via3 contact
+set cut 0.2          ;# via2, via3 and via4 contact
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -39,7 +42,7 @@ proc terminal_via {x y side} {
     square m3contact $x $y $::cut
 }
 
-# devices, left to right: name generator parameters terminals
+# devices: name generator parameters terminals
 # MOS terminals are D G S B; D, S and G leave upwards, B downwards.
 # Resistor terminals are the top end, the bottom end and the guard ring.
 set devices {
@@ -108,164 +111,350 @@ set devices {
 }
 set ports {VDDA VDDL INP INN IBC EQ LRST PD OUT VSS}
 
-# place the row and collect terminals as {net x y direction side}
-set terminals {}
-set riser {}
-set x 0.0
-set top 0.0
-set bottom 0.0
-set previous ""
+# floorplan, bottom row first; the first three rows are mirrored about the axis
+set rows {
+    {XM2 XD1 XM6 XM7 XM8 XM9 XD2 XM37}
+    {XR2D XR2C XR2B XR2A XM10 XR1A XR1B XR1C XR1D}
+    {XR3D XR3C XR3B XR3A XM11 XM14 XM3 XM4 XM13 XM12 XR4A XR4B XR4C XR4D}
+    {XM1 XM43 XM44 XM45 XM46 XM5 XM38}
+    {XM15 XM16 XM17 XM33 XM18 XM19 XM32}
+    {XM20 XM22 XM21 XM39 XM23 XM36 XM35 XM27}
+    {XM25 XM24 XM40 XM26 XM28 XM29 XM34 XM30 XM31}
+}
+
+# Each pair of nets gets mirrored tracks and risers, and the pair sits between two shield tracks,
+# so both of its nets have one another and the shield net as neighbours.
+set pairs {{INP INN} {OUT1N OUT1P} {OUT2N OUT2P}}
+set shield VDDA
+
 foreach {name generator parameters nets} $devices {
-    if {$generator eq "rppd" && $previous eq "rppd"} {
-        set x [expr {$x - $gap + $packed}]
-    }
-    set previous $generator
-    box ${x}um 0um ${x}um 0um
-    if {$generator eq "rppd"} {
-        magic::gencell sg13g2::rppd $name {*}$parameters guard 1 bar 0
-    } else {
-        magic::gencell sg13g2::$generator $name {*}$parameters nf 1 guard 1
-    }
-    select cell $name
-    set placed [box values]
-    set child [instance list celldef $name]
-    load $child
-    select top cell
-    set own [box values]
-    set label {}
-    foreach pin {D G S B R1 R2} {
-        if {![catch {findlabel $pin}]} {
-            set spot [box values]
-            dict set label $pin [list [expr {[lindex $spot 0]}] [expr {[lindex $spot 1]}]]
+    dict set device $name [list $generator $parameters $nets]
+}
+
+# nets of each row's two track bands, the one above it (up) and the one below it (down)
+proc band_nets {row direction} {
+    set found {}
+    foreach name $row {
+        lassign [dict get $::device $name] generator parameters nets
+        if {$generator eq "rppd"} {
+            lassign $nets high low ring
+            set own [expr {$direction eq "up" ? [list $high] : [list $low $ring]}]
+        } else {
+            lassign $nets drain gate source ring
+            set own [expr {$direction eq "up" ? [list $drain $gate $source] : [list $ring]}]
+        }
+        foreach net $own {
+            if {$net ni $found} { lappend found $net }
         }
     }
-    load comparator
-    set dx [expr {[lindex $placed 0] - [lindex $own 0]}]
-    set dy [expr {[lindex $placed 1] - [lindex $own 1]}]
-    proc at {pin} {
-        upvar label label dx dx dy dy
-        lassign [dict get $label $pin] px py
-        return [list [expr {$px + $dx}] [expr {$py + $dy}]]
-    }
-
-    # the guard ring is reached at its bottom bar, outside the gate contact
-    lassign [at B] bx by
-    if {$generator eq "rppd"} {
-        set bx [expr {$bx - [dict get $parameters w] / 2.0 - 0.4}]
-        lassign $nets high low ring
-        lassign [at R1] hx hy
-        lassign [at R2] lx ly
-        lappend terminals [list $high $hx $hy up center] [list $low $lx $ly down center]
-        rect metal2 [expr {$hx - 0.11}] [expr {$hy - 0.16}] [expr {$hx + 0.11}] [expr {$hy + 0.5}]
-        rect metal2 [expr {$lx - 0.11}] [expr {$ly - 0.5}] [expr {$lx + 0.11}] [expr {$ly + 0.16}]
-    } else {
-        lassign $nets drain gate source ring
-        lassign [at D] ddx ddy
-        lassign [at S] sx sy
-        lappend terminals [list $drain [expr {$ddx - 0.23}] $ddy up left] [list $source [expr {$sx + 0.23}] $sy up right]
-
-        # the bottom gate contact's Metal2 is lengthened downwards for area
-        set gx $bx
-        set gy [expr {$by + 0.37}]
-        rect metal2 [expr {$gx - 0.11}] [expr {$gy - 0.7}] [expr {$gx + 0.11}] $gy
-
-        # the gate leaves upwards from the top contact, above the diffusion contacts
-        set ty [expr {[lindex $placed 3] - ($by - [lindex $placed 1]) - 0.37}]
-        rect metal2 [expr {$gx - 0.11}] [expr {$ty - 0.11}] [expr {$gx + 0.11}] [expr {$ty + 0.6}]
-        lappend terminals [list $gate $gx [expr {$ty + 0.4}] up center]
-
-        set bx [expr {$ddx - 0.3}]
-    }
-    set by [expr {$by - 0.12}]
-    square metal1 $bx $by 0.4
-    via m2contact metal1 metal2 $bx $by
-    rect metal2 [expr {$bx - 0.16}] [expr {$by - 0.6}] [expr {$bx + 0.16}] $by
-    lappend terminals [list $ring $bx [expr {$by - 0.45}] ring center]
-    dict set riser $ring [expr {[lindex $placed 2] + $gap / 2.0}]
-
-    if {$name eq "XM13"} {
-        set boundary $x
-        set tall $top
-        set top 0.0
-    }
-    set x [expr {[lindex $placed 2] + $gap}]
-    set top [expr {max($top, [lindex $placed 3])}]
-    set bottom [expr {min($bottom, [lindex $placed 1])}]
+    return $found
 }
-set short $top
 
-# tracks: above the row for nets that leave upwards, below it for the rest
-set up {}
-set down {}
+# a band's tracks from the row outwards: plain nets, then the pairs between shields
+proc band_tracks {nets} {
+    set plain [lsort $nets]
+    set grouped {}
+    foreach pair $::pairs {
+        lassign $pair first second
+        if {$first in $nets && $second in $nets} {
+            lappend grouped $pair
+            set plain [lsearch -all -inline -not -exact $plain $first]
+            set plain [lsearch -all -inline -not -exact $plain $second]
+        }
+    }
+    set tracks $plain
+    if {[llength $grouped] > 0} {
+        if {$::shield in $tracks} {
+            set tracks [lsearch -all -inline -not -exact $tracks $::shield]
+        }
+        lappend tracks $::shield
+        foreach pair $grouped {
+            lappend tracks {*}$pair $::shield
+        }
+    }
+    return $tracks
+}
+
+set band {}
+set index 0
+foreach row $rows {
+    dict set band $index up [band_tracks [band_nets $row up]]
+    dict set band $index down [band_tracks [band_nets $row down]]
+    incr index
+}
+
+# place the rows and collect terminals as {net x y row direction side}
+set terminals {}
+set y 0.0
+set index 0
+set widest 0.0
+foreach row $rows {
+    if {$index > 0} {
+        set below [llength [dict get $band [expr {$index - 1}] up]]
+        set above [llength [dict get $band $index down]]
+        set y [expr {$top + 2 * $clear + ($below + $above) * $pitch + 1.0}]
+    }
+
+    # the row's width first, from a trial placement, so that it can be centred on the axis
+    set span 0.0
+    set previous ""
+    foreach name $row {
+        lassign [dict get $device $name] generator parameters nets
+        if {$generator eq "rppd" && $previous eq "rppd"} {
+            set span [expr {$span - $gap + $packed}]
+        }
+        set previous $generator
+        box ${span}um ${y}um ${span}um ${y}um
+        if {$generator eq "rppd"} {
+            magic::gencell sg13g2::rppd trial_$name {*}$parameters guard 1 bar 0
+        } else {
+            magic::gencell sg13g2::$generator trial_$name {*}$parameters nf 1 guard 1
+        }
+        select cell trial_$name
+        set placed [box values]
+        set span [expr {[lindex $placed 2] + $gap}]
+        delete
+    }
+    set width [expr {$span - $gap}]
+    if {$width > $slice - 4.0} {
+        error "row $index is $width um wide, more than the slice allows"
+    }
+    set widest [expr {max($widest, $width)}]
+    set x [expr {$axis - $width / 2.0}]
+
+    set top -1e9
+    set bottom 1e9
+    set previous ""
+    foreach name $row {
+        lassign [dict get $device $name] generator parameters nets
+        if {$generator eq "rppd" && $previous eq "rppd"} {
+            set x [expr {$x - $gap + $packed}]
+        }
+        set previous $generator
+        box ${x}um ${y}um ${x}um ${y}um
+        if {$generator eq "rppd"} {
+            magic::gencell sg13g2::rppd $name {*}$parameters guard 1 bar 0
+        } else {
+            magic::gencell sg13g2::$generator $name {*}$parameters nf 1 guard 1
+        }
+        select cell $name
+        set placed [box values]
+        set child [instance list celldef $name]
+        load $child
+        select top cell
+        set own [box values]
+        set label {}
+        foreach pin {D G S B R1 R2} {
+            if {![catch {findlabel $pin}]} {
+                set spot [box values]
+                dict set label $pin [list [lindex $spot 0] [lindex $spot 1]]
+            }
+        }
+        load comparator
+        set dx [expr {[lindex $placed 0] - [lindex $own 0]}]
+        set dy [expr {[lindex $placed 1] - [lindex $own 1]}]
+        proc at {pin} {
+            upvar label label dx dx dy dy
+            lassign [dict get $label $pin] px py
+            return [list [expr {$px + $dx}] [expr {$py + $dy}]]
+        }
+
+        # the guard ring is reached at its bottom bar, outside the gate contact
+        lassign [at B] bx by
+        if {$generator eq "rppd"} {
+            set bx [expr {$bx - [dict get $parameters w] / 2.0 - 0.4}]
+            lassign $nets high low ring
+            lassign [at R1] hx hy
+            lassign [at R2] lx ly
+            lappend terminals [list $high $hx $hy $index up center] [list $low $lx $ly $index down center]
+            rect metal2 [expr {$hx - 0.11}] [expr {$hy - 0.16}] [expr {$hx + 0.11}] [expr {$hy + 0.5}]
+            rect metal2 [expr {$lx - 0.11}] [expr {$ly - 0.5}] [expr {$lx + 0.11}] [expr {$ly + 0.16}]
+        } else {
+            lassign $nets drain gate source ring
+            lassign [at D] ddx ddy
+            lassign [at S] sx sy
+            lappend terminals [list $drain [expr {$ddx - 0.23}] $ddy $index up left] \
+                [list $source [expr {$sx + 0.23}] $sy $index up right]
+
+            # the bottom gate contact's Metal2 is lengthened downwards for area
+            set gx $bx
+            set gy [expr {$by + 0.37}]
+            rect metal2 [expr {$gx - 0.11}] [expr {$gy - 0.7}] [expr {$gx + 0.11}] $gy
+
+            # the gate leaves upwards from the top contact, above the diffusion contacts
+            set ty [expr {[lindex $placed 3] - ($by - [lindex $placed 1]) - 0.37}]
+            rect metal2 [expr {$gx - 0.11}] [expr {$ty - 0.11}] [expr {$gx + 0.11}] [expr {$ty + 0.6}]
+            lappend terminals [list $gate $gx [expr {$ty + 0.4}] $index up center]
+
+            set bx [expr {$ddx - 0.3}]
+        }
+        set by [expr {$by - 0.12}]
+        square metal1 $bx $by 0.4
+        via m2contact metal1 metal2 $bx $by
+        rect metal2 [expr {$bx - 0.16}] [expr {$by - 0.6}] [expr {$bx + 0.16}] $by
+        lappend terminals [list $ring $bx [expr {$by - 0.45}] $index down center]
+
+        set x [expr {[lindex $placed 2] + $gap}]
+        set top [expr {max($top, [lindex $placed 3])}]
+        set bottom [expr {min($bottom, [lindex $placed 1])}]
+    }
+
+    # track heights of the band below this row and the band above the row before it
+    set tracks [dict get $band $index down]
+    for {set level 0} {$level < [llength $tracks]} {incr level} {
+        dict set band $index down_y $level [expr {$bottom - $clear - $level * $pitch}]
+    }
+    if {$index > 0} {
+        set lowest [expr {$bottom - $clear - ([llength $tracks] - 1) * $pitch}]
+        set previous [expr {$index - 1}]
+        set count [llength [dict get $band $previous up]]
+        if {[llength $tracks] > 0 && $count > 0 &&
+            $lowest - [dict get $band $previous up_y [expr {$count - 1}]] < $pitch} {
+            error "the bands between rows [expr {$index - 1}] and $index overlap"
+        }
+    }
+    set tracks [dict get $band $index up]
+    for {set level 0} {$level < [llength $tracks]} {incr level} {
+        dict set band $index up_y $level [expr {$top + $clear + $level * $pitch}]
+    }
+    incr index
+}
+
+# every net's tracks as {row direction level y}, and the terminals' x on each track
+set track {}
+dict for {index sides} $band {
+    foreach direction {up down} {
+        set level 0
+        foreach net [dict get $sides $direction] {
+            dict lappend track $net [list $index $direction $level [dict get $sides ${direction}_y $level]]
+            incr level
+        }
+    }
+}
 foreach terminal $terminals {
-    lassign $terminal net tx ty direction
-    if {$direction eq "up"} { dict lappend up $net $tx } else { dict lappend down $net $tx }
+    lassign $terminal net tx ty index direction
+    dict lappend reach $net,$index,$direction $tx
 }
-set nets [lsort -unique [concat [dict keys $up] [dict keys $down]]]
-set level 0
-set tall_level 0
-set short_level 0
-foreach net $nets {
+
+# Metal5 risers join a net's tracks in different bands. They sit on a grid mirrored about the axis,
+# as near as possible to the net's terminals, and a pair's two risers are mirror images.
+set partner {}
+foreach pair $pairs {
+    lassign $pair first second
+    dict set partner $first $second
+    dict set partner $second $first
+}
+set half [expr {int(($slice / 2.0 - 3.0) / $pitch)}]
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+proc terminal_xs {net} {
     set xs {}
-    if {[dict exists $up $net]} { set xs [concat $xs [dict get $up $net]] }
-    if {[dict exists $down $net]} { set xs [concat $xs [dict get $down $net]] }
-    set both [expr {[dict exists $up $net] && [dict exists $down $net]}]
-    # a net that leaves both ways rises in the gap after its last guard ring
-    if {$both} {
-        lappend xs [dict get $riser $net]
+    foreach key [dict keys $::reach $net,*] { lappend xs {*}[dict get $::reach $key] }
+    return $xs
+}
+set risers {}
+set taken {}
+foreach net [lsort [dict keys $track]] {
+    if {[llength [dict get $track $net]] < 2 || [dict exists $risers $net]} {
+        continue
     }
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 1.0)}]
-    # nets that stay among the short devices on the right run on a lower band
-    if {[dict exists $up $net] && [tcl::mathfunc::min {*}[dict get $up $net]] > $boundary} {
-        set yup [expr {$short + 2.0 + $short_level * $pitch}]
-        incr short_level
-    } else {
-        set yup [expr {$tall + 2.0 + $tall_level * $pitch}]
-        incr tall_level
+    set want [expr {([mean [terminal_xs $net]] - $axis) / $pitch}]
+    set mirrored [expr {[dict exists $partner $net] && [dict exists $track [dict get $partner $net]]}]
+    set best ""
+    for {set k -$half} {$k <= $half} {incr k} {
+        if {$k in $taken} { continue }
+        if {$mirrored && ($k == 0 || -$k in $taken)} { continue }
+        if {$best eq "" || abs($k - $want) < abs($best - $want)} { set best $k }
     }
-    set ydown [expr {$bottom - 2.0 - $level * $pitch}]
-    dict set track $net up $yup
-    dict set track $net down $ydown
-    set h [expr {$line / 2.0}]
-    if {[dict exists $up $net] || $both} {
-        rect metal4 [expr {$low - $pad / 2}] [expr {$yup - $h}] [expr {$high + $pad / 2}] [expr {$yup + $h}]
+    if {$best eq ""} { error "no riser slot left for $net" }
+    dict set risers $net [expr {$axis + $best * $pitch}]
+    lappend taken $best
+    if {$mirrored} {
+        dict set risers [dict get $partner $net] [expr {$axis - $best * $pitch}]
+        lappend taken [expr {-$best}]
     }
-    if {[dict exists $down $net] || $both} {
-        rect metal4 [expr {$low - $pad / 2}] [expr {$ydown - $h}] [expr {$high + $pad / 2}] [expr {$ydown + $h}]
-    }
-    if {$both} {
-        set rx [dict get $riser $net]
-        rect metal3 [expr {$rx - $h}] $ydown [expr {$rx + $h}] $yup
-        via via3 metal3 metal4 $rx $yup
-        via via3 metal3 metal4 $rx $ydown
-    }
-    incr level
 }
 
-# terminals: via2 on the device's Metal2, Metal3 straight to the net's track, via3
+# each track's extent: its terminals and riser; a pair's two tracks take the union of one and the other's image
+proc extent {net index direction} {
+    set xs {}
+    if {[dict exists $::reach $net,$index,$direction]} { set xs [dict get $::reach $net,$index,$direction] }
+    if {[dict exists $::risers $net]} { lappend xs [dict get $::risers $net] }
+    if {[llength $xs] == 0} { return {} }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
 set h [expr {$line / 2.0}]
-foreach terminal $terminals {
-    lassign $terminal net tx ty direction side
-    terminal_via $tx $ty $side
-    if {$direction eq "up"} {
-        set ty2 [dict get $track $net up]
-    } else {
-        set ty2 [dict get $track $net down]
+dict for {net places} $track {
+    foreach place $places {
+        lassign $place index direction level ty
+        set own [extent $net $index $direction]
+        if {[dict exists $partner $net] && [dict get $partner $net] in [dict get $band $index $direction]} {
+            lassign [extent [dict get $partner $net] $index $direction] low high
+            set images [list [expr {2 * $axis - $high}] [expr {2 * $axis - $low}]]
+            set own [list [expr {min([lindex $own 0], [lindex $images 0])}] [expr {max([lindex $own 1], [lindex $images 1])}]]
+        }
+        lassign $own low high
+        dict set extents $net,$index,$direction,$level [list $low $high]
     }
+}
+
+# a shield track covers the pairs beside it
+dict for {net places} $track {
+    foreach place $places {
+        lassign $place index direction level ty
+        set names [dict get $band $index $direction]
+        if {$net ne $shield || [lindex $names $level] ne $shield} { continue }
+        set xs [dict get $extents $net,$index,$direction,$level]
+        foreach neighbour [list [expr {$level - 1}] [expr {$level + 1}]] {
+            if {$neighbour < 0 || $neighbour >= [llength $names]} { continue }
+            set other [lindex $names $neighbour]
+            if {$other eq $shield || $other eq ""} { continue }
+            lappend xs {*}[dict get $extents $other,$index,$direction,$neighbour]
+        }
+        dict set extents $net,$index,$direction,$level [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+}
+
+# Metal4 tracks, as wide as a via's pad to leave no notch between two vias close together
+set t [expr {$pad / 2.0}]
+dict for {net places} $track {
+    foreach place $places {
+        lassign $place index direction level ty
+        lassign [dict get $extents $net,$index,$direction,$level] low high
+        if {$low eq ""} { error "track of $net in row $index $direction has nothing to join" }
+        set high [expr {max($high, $low + 1.0)}]
+        rect metal4 [expr {$low - $t}] [expr {$ty - $t}] [expr {$high + $t}] [expr {$ty + $t}]
+    }
+}
+
+# Metal5 risers with a via4 on each of the net's tracks
+dict for {net rx} $risers {
+    set ys [lmap place [dict get $track $net] {lindex $place 3}]
+    rect metal5 [expr {$rx - $h}] [tcl::mathfunc::min {*}$ys] [expr {$rx + $h}] [tcl::mathfunc::max {*}$ys]
+    foreach ty $ys {
+        via via4 metal4 metal5 $rx $ty
+    }
+}
+
+# terminals: via2 on the device's Metal2, Metal3 straight to the net's track in its band, via3
+foreach terminal $terminals {
+    lassign $terminal net tx ty index direction side
+    terminal_via $tx $ty $side
+    set level [lsearch -exact [dict get $band $index $direction] $net]
+    set ty2 [dict get $band $index ${direction}_y $level]
     rect metal3 [expr {$tx - $h}] [expr {min($ty, $ty2)}] [expr {$tx + $h}] [expr {max($ty, $ty2)}]
     via via3 metal3 metal4 $tx $ty2
 }
 
-# every net named on its track, ports in the subcircuit's order
-set index 1
-foreach net $nets {
-    if {[dict exists $up $net]} { set y [dict get $track $net up] } else { set y [dict get $track $net down] }
-    set xs [concat {*}[lmap d {up down} {expr {[dict exists [set $d] $net] ? [dict get [set $d] $net] : {}}}]]
-    set lx [tcl::mathfunc::min {*}$xs]
-    box ${lx}um [expr {$y - 0.1}]um [expr {$lx + 0.2}]um [expr {$y + 0.1}]um
+# every net named on its first track, ports in the subcircuit's order
+dict for {net places} $track {
+    lassign [lindex $places 0] index direction level ty
+    lassign [dict get $extents $net,$index,$direction,$level] low high
+    box ${low}um [expr {$ty - 0.1}]um [expr {$low + 0.2}]um [expr {$ty + 0.1}]um
     label $net c metal4
 }
+set index 1
 foreach net $ports {
     findlabel $net
     port make $index

@@ -2,7 +2,7 @@
 
 import pya
 
-WIDTH, HEIGHT = 1200, 420
+WIDTH, HEIGHT = 400, 1400
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
