@@ -19,7 +19,16 @@ set line 0.24        ;# Metal3 and Metal5 wire width
 set pad 0.32         ;# metal around a via
 set cut 0.2          ;# via2, via3 and via4 contact
 
+# a mirrored device is drawn through its mirror line's double x, one upside down through its double y
+set mirror ""
+set turn ""
 proc rect {layer x1 y1 x2 y2} {
+    if {$::mirror ne ""} {
+        lassign [list [expr {$::mirror - $x2}] [expr {$::mirror - $x1}]] x1 x2
+    }
+    if {$::turn ne ""} {
+        lassign [list [expr {$::turn - $y2}] [expr {$::turn - $y1}]] y1 y2
+    }
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -111,16 +120,20 @@ set devices {
 }
 set ports {VDDA VDDL INP INN IBC EQ LRST PD OUT VSS}
 
-# floorplan, bottom row first; the first three rows are mirrored about the axis
+# floorplan, bottom row first. A row drawn upside down has its terminals in the band below it, so the
+# second stage and the input pair face one another across one band, and OUT2, DA and DB stay in it.
 set rows {
-    {XM2 XD1 XM6 XM7 XM8 XM9 XD2 XM37}
-    {XR2D XR2C XR2B XR2A XM10 XR1A XR1B XR1C XR1D}
-    {XR3D XR3C XR3B XR3A XM11 XM14 XM3 XM4 XM13 XM12 XR4A XR4B XR4C XR4D}
-    {XM1 XM43 XM44 XM45 XM46 XM5 XM38}
-    {XM15 XM16 XM17 XM33 XM18 XM19 XM32}
-    {XM20 XM22 XM21 XM39 XM23 XM36 XM35 XM27}
-    {XM25 XM24 XM40 XM26 XM28 XM29 XM34 XM30 XM31}
+    up   {XM25 XM24 XM40 XM26 XM28 XM29 XM34 XM30 XM31}
+    up   {XM20 XM22 XM21 XM39 XM23 XM36 XM35 XM27}
+    up   {XM3 XM4 XM5 XM38 XM33 XM18 XM19 XM32}
+    up   {XR3D XR3C XR3B XR3A XM11 XM14 XM15 XM16 XM17 XM13 XM12 XR4A XR4B XR4C XR4D}
+    down {XM2 XD1 XM6 XM7 XM8 XM9 XD2 XM37}
+    down {XR2D XR2C XR2B XR2A XM10 XR1A XR1B XR1C XR1D}
+    up   {XM1 XM43 XM44 XM45 XM46}
 }
+
+# devices drawn as mirror images, so that each row's right half mirrors its left
+set flipped {XM13 XM12 XM8 XM9 XD2 XM37}
 
 # Each pair of nets gets mirrored tracks and risers, and the pair sits between two shield tracks,
 # so both of its nets have one another and the shield net as neighbours.
@@ -132,7 +145,10 @@ foreach {name generator parameters nets} $devices {
 }
 
 # nets of each row's two track bands, the one above it (up) and the one below it (down)
-proc band_nets {row direction} {
+proc band_nets {row orientation direction} {
+    if {$orientation eq "down"} {
+        set direction [expr {$direction eq "up" ? "down" : "up"}]
+    }
     set found {}
     foreach name $row {
         lassign [dict get $::device $name] generator parameters nets
@@ -177,9 +193,9 @@ proc band_tracks {nets} {
 
 set band {}
 set index 0
-foreach row $rows {
-    dict set band $index up [band_tracks [band_nets $row up]]
-    dict set band $index down [band_tracks [band_nets $row down]]
+foreach {orientation row} $rows {
+    dict set band $index up [band_tracks [band_nets $row $orientation up]]
+    dict set band $index down [band_tracks [band_nets $row $orientation down]]
     incr index
 }
 
@@ -188,7 +204,7 @@ set terminals {}
 set y 0.0
 set index 0
 set widest 0.0
-foreach row $rows {
+foreach {orientation row} $rows {
     if {$index > 0} {
         set below [llength [dict get $band [expr {$index - 1}] up]]
         set above [llength [dict get $band $index down]]
@@ -238,7 +254,15 @@ foreach row $rows {
             magic::gencell sg13g2::$generator $name {*}$parameters nf 1 guard 1
         }
         select cell $name
+        if {$name in $flipped} {
+            sideways
+        }
+        if {$orientation eq "down"} {
+            upsidedown
+        }
         set placed [box values]
+        set mirror [expr {$name in $flipped ? [lindex $placed 0] + [lindex $placed 2] : ""}]
+        set turn [expr {$orientation eq "down" ? [lindex $placed 1] + [lindex $placed 3] : ""}]
         set child [instance list celldef $name]
         load $child
         select top cell
@@ -253,6 +277,17 @@ foreach row $rows {
         load comparator
         set dx [expr {[lindex $placed 0] - [lindex $own 0]}]
         set dy [expr {[lindex $placed 1] - [lindex $own 1]}]
+        proc terminal {net x y index direction side} {
+            if {$::mirror ne ""} {
+                set x [expr {$::mirror - $x}]
+                set side [string map {left right right left} $side]
+            }
+            if {$::turn ne ""} {
+                set y [expr {$::turn - $y}]
+                set direction [expr {$direction eq "up" ? "down" : "up"}]
+            }
+            lappend ::terminals [list $net $x $y $index $direction $side]
+        }
         proc at {pin} {
             upvar label label dx dx dy dy
             lassign [dict get $label $pin] px py
@@ -266,15 +301,16 @@ foreach row $rows {
             lassign $nets high low ring
             lassign [at R1] hx hy
             lassign [at R2] lx ly
-            lappend terminals [list $high $hx $hy $index up center] [list $low $lx $ly $index down center]
+            terminal $high $hx $hy $index up center
+            terminal $low $lx $ly $index down center
             rect metal2 [expr {$hx - 0.11}] [expr {$hy - 0.16}] [expr {$hx + 0.11}] [expr {$hy + 0.5}]
             rect metal2 [expr {$lx - 0.11}] [expr {$ly - 0.5}] [expr {$lx + 0.11}] [expr {$ly + 0.16}]
         } else {
             lassign $nets drain gate source ring
             lassign [at D] ddx ddy
             lassign [at S] sx sy
-            lappend terminals [list $drain [expr {$ddx - 0.23}] $ddy $index up left] \
-                [list $source [expr {$sx + 0.23}] $sy $index up right]
+            terminal $drain [expr {$ddx - 0.23}] $ddy $index up left
+            terminal $source [expr {$sx + 0.23}] $sy $index up right
 
             # the bottom gate contact's Metal2 is lengthened downwards for area
             set gx $bx
@@ -284,7 +320,7 @@ foreach row $rows {
             # the gate leaves upwards from the top contact, above the diffusion contacts
             set ty [expr {[lindex $placed 3] - ($by - [lindex $placed 1]) - 0.37}]
             rect metal2 [expr {$gx - 0.11}] [expr {$ty - 0.11}] [expr {$gx + 0.11}] [expr {$ty + 0.6}]
-            lappend terminals [list $gate $gx [expr {$ty + 0.4}] $index up center]
+            terminal $gate $gx [expr {$ty + 0.4}] $index up center
 
             set bx [expr {$ddx - 0.3}]
         }
@@ -292,8 +328,10 @@ foreach row $rows {
         square metal1 $bx $by 0.4
         via m2contact metal1 metal2 $bx $by
         rect metal2 [expr {$bx - 0.16}] [expr {$by - 0.6}] [expr {$bx + 0.16}] $by
-        lappend terminals [list $ring $bx [expr {$by - 0.45}] $index down center]
+        terminal $ring $bx [expr {$by - 0.45}] $index down center
 
+        set mirror ""
+        set turn ""
         set x [expr {[lindex $placed 2] + $gap}]
         set top [expr {max($top, [lindex $placed 3])}]
         set bottom [expr {min($bottom, [lindex $placed 1])}]
@@ -336,8 +374,9 @@ foreach terminal $terminals {
     dict lappend reach $net,$index,$direction $tx
 }
 
-# Metal5 risers join a net's tracks in different bands. They sit on a grid mirrored about the axis,
-# as near as possible to the net's terminals, and a pair's two risers are mirror images.
+# Metal5 risers join a net's tracks in different bands, on a grid about the axis and as near as possible
+# to the net's terminals. A pair's risers come first, as mirror images, with two free slots on each side
+# of each, because a riser beside another one for the whole height would couple to it by several fF.
 set partner {}
 foreach pair $pairs {
     lassign $pair first second
@@ -355,24 +394,54 @@ proc terminal_xs {net} {
 }
 set risers {}
 set taken {}
+proc span {net} {
+    set ys [lmap place [dict get $::track $net] {lindex $place 3}]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 3.0}] [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]]
+}
+proc free {k low high} {
+    foreach used [lsearch -all -inline -index 0 $::taken $k] {
+        lassign $used slot bottom top
+        if {$low < $top && $high > $bottom} { return 0 }
+    }
+    return 1
+}
+set order {}
+foreach pair $pairs {
+    lassign $pair first second
+    if {[dict exists $track $first] && [dict exists $track $second] &&
+        ([llength [dict get $track $first]] > 1 || [llength [dict get $track $second]] > 1)} {
+        lappend order $first
+    }
+}
 foreach net [lsort [dict keys $track]] {
+    if {$net ni $order} { lappend order $net }
+}
+foreach net $order {
     if {[llength [dict get $track $net]] < 2 || [dict exists $risers $net]} {
         continue
     }
     set want [expr {([mean [terminal_xs $net]] - $axis) / $pitch}]
     set mirrored [expr {[dict exists $partner $net] && [dict exists $track [dict get $partner $net]]}]
+    lassign [span $net] low high
+    if {$mirrored} {
+        lassign [span [dict get $partner $net]] other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+    }
     set best ""
     for {set k -$half} {$k <= $half} {incr k} {
-        if {$k in $taken} { continue }
-        if {$mirrored && ($k == 0 || -$k in $taken)} { continue }
+        if {![free $k $low $high]} { continue }
+        if {$mirrored && ($k == 0 || ![free [expr {-$k}] $low $high])} { continue }
         if {$best eq "" || abs($k - $want) < abs($best - $want)} { set best $k }
     }
     if {$best eq ""} { error "no riser slot left for $net" }
     dict set risers $net [expr {$axis + $best * $pitch}]
-    lappend taken $best
+    lappend taken [list $best $low $high]
     if {$mirrored} {
         dict set risers [dict get $partner $net] [expr {$axis - $best * $pitch}]
-        lappend taken [expr {-$best}]
+        foreach k [list $best [expr {-$best}]] {
+            for {set near [expr {$k - 2}]} {$near <= $k + 2} {incr near} { lappend taken [list $near $low $high] }
+        }
     }
 }
 
@@ -441,9 +510,17 @@ dict for {net rx} $risers {
 foreach terminal $terminals {
     lassign $terminal net tx ty index direction side
     terminal_via $tx $ty $side
-    set level [lsearch -exact [dict get $band $index $direction] $net]
+    set names [dict get $band $index $direction]
+    set level [lsearch -exact $names $net]
     set ty2 [dict get $band $index ${direction}_y $level]
-    rect metal3 [expr {$tx - $h}] [expr {min($ty, $ty2)}] [expr {$tx + $h}] [expr {max($ty, $ty2)}]
+
+    # both nets of a pair run up to the farther of their two tracks, so their terminals' wires are equal
+    set end $ty2
+    if {[dict exists $partner $net] && [dict get $partner $net] in $names} {
+        set other [lsearch -exact $names [dict get $partner $net]]
+        set end [dict get $band $index ${direction}_y [expr {max($level, $other)}]]
+    }
+    rect metal3 [expr {$tx - $h}] [expr {min($ty, $end)}] [expr {$tx + $h}] [expr {max($ty, $end)}]
     via via3 metal3 metal4 $tx $ty2
 }
 
