@@ -211,8 +211,12 @@ foreach {orientation row} $rows {
         set y [expr {$top + 2 * $clear + ($below + $above) * $pitch + 1.0}]
     }
 
-    # the row's width first, from a trial placement, so that it can be centred on the axis
+    # The row's width and heights first, from a trial placement, so that it can be centred on the axis
+    # and its devices aligned at their terminals' side. Short devices then reach the band over a short
+    # wire, and only their guard rings, which are quiet nets, run the row's height.
     set span 0.0
+    set floor 1e9
+    set ceiling -1e9
     set previous ""
     foreach name $row {
         lassign [dict get $device $name] generator parameters nets
@@ -229,6 +233,10 @@ foreach {orientation row} $rows {
         select cell trial_$name
         set placed [box values]
         set span [expr {[lindex $placed 2] + $gap}]
+        dict set underside $name [expr {[lindex $placed 1] - $y}]
+        dict set topside $name [expr {[lindex $placed 3] - $y}]
+        set floor [expr {min($floor, [dict get $underside $name])}]
+        set ceiling [expr {max($ceiling, [dict get $topside $name])}]
         delete
     }
     set width [expr {$span - $gap}]
@@ -247,7 +255,12 @@ foreach {orientation row} $rows {
             set x [expr {$x - $gap + $packed}]
         }
         set previous $generator
-        box ${x}um ${y}um ${x}um ${y}um
+        if {$orientation eq "up"} {
+            set level [expr {$y + $ceiling - [dict get $topside $name]}]
+        } else {
+            set level [expr {$y + $floor - [dict get $underside $name]}]
+        }
+        box ${x}um ${level}um ${x}um ${level}um
         if {$generator eq "rppd"} {
             magic::gencell sg13g2::rppd $name {*}$parameters guard 1 bar 0
         } else {
