@@ -81,6 +81,11 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/magic/comparator.gds $@
 all: layout
 
+# wiring capacitance of the differential nets, from the netlist of the last `signoff run signoff/comparator.toml`
+.PHONY: parasitics
+parasitics:
+	python3 -m layout.parasitics build/signoff/comparator/netlists/comparator.spice
+
 # a picture of the layout for the docs
 .PHONY: layout-png
 layout-png: doc/comparator-layout.png

@@ -5,7 +5,7 @@ import sys
 
 PAIRS = (("INP", "INN"), ("OUT1N", "OUT1P"), ("OUT2N", "OUT2P"))
 
-# each net's own partner for the cross-coupling column: a gate to the drain it drives back on
+# the drain that each net drives as a gate, where coupling acts as Miller capacitance
 COUPLED = {"INP": "OUT1N", "INN": "OUT1P", "OUT1N": "OUT2P", "OUT1P": "OUT2N", "OUT2N": "DB", "OUT2P": "DA"}
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -52,7 +52,7 @@ def total(coupling, net):
 
 
 def table(coupling):
-    """Rows of net, to VSS, to VDDA, to its partner in the pair, to the net it drives back on, total (fF)."""
+    """Rows of net, to VSS, to VDDA, to its partner, its drain, to its drain, and total, in fF."""
     nets = {net for key in coupling for net in key}
     rows = []
     for pair in PAIRS:
@@ -72,7 +72,7 @@ def table(coupling):
 def main(path):
     with open(path) as netlist:
         rows = table(read(netlist))
-    print("| net | to VSS (fF) | to VDDA (fF) | to its pair (fF) | to | (fF) | total (fF) |")
+    print("| net | to VSS (fF) | to VDDA (fF) | to its partner (fF) | its drain | to its drain (fF) | total (fF) |")
     print("|---|---|---|---|---|---|---|")
     for net, ground, supply, pair, other, cross, whole in rows:
         print(f"| {net} | {ground:.3f} | {supply:.3f} | {pair:.3f} | {other} | {cross:.3f} | {whole:.3f} |")
