@@ -95,3 +95,18 @@ the column range:
 
 The single-row layout gave 18.10 ns at ss_cold and 85 C. The same run checks DRC (0
 errors), LVS (matched) and the planted gate-wire fault (caught by LVS).
+
+In the channel's own benches, with the comparator extracted and every other block from its
+schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commit cf0c83c):
+
+| bench | ss_cold | tt | ff_hot | single-row layout |
+|---|---|---|---|---|
+| comp_delay, worse of 0 and 85 C | 16.34 ns | 15.31 ns | 14.45 ns | 18.22 ns at ss_cold |
+| comp_drift, 0 to 85 C | 1.13 ns | 1.00 ns | 0.84 ns | 1.29 ns at ss_cold |
+| kick onto the INN store | 0.0057 fC | | 0.0087 fC | 0.008 fC at ff_hot |
+
+The zero and channel benches at ff_hot (`signoff sim signoff/bioslope.toml zero channel
+--corner ff_hot -j 2`, same commit, 12 min wall and 26 min CPU for both) moved by less than
+one code from the table in the README. The zero code through VTINJ read 31 to 33 over the
+eight dies, the dark-pixel conversion 34 to 36, and the channel bench's code errors were
++0.11 LSB near zero and -2.76 LSB at full scale.
