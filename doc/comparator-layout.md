@@ -75,8 +75,10 @@ for example).
 INP and INN now carry the same total (12.57 fF), against 11.88 and 10.02 fF in the single-row
 layout of commit 59f0ce0, extracted the same way. INP couples 2.63 fF to OUT1N and INN
 2.77 fF to OUT1P, against 4.12 and 2.68 fF before. The remaining 0.15 fF was there with M10
-between M7 and M8 too (2.80 and 2.96 fF), and its source was not found. OUT1N has 1.5 fF more to VSS and
-0.4 fF less to VDDA than OUT1P, and both nets carry the same total within 0.4 %.
+between M7 and M8 too (2.80 and 2.96 fF), and its source was not found. OUT1N has 1.5 fF more to VSS than
+OUT1P, and OUT1P 1.3 fF more to IBL, because the next riser beyond the free places is VSS's
+on one side and the bias line IBL's on the other. Both are quiet nets, and OUT1N and OUT1P
+carry the same total within 0.4 %.
 
 The whole wiring capacitance is 529 fF against 654 fF before. The rppd bodies come out of
 the extraction as floating nodes of about 5 fF each to VSS, which load nothing.
@@ -106,7 +108,7 @@ schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commi
 | kick onto the INN store | 0.0057 fC | | 0.0087 fC | 0.008 fC at ff_hot |
 
 The zero and channel benches at ff_hot (`signoff sim signoff/bioslope.toml zero channel
---corner ff_hot -j 2`, same commit, 12 min wall and 26 min CPU for both) moved by less than
-one code from the table in the README. The zero code through VTINJ read 31 to 33 over the
+--corner ff_hot -j 2`, same commit, 12 min wall and 26 min CPU for both) kept their locked
+rows. The zero code through VTINJ read 31 to 33 over the
 eight dies, the dark-pixel conversion 34 to 36, and the channel bench's code errors were
 +0.11 LSB near zero and -2.76 LSB at full scale.
