@@ -136,10 +136,8 @@ set rows {
 set flipped {XM13 XM12 XM8 XM9 XD2 XM37}
 
 # Each pair of nets gets mirrored tracks and risers, and the pair sits between two shield tracks,
-# so both of its nets have one another and the shield net as neighbours. Within the input and first-stage
-# pairs, INN's and OUT1P's tracks lie nearer the row: the other order left 0.15 fF more from INN to OUT1P
-# than from INP to OUT1N in the extraction.
-set pairs {{INN INP} {OUT1P OUT1N} {OUT2N OUT2P}}
+# so both of its nets have one another and the shield net as neighbours.
+set pairs {{INP INN} {OUT1N OUT1P} {OUT2N OUT2P}}
 set shield VDDA
 
 foreach {name generator parameters nets} $devices {
