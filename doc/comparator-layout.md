@@ -75,7 +75,10 @@ for example).
 INP and INN now carry the same total (12.57 fF), against 11.88 and 10.02 fF in the single-row
 layout of commit 59f0ce0, extracted the same way. INP couples 2.63 fF to OUT1N and INN
 2.77 fF to OUT1P, against 4.12 and 2.68 fF before. The remaining 0.15 fF was there with M10
-between M7 and M8 too (2.80 and 2.96 fF), and its source was not found. OUT1N has 1.5 fF more to VSS than
+between M7 and M8 too (2.80 and 2.96 fF). Putting INN's and OUT1P's tracks nearer the row
+brought it to 0.04 fF, but doubled the kick at ff_hot and stopped the kick deck at ss_cold,
+so that order was not kept (failure note "Kick and a failed operating point from the order
+of two tracks"). OUT1N has 1.5 fF more to VSS than
 OUT1P, and OUT1P 1.3 fF more to IBL, because the next riser beyond the free places is VSS's
 on one side and the bias line IBL's on the other. Both are quiet nets, and OUT1N and OUT1P
 carry the same total within 0.4 %.
