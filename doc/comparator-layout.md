@@ -22,7 +22,8 @@ Rows from the bottom up:
 | 6 | first-stage loads R1 and R2, equalizer M10 | upside down |
 | 7 | bias mirror M1, M43 to M46 | upright |
 
-Each resistor is four rppd segments of 23.75 um (R1, R2) or 19.42 um (R3, R4) in series.
+Each load resistor of the schematic (R1 and R2 95 um long, R3 and R4 77.68 um) is drawn as
+four rppd segments in series, which LVS merges back into one.
 Rows 4 to 6 are mirrored about the slice's centre line, and the devices in their right halves
 are drawn as mirror images (`sideways`) of those in the left halves.
 
@@ -33,8 +34,8 @@ than one band gets a vertical Metal5 riser on a 0.8 um grid. Two choices keep th
 short:
 
 - The second stage (row 4) is upright and the input pair (row 5) upside down, so both face
-  the band between them. OUT1 joins the pair's drains to the second stage's gates across
-  that band, and OUT2, DA and DB stay inside row 4's own band. OUT1 then rises over the pair
+  the same gap. OUT1 joins the pair's drains to the second stage's gates across it on a
+  short riser, and OUT2, DA and DB stay inside row 4's own band. OUT1 then rises over the pair
   to its loads in row 6.
 - The devices of a row are aligned at their terminals' side, so a short device next to a
   tall one reaches the band on a short wire. Only the guard rings, which carry supplies and
@@ -42,8 +43,8 @@ short:
 
 ## Symmetry
 
-The input pair is ABBA (M6 M7 M8 M9) between the dummies D1 and D2, with M8, M9 and D2
-drawn as mirror images of M7, M6 and D1. The equalizer M10 sits in row 6 between the two
+The input pair is ABBA (M6 M7 M8 M9) between the dummies D1 and D2, with M8, M9, D2 and M37
+drawn as mirror images of M7, M6, D1 and M2. The equalizer M10 sits in row 6 between the two
 load strings, so the pair's row holds nothing but the pair, its dummies and its tails.
 
 INP and INN, OUT1N and OUT1P, and OUT2N and OUT2P are drawn as pairs:
