@@ -29,7 +29,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -300 0 0 {name=M2 l=1u w=16u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} -2380 -330 0 0 {name=l5 lab=VDDA}
-C {lab_pin.sym} -2380 -270 0 0 {name=l6 lab=TAIL1}
+C {lab_pin.sym} -2380 -270 0 0 {name=l6 lab=TAIL1P}
 C {lab_pin.sym} -2420 -300 0 0 {name=l7 lab=IBC}
 C {lab_pin.sym} -2380 -300 0 0 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2200 -300 0 0 {name=M37 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -39,7 +39,7 @@ C {lab_pin.sym} -2180 -330 0 0 {name=l305 lab=VDDA}
 C {lab_pin.sym} -2180 -270 0 0 {name=l306 lab=TAIL1}
 C {lab_pin.sym} -2220 -300 0 0 {name=l307 lab=IBC}
 C {lab_pin.sym} -2180 -300 0 0 {name=l308 lab=VDDA}
-T {first-stage tail, 40 uA in two copies} -2360 -325 0 0 0.2 0.2 {}
+T {first-stage tail, 20 uA to each half} -2360 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2400 -100 0 0 {name=M3 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
@@ -75,12 +75,12 @@ T {first stage, pair drawn ABBA} -1900 -610 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -500 0 0 {name=M6 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
-C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1}
+C {lab_pin.sym} -1880 -530 0 0 {name=l21 lab=TAIL1P}
 C {lab_pin.sym} -1880 -470 0 0 {name=l22 lab=OUT1N}
 C {lab_pin.sym} -1920 -500 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -1880 -500 0 0 {name=l24 lab=TAIL1}
-T {A half, body to tail for tail room
-at the top of the input range} -1860 -525 0 0 0.2 0.2 {}
+T {A half, body to the B half's tail for tail
+room at the top of the input range} -1860 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1460 -500 0 0 {name=M7 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
@@ -100,7 +100,7 @@ T {B half} -980 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -580 -500 0 0 {name=M9 l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=48.68u pd=48.68u}
-C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1}
+C {lab_pin.sym} -560 -530 0 0 {name=l33 lab=TAIL1P}
 C {lab_pin.sym} -560 -470 0 0 {name=l34 lab=OUT1N}
 C {lab_pin.sym} -600 -500 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} -560 -500 0 0 {name=l36 lab=TAIL1}
@@ -407,3 +407,17 @@ C {lab_pin.sym} -2180 930 0 0 {name=l358 lab=IBL}
 C {lab_pin.sym} -2220 900 0 0 {name=l359 lab=IBL}
 C {lab_pin.sym} -2180 900 0 0 {name=l360 lab=VDDA}
 T {IBL diode, as M1} -2160 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2200 -100 0 0 {name=M47 l=0.4u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.6p ad=13.6p ps=80.68u pd=80.68u}
+C {lab_pin.sym} -2180 -130 0 0 {name=l361 lab=TAIL1P}
+C {lab_pin.sym} -2180 -70 0 0 {name=l362 lab=TAIL1}
+C {lab_pin.sym} -2220 -100 0 0 {name=l363 lab=EQ}
+C {lab_pin.sym} -2180 -100 0 0 {name=l364 lab=VDDA}
+T {tail join, open while EQ is high. SHR then
+opens on a B half that carries its own 20 uA
+whatever INP holds, so the charge that INN keeps
+does not depend on the signal. Wide, because its
+resistance degenerates the pair once joined. Body
+on VDDA beside M2 and M37: with it on TAIL1 the
+block decks' operating point failed at tt} -2160 -125 0 0 0.2 0.2 {}
