@@ -163,24 +163,26 @@ transition levels of the first code above zero input and the code at full scale.
 
 | corner | TS | TO | peak INL | code | CPU |
 |---|---|---|---|---|---|
-| tt | 38 | 14 | 0.96 LSB | 222 | 161 s |
-| ss_cold | 53 | 14 | 0.77 LSB | 223 | 257 s |
-| ff_hot | 22 | 14 | 1.45 LSB | 311 | 266 s |
+| tt | 24 | 15 | 0.12 LSB | 419 | |
+| ss_cold | 39 | 15 | 0.10 LSB | 545 | |
+| ff_hot | 10 | 16 | 0.17 LSB | 544 | 279 s |
 
-Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER` on commit eeae8be (tt on
-1ee1611, the same code), schematic leaves, extracted comparator, no mismatch. The CPU time is that of the whole command, with
-two block simulations at a time. On the four fitted levels before (commit 5e105df, trimmed
-on the corner's own parameters) the same runs read 0.96, 0.77 and 1.34 LSB in 84, 88 and
-88 s. At ff_hot the peak now sits at 110 mV (code 311), between the old levels at 75 and
-150 mV, where the four-level model had drawn a straight line under it. The bow is the
-transistors' own: it follows the input pair's gate capacitance on INN as one side of the
-pair turns off (`doc/linearity.md`). Peak INL is within the 1.5 LSB row at every corner and
-above 1.0 LSB at ff_hot.
+Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER --schematic -j 2` on commit
+01a9508, schematic leaves and schematic comparator, no mismatch. The CPU time is that of the
+whole command, with two block simulations at a time. The comparator's first-stage tail is
+split while EQ is high, so SHR opens on an INN half in the same state at every level
+(`doc/failures/comparator-inl-capacitance.md`). Before that, on commit eeae8be with the
+extracted comparator, the same bench read 0.96, 0.77 and 1.45 LSB at tt, ss_cold and
+ff_hot, with the peak near 75 to 110 mV, and the CI run of 9078071 read 1.04, 0.81 and
+1.48 LSB. The bow came from the INN half's gate charge when SHR opened, which bent with the
+signal as that half turned off (`doc/linearity.md`). The slope words are 7 lower than on
+9078071 at every corner, because the straight part of that charge, a gain of about 5 %, is
+gone as well.
 
 ![Model INL at tt](model-inl-tt.png)
 
 The figure comes from the model, with parameters from the block simulations of the tt run
-on commit 67c0e87 (the same figures as the table's), drawn by `doc/plots/inl.py` from its
+in the table (commit 01a9508, schematic comparator), drawn by `doc/plots/inl.py` from its
 `inl.csv`.
 
 The row's planted fault diode-connects the ramp sink's cascode (its gate on its own drain
