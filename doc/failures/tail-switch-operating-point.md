@@ -14,5 +14,6 @@ leaves both tail nodes set only by current sources and the pair. Larger `gminste
 **Fix:** M47's body is on VDDA, so it can sit in the well of the tail sources M2 and M37.
 The deck solved with that, and also with the A half's bodies on their own tail. The first
 keeps one well for the whole pair, so it was kept. Its resistance when on is a little
-higher, which did not move the comparator's delay (12.28 ns at ss_cold and 85 C on the
-schematic before, 12.29 ns with the switch).
+higher, which barely moved the comparator's delay: 12.28 ns at ss_cold and 85 C before and
+12.31 ns after (`signoff sim signoff/bioslope.toml comp_delay --corner ss_cold --schematic`
+on 59f0ce0 and 01a9508, schematic comparator).
