@@ -60,7 +60,7 @@ set devices {
     XM44 sg13_hv_nmos {w 4 l 4}     {IBN IBN VSS VSS}
     XM45 sg13_hv_nmos {w 4 l 4}     {IBL IBN VSS VSS}
     XM46 sg13_hv_pmos {w 4 l 1}     {IBL IBL VDDA VDDA}
-    XM2  sg13_hv_pmos {w 16 l 1}    {TAIL1 IBC VDDA VDDA}
+    XM2  sg13_hv_pmos {w 16 l 1}    {TAIL1P IBC VDDA VDDA}
     XM37 sg13_hv_pmos {w 16 l 1}    {TAIL1 IBC VDDA VDDA}
     XR1D rppd         {w 1 l 23.75}  {VSS R1M3 VSS}
     XR2D rppd         {w 1 l 23.75}  {VSS R2M3 VSS}
@@ -71,11 +71,12 @@ set devices {
     XR2A rppd         {w 1 l 23.75}  {OUT1P R2M1 VSS}
     XR1A rppd         {w 1 l 23.75}  {OUT1N R1M1 VSS}
     XD1  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
-    XM6  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
+    XM6  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1P TAIL1}
     XM7  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
     XM8  sg13_hv_pmos {w 24 l 0.6}  {OUT1P INN TAIL1 TAIL1}
-    XM9  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1 TAIL1}
+    XM9  sg13_hv_pmos {w 24 l 0.6}  {OUT1N INP TAIL1P TAIL1}
     XD2  sg13_hv_pmos {w 24 l 0.6}  {TAIL1 TAIL1 TAIL1 TAIL1}
+    XM47 sg13_hv_pmos {w 40 l 0.4}  {TAIL1 EQ TAIL1P VDDA}
     XM10 sg13_hv_nmos {w 1 l 0.6}   {OUT1P EQ OUT1N VSS}
     XR3D rppd         {w 0.5 l 19.42} {VSS R3M3 VSS}
     XR4D rppd         {w 0.5 l 19.42} {VSS R4M3 VSS}
@@ -127,7 +128,7 @@ set rows {
     up   {XM20 XM22 XM21 XM39 XM23 XM36 XM35 XM27}
     up   {XM3 XM4 XM5 XM38 XM33 XM18 XM19 XM32}
     up   {XR3D XR3C XR3B XR3A XM11 XM14 XM15 XM16 XM17 XM13 XM12 XR4A XR4B XR4C XR4D}
-    down {XM2 XD1 XM6 XM7 XM8 XM9 XD2 XM37}
+    down {XM2 XD1 XM6 XM7 XM47 XM8 XM9 XD2 XM37}
     down {XR2D XR2C XR2B XR2A XM10 XR1A XR1B XR1C XR1D}
     up   {XM1 XM43 XM44 XM45 XM46}
 }
@@ -137,7 +138,7 @@ set flipped {XM13 XM12 XM8 XM9 XD2 XM37}
 
 # Each pair of nets gets mirrored tracks and risers, and the pair sits between two shield tracks,
 # so both of its nets have one another and the shield net as neighbours.
-set pairs {{INP INN} {OUT1N OUT1P} {OUT2N OUT2P}}
+set pairs {{INP INN} {OUT1N OUT1P} {OUT2N OUT2P} {TAIL1P TAIL1}}
 set shield VDDA
 
 foreach {name generator parameters nets} $devices {
@@ -244,6 +245,7 @@ foreach {orientation row} $rows {
         error "row $index is $width um wide, more than the slice allows"
     }
     set widest [expr {max($widest, $width)}]
+    puts "row $index: $width um wide"
     set x [expr {$axis - $width / 2.0}]
 
     set top -1e9
@@ -513,6 +515,9 @@ dict for {net places} $track {
 # Metal5 risers with a via4 on each of the net's tracks
 dict for {net rx} $risers {
     set ys [lmap place [dict get $track $net] {lindex $place 3}]
+
+    # a pair's net with one track keeps its partner's mirrored place on the track, but no riser
+    if {[llength $ys] < 2} { continue }
     rect metal5 [expr {$rx - $h}] [tcl::mathfunc::min {*}$ys] [expr {$rx + $h}] [tcl::mathfunc::max {*}$ys]
     foreach ty $ys {
         via via4 metal4 metal5 $rx $ty
