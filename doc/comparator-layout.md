@@ -1,7 +1,7 @@
 # Comparator layout
 
 The comparator is drawn to fit one column slice of the array, 64 um wide. It is 53.9 um wide
-and 218.8 um tall (11,790 um2), in seven rows of the kit's generated devices stacked in y.
+and 237.2 um tall (12,783 um2), in seven rows of the kit's generated devices stacked in y.
 `layout/comparator.tcl` draws it in Magic, `layout/extblock.py` adds EXTBlock over the rppd
 bodies, and `make layout` runs both. The schematic (`cells/comparator.sch`) and its ports
 (VDDA VDDL INP INN IBC EQ LRST PD OUT VSS) are unchanged, and every device keeps nf = 1.
@@ -18,7 +18,7 @@ Rows from the bottom up:
 | 2 | latch: M20 to M23, M27, M35, M36, M39 | upright |
 | 3 | tails M3 and M4, SETB pull-up M5 and M38, M18, M19, M32, M33 | upright |
 | 4 | second stage M11 and M12 with its loads R3 and R4, decision pair M13 and M14, its mirror M15 and M16, M17 | upright |
-| 5 | input pair M6 to M9 between dummies D1 and D2, first-stage tails M2 and M37 | upside down |
+| 5 | input pair M6 to M9 between dummies D1 and D2, tail switch M47 between M7 and M8, first-stage tails M2 and M37 | upside down |
 | 6 | first-stage loads R1 and R2, equalizer M10 | upside down |
 | 7 | bias mirror M1, M43 to M46 | upright |
 
@@ -45,9 +45,19 @@ short:
 
 The input pair is ABBA (M6 M7 M8 M9) between the dummies D1 and D2, with M8, M9, D2 and M37
 drawn as mirror images of M7, M6, D1 and M2. The equalizer M10 sits in row 6 between the two
-load strings, so the pair's row holds nothing but the pair, its dummies and its tails.
+load strings, so the pair's row holds nothing but the pair, its dummies, its tails and the
+tail switch.
 
-INP and INN, OUT1N and OUT1P, and OUT2N and OUT2P are drawn as pairs:
+The first-stage tail is split while EQ is high. M2 feeds the A half (M6 and M9) on TAIL1P,
+M37 feeds the B half (M7 and M8) on TAIL1, and M47 joins the two nets once EQ falls. M47 is
+one 40 um device on the centre line, between M7 and M8, so the pair stays a common centroid
+and both halves reach M47 over the same distance. It is 40 um tall against the pair's 24 um,
+which makes the pair's row 16 um taller than before. Splitting it into two mirrored 20 um
+halves would have kept the row's height, but would also have changed the schematic. Every
+pair device keeps its body on TAIL1, and M47 has its own VDDA guard ring like M2 and M37. The
+dummies stay on TAIL1.
+
+INP and INN, OUT1N and OUT1P, OUT2N and OUT2P, and TAIL1P and TAIL1 are drawn as pairs:
 
 - Both tracks of a pair have the same length and are mirror images about the centre line,
   each track covering its own terminals and the image of its partner's.
@@ -56,63 +66,72 @@ INP and INN, OUT1N and OUT1P, and OUT2N and OUT2P are drawn as pairs:
 - Both nets' Metal3 wires run to the farther of the two tracks, so the wires beside them
   have equal length.
 - OUT1N and OUT1P have risers at mirrored positions, with two free grid places on each side.
+  TAIL1 has a riser to its guard-ring track above the row, and TAIL1P, which has a single
+  track, runs that track out to the riser's mirrored place instead.
+
+The tail pair is the outermost pair of its band, so the input and first-stage tracks kept the
+places that the kick bench was tuned on.
 
 ## Parasitics
 
-From the extracted netlist of `signoff run signoff/comparator.toml` at commit cf0c83c
+From the extracted netlist of `signoff run signoff/comparator.toml -j 2` at commit ae13e8f
 (Magic, capacitance only), printed with `make parasitics`. A column gives the capacitance
 from each net to the drain that it drives as a gate (INP and OUT1N through M6 and M9,
 for example).
 
 | net | to VSS (fF) | to VDDA (fF) | to its partner (fF) | its drain | to its drain (fF) | total (fF) |
 |---|---|---|---|---|---|---|
-| INP | 0.500 | 1.681 | 1.539 | OUT1N | 2.627 | 12.567 |
-| INN | 0.462 | 1.610 | 1.539 | OUT1P | 2.774 | 12.561 |
-| OUT1N | 4.506 | 4.139 | 2.345 | OUT2P | 1.721 | 34.638 |
-| OUT1P | 2.985 | 4.526 | 2.345 | OUT2N | 1.614 | 34.779 |
-| OUT2N | 2.384 | 1.471 | 0 | DB | 0.641 | 13.159 |
-| OUT2P | 2.449 | 1.203 | 0 | DA | 0.565 | 12.994 |
+| INP | 0.447 | 2.153 | 1.991 | OUT1N | 2.624 | 13.856 |
+| INN | 0.467 | 2.115 | 1.991 | OUT1P | 2.757 | 14.088 |
+| OUT1N | 4.854 | 4.547 | 2.618 | OUT2P | 1.721 | 37.055 |
+| OUT1P | 3.151 | 5.219 | 2.618 | OUT2N | 1.614 | 37.550 |
+| OUT2N | 2.360 | 1.488 | 0 | DB | 0.641 | 13.159 |
+| OUT2P | 2.440 | 1.203 | 0 | DA | 0.565 | 12.993 |
 
-INP and INN now carry the same total (12.57 fF), against 11.88 and 10.02 fF in the single-row
-layout of commit 59f0ce0, extracted the same way. INP couples 2.63 fF to OUT1N and INN
-2.77 fF to OUT1P, against 4.12 and 2.68 fF before. The remaining 0.15 fF was there with M10
-between M7 and M8 too (2.80 and 2.96 fF). Putting INN's and OUT1P's tracks nearer the row
-brought it to 0.04 fF, but doubled the kick at ff_hot and stopped the kick deck at ss_cold,
-so that order was not kept (failure note "Kick and a failed operating point from the order
-of two tracks"). OUT1N has 1.5 fF more to VSS than
-OUT1P, and OUT1P 1.3 fF more to IBL, because the next riser beyond the free places is VSS's
-on one side and the bias line IBL's on the other. Both are quiet nets, and OUT1N and OUT1P
-carry the same total within 0.4 %.
+INN carries 0.23 fF (1.7 %) more than INP, against 11.88 and 10.02 fF in the single-row
+layout of commit 59f0ce0 and 12.57 fF on both in the folded layout before the tail split
+(commit cf0c83c). Each input now couples to two tail nets, its own half's source and the
+pair's common body, and the sums match: INP has 2.67 fF to TAIL1P and 3.76 fF to TAIL1
+(6.43 fF), INN 0.11 fF to TAIL1P and 6.34 fF to TAIL1 (6.45 fF). Most of the difference is
+the 0.13 fF between the couplings to the drains (2.62 against 2.76 fF), which the layout
+before the split had too, and 0.06 fF more from INN to the bias line IBL. INN sees 0.02 fF
+of EQ, INP none.
 
-The whole wiring capacitance is 529 fF against 654 fF before. The rppd bodies come out of
-the extraction as floating nodes of about 5 fF each to VSS, which load nothing.
+The first-stage outputs carry 37.1 and 37.6 fF, about 2.5 fF more each than before, because
+their risers now climb past the taller row. TAIL1 carries 97 fF and TAIL1P 50 fF. TAIL1 is
+the larger because it holds the guard rings of the whole pair, the dummies and M37.
+
+The whole wiring capacitance is 604 fF, against 529 fF before the split and 654 fF in the
+single-row layout. The rppd bodies come out of the extraction as floating nodes of about
+5 fF each to VSS, which load nothing.
 
 ## Delay
 
 The comparator alone on its extracted layout (`signoff run signoff/comparator.toml -j 2`,
-commit cf0c83c, 1 min 56 s wall and 3 min 29 s CPU for the whole run), at the worse end of
+commit ae13e8f, 1 min 40 s wall and 3 min 11 s CPU for the whole run), at the worse end of
 the column range:
 
 | corner | 0 C | 85 C |
 |---|---|---|
-| ss_cold | 15.06 ns | 16.23 ns |
-| tt | 14.32 ns | 15.29 ns |
-| ff_hot | 13.81 ns | 14.54 ns |
+| ss_cold | 15.35 ns | 16.43 ns |
+| tt | 14.54 ns | 15.46 ns |
+| ff_hot | 14.01 ns | 14.67 ns |
 
-The single-row layout gave 18.10 ns at ss_cold and 85 C. The same run checks DRC (0
-errors), LVS (matched) and the planted gate-wire fault (caught by LVS).
+Before the split the same run gave 16.23 ns at ss_cold and 85 C, and the single-row layout
+18.10 ns. On the schematic the split costs 0.03 ns there (failure note "No operating point
+for a block deck with the tail switch on TAIL1"), so most of the 0.2 ns comes from the longer
+OUT1 risers. The same run checks DRC (0 errors), LVS (49 devices and 10 ports matched) and
+the planted gate-wire fault (caught by LVS).
 
 In the channel's own benches, with the comparator extracted and every other block from its
-schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commit cf0c83c):
+schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commit ae13e8f):
 
-| bench | ss_cold | tt | ff_hot | single-row layout |
+| bench | ss_cold | tt | ff_hot | before the split (cf0c83c) |
 |---|---|---|---|---|
-| comp_delay, worse of 0 and 85 C | 16.34 ns | 15.31 ns | 14.45 ns | 18.22 ns at ss_cold |
-| comp_drift, 0 to 85 C | 1.13 ns | 1.00 ns | 0.84 ns | 1.29 ns at ss_cold |
-| kick onto the INN store | 0.0057 fC | | 0.0087 fC | 0.008 fC at ff_hot |
+| comp_delay, worse of 0 and 85 C | 16.53 ns | 15.47 ns | 14.60 ns | 16.34, 15.31, 14.45 ns |
+| comp_drift, 0 to 85 C | 1.04 ns | 0.94 ns | 0.80 ns | 1.13, 1.00, 0.84 ns |
+| kick onto the INN store | 0.0068 fC | | 0.0105 fC | 0.0057 fC, 0.0087 fC at ff_hot |
 
-The zero and channel benches at ff_hot (`signoff sim signoff/bioslope.toml zero channel
---corner ff_hot -j 2`, same commit, 12 min wall and 26 min CPU for both) kept their locked
-rows. The zero code through VTINJ read 31 to 33 over the
-eight dies, the dark-pixel conversion 34 to 36, and the channel bench's code errors were
-+0.11 LSB near zero and -2.76 LSB at full scale.
+The peak INL at ff_hot (`signoff sim signoff/bioslope.toml inl --corner ff_hot -j 2`, commit
+ae13e8f, model parameters from block simulations with the extracted comparator) is 0.15 LSB,
+against 0.17 LSB with the schematic comparator.
