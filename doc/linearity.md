@@ -5,8 +5,23 @@ converts dV = 0, 6, 12.5, 25, 37.5, 75, 150 and 300 mV on the same die, all in o
 (`benches/linearity.py`). Each point gives its code and the comparator's crossing time in
 clock periods, and its bow against the straight line through the readings at 0 and 300 mV.
 
+With the comparator's first-stage tail split while EQ is high (commit 01a9508), the bow at
+ff_hot is gone:
+
+| dV (mV) | 0 | 6 | 12.5 | 25 | 37.5 | 75 | 150 | 300 |
+|---|---|---|---|---|---|---|---|---|
+| code, ff_hot (TS 10, TO 16) | 33 | 48 | 65 | 97 | 128 | 224 | 415 | 798 |
+| bow from crossings, ff_hot (LSB) | 0 | -0.01 | -0.02 | -0.03 | -0.07 | -0.09 | -0.12 | 0 |
+
+Run: `signoff sim benches/sweeps/linearity.toml linearity --corner ff_hot --schematic -j 2`
+on commit 01a9508, schematic leaves and schematic comparator, no mismatch (229 s wall, 228 s
+CPU). The tt and ss_cold runs were not repeated on this design. Where the bow came from and
+how the split removes it is in `doc/failures/comparator-inl-capacitance.md`.
+
+The runs below are of the design before the split.
+
 Run: `make linearity`, that is `signoff sim benches/sweeps/linearity.toml linearity --corner
-tt,ss_cold,ff_hot -j 2`, on commit 9078071 (2026-12-23), the design of this tree: pedestal
+tt,ss_cold,ff_hot -j 2`, on commit 9078071 (2026-12-23): pedestal
 from the slope reference's units, C_RAMP 9.2 pF, 0.5 um store switches and the comparator with
 its IBL line, extracted. No mismatch samples.
 
@@ -21,7 +36,7 @@ its IBL line, extracted. No mismatch samples.
 
 The bow is within 0.05 LSB of the run below at every point, so the pedestal, C_RAMP, switch
 and comparator changes left the transfer's shape as it was. It still comes from the input
-pair's gate capacitance on INN (`doc/failures/comparator-inl-capacitance.md`).
+pair's gate charge on INN when SHR opens (`doc/failures/comparator-inl-capacitance.md`).
 
 An earlier run on commit 67c0e87 (526 s wall, 773 s CPU), with the comparator as signed off
 at 5e105df and the earlier ramp generator and stores:
