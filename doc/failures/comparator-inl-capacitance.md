@@ -70,3 +70,8 @@ from `signoff sim signoff/bioslope.toml inl --corner CORNER --schematic -j 2` on
 01a9508, model with block simulations, schematic comparator. A first cut with M47's body on
 TAIL1 read 0.17 LSB at ff_hot too, but its block decks found no operating point at tt
 (`doc/failures/tail-switch-operating-point.md`).
+
+The straight part of the old charge was a gain of about 5 %, and it went with the bend, so
+every corner now trims 7 slope words lower: 24 at tt, 39 at ss_cold and 10 at ff_hot on the
+nominal die, against 31, 46 and 17 on 9078071. The trim centre has to move by that much to
+keep 8 words to either end over the dies.
