@@ -191,7 +191,7 @@ def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
         # One clock period caps the step: with a 1 ns cap a trim run took 2.4 times as long,
         # and the crossings moved by under 0.1 ps.
         f".tran {step:.4g} {end:.6e} uic",
-        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "xch.col", "vdda", "vddl", *save]),
+        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "rrst", "xch.col", "vdda", "vddl", *save]),
     ]
     for index, conversion in enumerate(plan.conversions):
         read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + READ_AFTER) * PERIOD
@@ -201,7 +201,9 @@ def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
             lines.append(f".meas tran c{index}_tcmp when v(cmp)={{vddl/2}} rise=1 from={plan.run_start(index) - 10 * PERIOD:.6e}")
         if conversion.dv is None:
             lines.append(f".meas tran c{index}_vsig find v(xch.col) when v(shs)={{vddl/2}} fall={index + 1}")
-            lines.append(f".meas tran c{index}_vrst find v(xch.col) when v(shr)={{vddl/2}} fall={index + 1}")
+            # RRST opens one period before SHR, and the ramp node's step kicks the column through
+            # C_R by up to 0.5 mV, so the pixel's reset level is read as RRST opens
+            lines.append(f".meas tran c{index}_vrst find v(xch.col) when v(rrst)={{vddl/2}} fall={index + 1}")
     lines += [f".meas tran supply_vdda find v(vdda) at={POWERED:.6e}", f".meas tran supply_vddl find v(vddl) at={POWERED:.6e}"]
     return lines
 

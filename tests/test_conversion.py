@@ -98,3 +98,13 @@ def test_second_timestep_stop_fails(monkeypatch):
 def test_other_failures_are_not_repeated(monkeypatch):
     with pytest.raises(spice.SimulationError, match="singular"):
         _simulate(monkeypatch, [spice.SimulationError("singular matrix"), {"done": 1.0}])
+
+
+def test_pixel_levels_are_read_before_the_channel_moves_the_column():
+    # the signal as SHS opens, the reset level as RRST opens (one period before SHR), once a conversion
+    plan = conversion.Plan([conversion.Conversion(None, 128), conversion.Conversion(None, 1088)])
+    lines = conversion.body_lines(plan)
+    assert "c0_vsig find v(xch.col) when v(shs)={vddl/2} fall=1" in " ".join(lines)
+    assert "c1_vrst find v(xch.col) when v(rrst)={vddl/2} fall=2" in " ".join(lines)
+    assert "v(rrst)" in next(line for line in lines if line.startswith(".save"))
+    assert not [line for line in conversion.body_lines(_plan(2)) if "_vrst" in line or "_vsig" in line]
