@@ -10,6 +10,7 @@ from . import devices, spice
 
 PERIOD = 5e-9
 BEFORE_RUN = 620          # SEL 200, SHS 150, RST 100, SHR 150, STEP 20
+RESET_OPEN = 599          # RRST opens one cycle before SHR
 GAP = 24                  # cycles between the end of RUN and the next start
 READ_AFTER = 8            # cycles from the end of RUN to reading the code (DONE comes at 2)
 SETTLE = 2.0e-6           # power-up to the first start
@@ -27,6 +28,7 @@ CONTROLS = ["pdown", "sel", "rst", "shs", "shr", "tinj", "rrst", "step", "run", 
 TRIM = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "to4", "to3", "to2", "to1", "to0"]
 CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
 LOGIC_TOP = Path(__file__).parent / "cosim" / "cosim_top.sv"
+SAVED = ["ovf", "done", "cmp", "run", "shs", "shr", "rrst", "xch.col", "xch.inp", "xch.inn", "vdda", "vddl"]
 
 
 @dataclasses.dataclass
@@ -66,6 +68,10 @@ class Plan:
 
     def run_start(self, index):
         return self.starts()[0][index] + (LATENCY + BEFORE_RUN) * PERIOD
+
+    def reset_open(self, index):
+        """RRST's falling edge, one period before SHR opens."""
+        return self.starts()[0][index] + (LATENCY + RESET_OPEN) * PERIOD
 
 
 def top_conversions(top=LOGIC_TOP):
@@ -191,7 +197,7 @@ def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
         # One clock period caps the step: with a 1 ns cap a trim run took 2.4 times as long,
         # and the crossings moved by under 0.1 ps.
         f".tran {step:.4g} {end:.6e} uic",
-        ".save " + " ".join(f"v({node})" for node in CODE + ["ovf", "done", "cmp", "run", "shs", "shr", "rrst", "xch.col", "vdda", "vddl", *save]),
+        ".save " + " ".join(f"v({node})" for node in CODE + SAVED + list(save)),
     ]
     for index, conversion in enumerate(plan.conversions):
         read = starts[index] + (LATENCY + BEFORE_RUN + conversion.run_length + READ_AFTER) * PERIOD
@@ -200,10 +206,15 @@ def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
         if plan.crossing:
             lines.append(f".meas tran c{index}_tcmp when v(cmp)={{vddl/2}} rise=1 from={plan.run_start(index) - 10 * PERIOD:.6e}")
         if conversion.dv is None:
-            lines.append(f".meas tran c{index}_vsig find v(xch.col) when v(shs)={{vddl/2}} fall={index + 1}")
-            # RRST opens one period before SHR, and the ramp node's step kicks the column through
-            # C_R by up to 0.5 mV, so the pixel's reset level is read as RRST opens
-            lines.append(f".meas tran c{index}_vrst find v(xch.col) when v(rrst)={{vddl/2}} fall={index + 1}")
+            # The levels are read on the stores while their switches are still closed: under light
+            # the column keeps falling, and each store lags it by its own switch's time constant
+            # (0.7 and 1 mV at full scale), which is not an error of the channel.
+            lines.append(f".meas tran c{index}_vsig find v(xch.inp) when v(shs)={{vddl/2}} fall={index + 1}")
+            # RRST opens one period before SHR, and the ramp node's step kicks INN and the column
+            # through C_R by up to 0.5 mV. The reset level is therefore read as RRST opens and one
+            # period before, and carried on to SHR's edge along its own slope.
+            lines.append(f".meas tran c{index}_vrst find v(xch.inn) when v(rrst)={{vddl/2}} fall={index + 1}")
+            lines.append(f".meas tran c{index}_vrst_before find v(xch.inn) at={plan.reset_open(index) - PERIOD:.6e}")
     lines += [f".meas tran supply_vdda find v(vdda) at={POWERED:.6e}", f".meas tran supply_vddl find v(vddl) at={POWERED:.6e}"]
     return lines
 
@@ -214,7 +225,7 @@ class Result:
     overflow: bool
     run_start: float
     crossing: float = None       # comparator rise after RUN starts, in clock periods
-    signal: float = None         # sampled column levels in pixel mode
+    signal: float = None         # the pixel's levels on the stores, in pixel mode
     reset: float = None
 
     @property
@@ -237,7 +248,8 @@ def codes(plan, values, vddl):
         if plan.crossing:
             result.crossing = (values[f"c{index}_tcmp"] - run_start) / PERIOD
         if conversion.dv is None:
-            result.signal, result.reset = values[f"c{index}_vsig"], values[f"c{index}_vrst"]
+            result.signal = values[f"c{index}_vsig"]
+            result.reset = 2 * values[f"c{index}_vrst"] - values[f"c{index}_vrst_before"]
         found.append(result)
     return found
 

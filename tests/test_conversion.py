@@ -104,7 +104,34 @@ def test_pixel_levels_are_read_before_the_channel_moves_the_column():
     # the signal as SHS opens, the reset level as RRST opens (one period before SHR), once a conversion
     plan = conversion.Plan([conversion.Conversion(None, 128), conversion.Conversion(None, 1088)])
     lines = conversion.body_lines(plan)
-    assert "c0_vsig find v(xch.col) when v(shs)={vddl/2} fall=1" in " ".join(lines)
-    assert "c1_vrst find v(xch.col) when v(rrst)={vddl/2} fall=2" in " ".join(lines)
+    assert "c0_vsig find v(xch.inp) when v(shs)={vddl/2} fall=1" in " ".join(lines)
+    assert "c1_vrst find v(xch.inn) when v(rrst)={vddl/2} fall=2" in " ".join(lines)
     assert "v(rrst)" in next(line for line in lines if line.startswith(".save"))
+    before = next(line for line in lines if line.startswith(".meas tran c1_vrst_before"))
+    assert float(before.split("at=")[1]) == pytest.approx(plan.starts()[0][1] + (2.5 + 598) * 5e-9)
     assert not [line for line in conversion.body_lines(_plan(2)) if "_vrst" in line or "_vsig" in line]
+
+
+def _values(plan, vddl, **levels):
+    values = {f"c{index}_{node}": 0.0 for index in range(len(plan.conversions)) for node in conversion.CODE + ["ovf"]}
+    values.update({f"c{index}_trun": plan.run_start(index) for index in range(len(plan.conversions))})
+    values.update({f"c{index}_tcmp": plan.run_start(index) + 100e-9 for index in range(len(plan.conversions))})
+    values.update(levels)
+    return values
+
+
+def test_pixel_reset_level_carried_along_the_column_slope():
+    # a column falling 0.5 mV a period reads 0.5 mV lower at SHR than as RRST opens
+    plan = conversion.Plan([conversion.Conversion(None, 128)])
+    (result,) = conversion.codes(plan, _values(plan, 1.2, c0_vsig=0.8, c0_vrst=1.0600, c0_vrst_before=1.0605), 1.2)
+    assert result.reset == pytest.approx(1.0595)
+    assert result.ideal == pytest.approx(32 + 0.2595 / (0.4 / 1024))
+    # a level kicked after RRST opens does not enter: the reading as RRST opens is taken flat
+    (flat,) = conversion.codes(plan, _values(plan, 1.2, c0_vsig=0.8, c0_vrst=1.06, c0_vrst_before=1.06), 1.2)
+    assert flat.reset == pytest.approx(1.06)
+
+
+def test_pixel_levels_missing_fail():
+    plan = conversion.Plan([conversion.Conversion(None, 128)])
+    with pytest.raises(KeyError):
+        conversion.codes(plan, _values(plan, 1.2, c0_vsig=0.8, c0_vrst=1.06), 1.2)
