@@ -17,12 +17,12 @@ BRACKET = 0.05              # V
 FIRST_GUESS = 2.0           # V, below every corner's level, so that a reset lifts it
 
 # ngspice puts GMIN (1e-12 S) across each junction, and the kit's photodiode is four junctions
-# in parallel: 10.7 pA out of PD at every corner, 600 times the dark current at 27 C. Over one line
+# in parallel: 10.7 pA out of PD at every corner, 670 times the kit's own leakage at 27 C. Over one line
 # that alone read as 1.5 LSB of dark signal, so the dark decks lower GMIN. The stores and every
 # driven node are unaffected (1 pF leaks under 2 uV in a conversion at the default).
 DARK_OPTIONS = ".option gmin=1e-15"
 
-# pixel phases of one line in clock periods from SEL's rise, as the sequencer runs them
+# pixel phases of one line in clock periods from SEL's rise; they must follow the sequencer
 SELECT_END = 600
 SAMPLE_START = 200
 SIGNAL_END = 350
