@@ -23,10 +23,12 @@ FIRST_GUESS = 2.0           # V, below every corner's level, so that a reset lif
 DARK_OPTIONS = ".option gmin=1e-15"
 
 # pixel phases of one line in clock periods from SEL's rise; they must follow the sequencer
-SELECT_END = 600
+SELECT_END = 601            # SEL stays on for the pedestal's first period
 SAMPLE_START = 200
-SIGNAL_END = 350
+SIGNAL_END = 349            # SHS opens one period before RST rises
+RESET_START = 350
 RESET_END = 450
+SAMPLE_END = 600
 EDGE = 0.2e-9               # the logic's output edges
 
 
@@ -63,8 +65,8 @@ def line_body(start):
     line = line_period()
     delay = conversion.SETTLE + conversion.LATENCY * conversion.PERIOD
     sample = (SIGNAL_END - 1) * conversion.PERIOD
-    controls = {"sel": (0, SELECT_END), "shs": (SAMPLE_START, SIGNAL_END), "rst": (SIGNAL_END, RESET_END),
-                "shr": (SAMPLE_START, SELECT_END)}
+    controls = {"sel": (0, SELECT_END), "shs": (SAMPLE_START, SIGNAL_END), "rst": (RESET_START, RESET_END),
+                "shr": (SAMPLE_START, SAMPLE_END)}
     return "\n".join([
         f".include {Path.cwd()}/benches/lib/photodiode.sp",
         f".include {Path.cwd()}/benches/lib/reference.sp",

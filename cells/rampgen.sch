@@ -544,9 +544,9 @@ C {lab_pin.sym} 880 1530 0 0 {name=l292 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 1500 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 1470 0 0 {name=l293 lab=ND}
 C {lab_pin.sym} 960 1530 0 0 {name=l294 lab=VSS}
-T {C_RAMP 9.2 pF: ten MIM units, sized so that the whole
+T {C_RAMP 9.6 pF: ten MIM units, sized so that the whole
 channel trims near TS = 32 at tt} 3000 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1500 0 0 {name=CR model=cap_cmim w=24.8e-6 l=24.8e-6 m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1500 0 0 {name=CR model=cap_cmim w=25.35e-6 l=25.35e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 3000 1470 0 0 {name=lcr1 lab=RAMP}
 C {lab_pin.sym} 3000 1530 0 0 {name=lcr2 lab=VSS}
 T {wake-up kicks: PDB's rising edge lifts IBR, NG and VCN

@@ -90,10 +90,16 @@ module sequencer (
     end
 
     // state and controls
-    logic pixel_phase, store_phase, hold_phase;
+    logic pixel_phase, column_phase, store_phase, hold_phase;
     assign pixel_phase = phase_next >= SELECT && phase_next <= SAMPLE_RESET;
     assign store_phase = phase_next >= SAMPLE_SIGNAL && phase_next <= SAMPLE_RESET;
     assign hold_phase  = phase_next >= SAMPLE_SIGNAL && phase_next <= PEDESTAL;
+
+    // The level shifters pass a rising edge faster than a falling one, so a switch opened on
+    // the edge on which another control rises still sees that control's kick on the column.
+    // SHS therefore opens one cycle before RST rises, and SEL (or TINJ) stays on for the
+    // first cycle of the pedestal, after SHR has opened.
+    assign column_phase = pixel_phase || (phase_next == PEDESTAL && timer_next == 11'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -114,10 +120,10 @@ module sequencer (
             phase       <= phase_next;
             timer       <= timer_next;
             inject_held <= inject_next;
-            sel         <= pixel_phase && !inject_next;
-            tinj        <= pixel_phase && inject_next;
+            sel         <= column_phase && !inject_next;
+            tinj        <= column_phase && inject_next;
             rst         <= (phase_next == PIXEL_RESET) && !inject_next;
-            shs         <= phase_next == SAMPLE_SIGNAL;
+            shs         <= (phase_next == SAMPLE_SIGNAL) && timer_next != SHS_CYCLES - 11'd1;
             shr         <= store_phase;
             step        <= phase_next == PEDESTAL;
             run         <= phase_next == RAMP;

@@ -64,10 +64,10 @@ def test_line_deck_reads_pd_one_line_apart_before_shs_opens():
     after = float(next(text for text in body.splitlines() if text.startswith(".meas tran pd_after")).split("at=")[1])
     assert after - before == pytest.approx(line)
     sel = float(next(text for text in body.splitlines() if text.startswith("vsel ")).split()[5])
-    assert before - sel == pytest.approx(349 * 5e-9)
+    assert before - sel == pytest.approx(348 * 5e-9)
     assert zero.DARK_OPTIONS in body
     assert "v(pd)=2.7" in body
-    # SEL rises where the conversion deck's first SEL does, and RST follows SHS
+    # SEL rises where the conversion deck's first SEL does, RST one period after SHS opens
     sel = next(text for text in body.splitlines() if text.startswith("vsel "))
     rst = next(text for text in body.splitlines() if text.startswith("vrst "))
     assert float(rst.split()[5]) - float(sel.split()[5]) == pytest.approx(350 * 5e-9)

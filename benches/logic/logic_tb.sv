@@ -193,8 +193,8 @@ module logic_tb;
         // order: sel rst shs shr tinj rrst step run lrst eq
         if (!busy)
             return 10'b0000010000;
-        select        = cycle < STEP_START;
-        sample_signal = cycle >= SHS_START && cycle < RST_START;
+        select        = cycle < STEP_START + 1;
+        sample_signal = cycle >= SHS_START && cycle < RST_START - 1;
         pixel_reset   = cycle >= RST_START && cycle < SHR_START;
         sample_reset  = cycle >= SHS_START && cycle < STEP_START;
         pedestal      = cycle >= STEP_START && cycle < RUN_START;
