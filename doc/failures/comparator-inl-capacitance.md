@@ -75,3 +75,24 @@ The straight part of the old charge was a gain of about 5 %, and it went with th
 every corner now trims 7 slope words lower: 24 at tt, 39 at ss_cold and 10 at ff_hot on the
 nominal die, against 31, 46 and 17 on 9078071. The trim centre has to move by that much to
 keep 8 words to either end over the dies.
+
+## What the split costs
+
+The first stage's outputs are better balanced during EQ, because each half now carries its
+own 20 uA whatever its input. When EQ rises at the start of SHS, the decision stage flips
+SETB low while the latch is held in reset, and the set inverter's output (SET) dips below
+VSS on that edge. The active bench's hv rows read 0.095 V at ss_cold, 0.083 V at tt and
+0.072 V at ff_hot with the split, against 0.047 V at ss_cold and 0.059 V at ff_hot before
+(`signoff sim signoff/bioslope.toml active --corner CORNER --schematic`, schematic comparator,
+on 01a9508 and 59f0ce0). The row's limit is 0.1 V, so it is met with little margin.
+
+Every other row that the comparator can move was run on 01a9508 with the schematic
+comparator, and each was met: zero code 31 to 34 over eight dies a corner, zero drift at most
+0.59 LSB, gain error within 0.49 % in the eleven runs that gave a value, comparator delay
+12.31 ns at ss_cold, its drift 0.44 ns, kick 0.0036 fC, wake-up 0 us, power-down current
+28.8 nA, active power 0.543 mW, noise 236 uV, headroom 0.467 V, and model agreement 0, 1 and
+1 LSB (fitted) and 1 LSB (unfitted) at tt, ss_cold and ff_hot. The offset over 100 dies at tt
+is 1.43 mV sigma (`make offset`). The gain run at ff_hot, 0 C and 3.45 V stopped on
+"Timestep too small" and its rerun at half the step cap read 0.10 %, but the sign-off voided
+the run because the bench printed the first stop. The commit before the split stops there in
+the same way.
