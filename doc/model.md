@@ -163,8 +163,8 @@ transition levels of the first code above zero input and the code at full scale.
 
 | corner | TS | TO | peak INL | code | CPU |
 |---|---|---|---|---|---|
-| tt | 24 | 15 | 0.12 LSB | 419 | |
-| ss_cold | 39 | 15 | 0.10 LSB | 545 | |
+| tt | 24 | 15 | 0.12 LSB | 419 | 148 s |
+| ss_cold | 39 | 15 | 0.10 LSB | 545 | 266 s |
 | ff_hot | 10 | 16 | 0.17 LSB | 544 | 279 s |
 
 Runs: `signoff sim signoff/bioslope.toml inl --corner CORNER --schematic -j 2` on commit
