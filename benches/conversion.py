@@ -329,7 +329,11 @@ def simulate(name, plan, extra, save, nominal, condition, caps=STEP_CAPS):
         except spice.TimestepError as error:
             if index + 1 == len(caps):
                 raise
-            print(f"* {name}: {error}; simulated again with a {caps[index + 1] * 1e9:.3g} ns step cap", flush=True)
+            # the stopped run's log is kept beside the rerun's
+            stopped = spice.folder() / f"{name}_stopped.log"
+            (spice.folder() / f"{name}.log").replace(stopped)
+            print(f"* {name}: ngspice stopped at its smallest time step ({stopped.name}); simulated "
+                  f"again with a {caps[index + 1] * 1e9:.3g} ns step cap", flush=True)
 
 
 def convert(name, plan, nominal=False, extra="", save=(), trimmed=None, condition=None):

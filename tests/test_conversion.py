@@ -60,17 +60,19 @@ def test_unreadable_top_fails(tmp_path):
 
 
 # the second step cap after a timestep stop
-def _simulate(monkeypatch, outcomes):
+def _simulate(monkeypatch, outcomes, folder):
     decks = []
 
     def run(name, title, body, nominal=False, condition=None):
         decks.append(body)
+        (folder / f"{name}.log").write_text(f"run {len(decks)}\n")
         outcome = outcomes[len(decks) - 1]
         if isinstance(outcome, Exception):
             raise outcome
         return outcome
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "folder", lambda: folder)
     monkeypatch.setattr(conversion, "_vvp", lambda: "./cosim.vvp")
     return decks, conversion.simulate("gain", _plan(1), "", (), False, None)
 
@@ -79,25 +81,28 @@ def _cap(deck):
     return next(line for line in deck.splitlines() if line.startswith(".tran ")).split()[1]
 
 
-def test_timestep_stop_runs_again_at_half_the_cap(monkeypatch):
-    decks, values = _simulate(monkeypatch, [spice.TimestepError("timestep too small"), {"done": 1.0}])
+def test_timestep_stop_runs_again_at_half_the_cap(monkeypatch, tmp_path, capsys):
+    decks, values = _simulate(monkeypatch, [spice.TimestepError("timestep too small"), {"done": 1.0}], tmp_path)
     assert values == {"done": 1.0}
     assert [_cap(deck) for deck in decks] == ["5e-09", "2.5e-09"]
+    assert (tmp_path / "gain_stopped.log").read_text() == "run 1\n"
+    assert (tmp_path / "gain.log").read_text() == "run 2\n"
+    assert "gain_stopped.log" in capsys.readouterr().out
 
 
-def test_first_run_that_passes_is_not_repeated(monkeypatch):
-    decks, _ = _simulate(monkeypatch, [{"done": 1.0}])
+def test_first_run_that_passes_is_not_repeated(monkeypatch, tmp_path):
+    decks, _ = _simulate(monkeypatch, [{"done": 1.0}], tmp_path)
     assert [_cap(deck) for deck in decks] == ["5e-09"]
 
 
-def test_second_timestep_stop_fails(monkeypatch):
+def test_second_timestep_stop_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.TimestepError):
-        _simulate(monkeypatch, [spice.TimestepError("first"), spice.TimestepError("second")])
+        _simulate(monkeypatch, [spice.TimestepError("first"), spice.TimestepError("second")], tmp_path)
 
 
-def test_other_failures_are_not_repeated(monkeypatch):
+def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="singular"):
-        _simulate(monkeypatch, [spice.SimulationError("singular matrix"), {"done": 1.0}])
+        _simulate(monkeypatch, [spice.SimulationError("singular matrix"), {"done": 1.0}], tmp_path)
 
 
 def test_pixel_levels_are_read_before_the_channel_moves_the_column():
