@@ -11,3 +11,20 @@ mismatch.
 **Fix:** C_RAMP's ten MIM units went from 25.8 um to 25.3 um square (9.6 pF), because the
 current ratios are whole unit counts and a 3.8 % step is not available there. The same bench
 then trimmed to 32 at tt, 47 at ss_cold and 16 at ff_hot.
+
+## Again with the split first-stage tail
+
+**Seen in:** `signoff sim signoff/bioslope.toml channel --corner tt,ss_cold,ff_hot -j 3` on the
+split tail with C_RAMP at 9.2 pF (schematic, old comparator layout): the nominal die trimmed to
+TS = 25 at tt, 40 at ss_cold and 10 at ff_hot, seven words below the 32, 46 and 17 of the
+joined tail.
+
+**Cause:** the INN half's gate charge at SHR's opening used to take about 5 % of the ramp's
+swing off INN, a gain that the slope trim made up. The split tail removed it together with
+its bend, so every die needs a ramp about 4.5 % slower.
+
+**Fix:** C_RAMP's units went from 24.8 um to 25.35 um square (9.6 pF). The ramp bench, whose
+own target slope did not move, now trims to 39, 53 and 24, and its trim-range rows read as
+before (slope at TS = 0 and 63 within 0.03 %, start trim 12.04 mV at worst), because the
+pedestal packet comes from the trimmed current. Over 30 dies at tt the channel trims to
+29 to 35 (`make mismatch`, see the mismatch record).
