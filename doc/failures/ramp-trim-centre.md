@@ -24,7 +24,7 @@ swing off INN, a gain that the slope trim made up. The split tail removed it tog
 its bend, so every die needs a ramp about 4.5 % slower.
 
 **Fix:** C_RAMP's units went from 24.8 um to 25.35 um square (9.6 pF). The ramp bench, whose
-own target slope did not move, now trims to 39, 53 and 24, and its trim-range rows read as
+own target slope did not move, now trims to 40, 55 and 24, and its trim-range rows read as
 before (slope at TS = 0 and 63 within 0.03 %, start trim 12.04 mV at worst), because the
 pedestal packet comes from the trimmed current. Over 30 dies at tt the channel trims to
 29 to 35 (`make mismatch`, see the mismatch record).
