@@ -135,3 +135,24 @@ schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commi
 The peak INL at ff_hot (`signoff sim signoff/bioslope.toml inl --corner ff_hot -j 2`, commit
 ae13e8f, model parameters from block simulations with the extracted comparator) is 0.15 LSB,
 against 0.17 LSB with the schematic comparator.
+
+The zero and channel benches (`signoff sim signoff/bioslope.toml zero channel --corner
+CORNER -j 2`, same commit, extracted comparator) kept their locked rows at ss_cold and
+ff_hot:
+
+| bench | ss_cold | ff_hot |
+|---|---|---|
+| zero code through VTINJ, eight dies | 32 to 34 | 31 to 34 |
+| zero code of the dark pixel, eight dies | 31 to 33 | 35 to 38 |
+| channel, near zero | +0.00 LSB | -0.23 LSB |
+| channel, full-scale pixel | -8.58 LSB | -3.34 LSB |
+
+With the schematic comparator of the same commit, ff_hot read 31 to 33 through VTINJ and 35
+to 37 for the dark pixel. The extracted netlist orders the comparator's devices differently,
+so each die draws other mismatch for it, and the ranges are not compared die by die. The
+nominal die at ff_hot (`--samples 0`) reads 31.45 through VTINJ and 35.62 for the dark pixel
+with the extracted comparator, against 32.73 and 36.89 with the schematic one (crossing
+times in clock periods). The
+full-scale pixel at ss_cold read -5.53 LSB with the schematic comparator. There the trim
+search chose slope word 39, and with the extracted comparator word 40, whose step is 0.64 %
+of the slope, about 5 LSB at full scale. Both conversions near zero stayed within 0.05 LSB.
