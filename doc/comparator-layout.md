@@ -3,8 +3,8 @@
 The comparator is drawn to fit one column slice of the array, 64 um wide. It is 53.9 um wide
 and 237.2 um tall (12,783 um2), in seven rows of the kit's generated devices stacked in y.
 `layout/comparator.tcl` draws it in Magic, `layout/extblock.py` adds EXTBlock over the rppd
-bodies, and `make layout` runs both. The schematic (`cells/comparator.sch`) and its ports
-(VDDA VDDL INP INN IBC EQ LRST PD OUT VSS) are unchanged, and every device keeps nf = 1.
+bodies, and `make layout` runs both. The layout follows the schematic (`cells/comparator.sch`) device for device, with the
+same ports (VDDA VDDL INP INN IBC EQ LRST PD OUT VSS), and every device keeps nf = 1.
 
 ![comparator layout](comparator-layout.png)
 
@@ -51,7 +51,8 @@ tail switch.
 The first-stage tail is split while EQ is high. M2 feeds the A half (M6 and M9) on TAIL1P,
 M37 feeds the B half (M7 and M8) on TAIL1, and M47 joins the two nets once EQ falls. M47 is
 one 40 um device on the centre line, between M7 and M8, so the pair stays a common centroid
-and both halves reach M47 over the same distance. It is 40 um tall against the pair's 24 um,
+and both halves reach M47 over the same distance. Its own drain (TAIL1) is on the left of
+the line and its source (TAIL1P) on the right, the one asymmetry that a single device brings. It is 40 um tall against the pair's 24 um,
 which makes the pair's row 16 um taller than before. Splitting it into two mirrored 20 um
 halves would have kept the row's height, but would also have changed the schematic. Every
 pair device keeps its body on TAIL1, and M47 has its own VDDA guard ring like M2 and M37. The
