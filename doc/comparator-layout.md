@@ -157,3 +157,9 @@ times in clock periods). The
 full-scale pixel at ss_cold read -5.53 LSB with the schematic comparator. There the trim
 search chose slope word 39, and with the extracted comparator word 40, whose step is 0.64 %
 of the slope, about 5 LSB at full scale. Both conversions near zero stayed within 0.05 LSB.
+
+The active bench (`signoff sim signoff/bioslope.toml active --corner CORNER -j 2`, same
+commit, extracted comparator) misses the locked row on hv PMOS voltages at ss_cold by
+0.1 mV: the SET keeper M32 sees 0.1001 V beyond VDDA, against 0.0965 V with the schematic
+comparator and 0.0646 V with the layout before the tail split. At ff_hot it reads 0.0913 V.
+The failure note "Device voltage of the SET keeper with the split tail" has the figures.
