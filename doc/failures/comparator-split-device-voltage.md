@@ -17,9 +17,15 @@ The same bench on the other netlists, at ss_cold:
 
 At ff_hot the extracted split-tail comparator reads 0.0913 V (hvp) and 0.0800 V (hvn).
 
-**Cause:** not found. The schematic change of the split tail moved the figure by 50 mV and
-the drawing adds 3.6 mV to it. The latch rows were not redrawn for the split, and SET keeps
-its 2.4 fF to SETB and 1.9 fF to QB.
+**Cause:** a scratch copy of the ss_cold active deck that saved the latch's nodes shows the
+dip at the start of a conversion, when EQ and LRST rise together. The first-stage outputs
+leave their rails, DB swings, and SETB falls from 3.15 V within a few ns. Before the
+inverter M18 and M19 switches, SETB's edge pulls SET down through M18's and M19's
+gate-drain capacitance and through 2.4 fF of wiring between the two nets, to -0.100 V at
+3.025 us. SET then rises to VDDA. The split tail made SETB's edge faster and raised the dip
+by 50 mV on the schematic. The drawing adds 3.6 mV, mostly from the SET to SETB coupling.
+The latch rows were not redrawn for the split.
 
-**Not fixed:** the row misses at ss_cold on the extracted layout. The next step is a deck
-that saves SET, SETB, QB and PD around 3 us, to find the edge that pulls SET below ground.
+**Not fixed:** the row misses at ss_cold on the extracted layout. Moving SET's track away
+from SETB's would take back part of the drawing's 3.6 mV, which leaves no margin. A slower
+SETB edge, or a stronger hold on SET while it is low, is a change to the schematic.
