@@ -19,11 +19,10 @@ At ff_hot the extracted split-tail comparator reads 0.0913 V (hvp) and 0.0800 V 
 
 **Cause:** a scratch copy of the ss_cold active deck that saved the latch's nodes shows the
 dip at the start of a conversion, when EQ and LRST rise together. The first-stage outputs
-leave their rails, DB swings, and SETB falls from 3.15 V within a few ns. Before the
-inverter M18 and M19 switches, SETB's edge pulls SET down through M18's and M19's
-gate-drain capacitance and through 2.4 fF of wiring between the two nets, to -0.100 V at
-3.025 us. SET then rises to VDDA. The split tail made SETB's edge faster and raised the dip
-by 50 mV on the schematic. The drawing adds 3.6 mV, mostly from the SET to SETB coupling.
+leave their rails and SETB falls from 3.15 V within a few ns. Before the inverter M18 and
+M19 switches, SETB's edge pulls SET down to -0.100 V at 3.025 us, most likely through the
+inverter's gate-drain capacitance and the 2.4 fF of wiring between the two nets. SET then rises to VDDA. The split tail made SETB's edge faster and raised the dip
+by 50 mV on the schematic, and the drawing adds 3.6 mV.
 The latch rows were not redrawn for the split.
 
 **Not fixed:** the row misses at ss_cold on the extracted layout. Moving SET's track away
