@@ -21,9 +21,9 @@ At ff_hot the extracted split-tail comparator reads 0.0913 V (hvp) and 0.0800 V 
 dip at the start of a conversion, when EQ and LRST rise together. The first-stage outputs
 leave their rails and SETB falls from 3.15 V within a few ns. Before the inverter M18 and
 M19 switches, SETB's edge pulls SET down to -0.100 V at 3.025 us, most likely through the
-inverter's gate-drain capacitance and the 2.4 fF of wiring between the two nets. SET then rises to VDDA. The split tail made SETB's edge faster and raised the dip
-by 50 mV on the schematic, and the drawing adds 3.6 mV.
-The latch rows were not redrawn for the split.
+inverter's gate-drain capacitance and the 2.4 fF of wiring between the two nets. SET then
+rises to VDDA. With the split tail the dip grew by 50 mV on the schematic, and the drawing
+adds 3.6 mV. The latch rows were not redrawn for the split.
 
 **Not fixed:** the row misses at ss_cold on the extracted layout. Moving SET's track away
 from SETB's would take back part of the drawing's 3.6 mV, which leaves no margin. A slower
