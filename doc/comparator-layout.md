@@ -3,8 +3,8 @@
 The comparator is drawn to fit one column slice of the array, 64 um wide. It is 53.9 um wide
 and 237.2 um tall (12,783 um2), in seven rows of the kit's generated devices stacked in y.
 `layout/comparator.tcl` draws it in Magic, `layout/extblock.py` adds EXTBlock over the rppd
-bodies, and `make layout` runs both. The schematic (`cells/comparator.sch`) and its ports
-(VDDA VDDL INP INN IBC EQ LRST PD OUT VSS) are unchanged, and every device keeps nf = 1.
+bodies, and `make layout` runs both. The layout follows the schematic (`cells/comparator.sch`) device for device, with the
+same ports (VDDA VDDL INP INN IBC EQ LRST PD OUT VSS), and every device keeps nf = 1.
 
 ![comparator layout](comparator-layout.png)
 
@@ -51,7 +51,8 @@ tail switch.
 The first-stage tail is split while EQ is high. M2 feeds the A half (M6 and M9) on TAIL1P,
 M37 feeds the B half (M7 and M8) on TAIL1, and M47 joins the two nets once EQ falls. M47 is
 one 40 um device on the centre line, between M7 and M8, so the pair stays a common centroid
-and both halves reach M47 over the same distance. It is 40 um tall against the pair's 24 um,
+and both halves reach M47 over the same distance. Its own drain (TAIL1) is on the left of
+the line and its source (TAIL1P) on the right, the one asymmetry that a single device brings. It is 40 um tall against the pair's 24 um,
 which makes the pair's row 16 um taller than before. Splitting it into two mirrored 20 um
 halves would have kept the row's height, but would also have changed the schematic. Every
 pair device keeps its body on TAIL1, and M47 has its own VDDA guard ring like M2 and M37. The
@@ -135,3 +136,30 @@ schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commi
 The peak INL at ff_hot (`signoff sim signoff/bioslope.toml inl --corner ff_hot -j 2`, commit
 ae13e8f, model parameters from block simulations with the extracted comparator) is 0.15 LSB,
 against 0.17 LSB with the schematic comparator.
+
+The zero and channel benches (`signoff sim signoff/bioslope.toml zero channel --corner
+CORNER -j 2`, same commit, extracted comparator) kept their locked rows at ss_cold and
+ff_hot:
+
+| bench | ss_cold | ff_hot |
+|---|---|---|
+| zero code through VTINJ, eight dies | 32 to 34 | 31 to 34 |
+| zero code of the dark pixel, eight dies | 31 to 33 | 35 to 38 |
+| channel, near zero | +0.00 LSB | -0.23 LSB |
+| channel, full-scale pixel | -8.58 LSB | -3.34 LSB |
+
+With the schematic comparator of the same commit, ff_hot read 31 to 33 through VTINJ and 35
+to 37 for the dark pixel. The extracted netlist orders the comparator's devices differently,
+so each die draws other mismatch for it, and the ranges are not compared die by die. The
+nominal die at ff_hot (`--samples 0`) reads 31.45 through VTINJ and 35.62 for the dark pixel
+with the extracted comparator, against 32.73 and 36.89 with the schematic one (crossing
+times in clock periods). The
+full-scale pixel at ss_cold read -5.53 LSB with the schematic comparator. There the trim
+search chose slope word 39, and with the extracted comparator word 40, whose step is 0.64 %
+of the slope, about 5 LSB at full scale. Both conversions near zero stayed within 0.05 LSB.
+
+The active bench (`signoff sim signoff/bioslope.toml active --corner CORNER -j 2`, same
+commit, extracted comparator) misses the locked row on hv PMOS voltages at ss_cold by
+0.1 mV: the SET keeper M32 sees 0.1001 V beyond VDDA, against 0.0965 V with the schematic
+comparator and 0.0646 V with the layout before the tail split. At ff_hot it reads 0.0913 V.
+The failure note "Device voltage of the SET keeper with the split tail" has the figures.
