@@ -215,14 +215,15 @@ T {weak keeper, about 2 uA. Holds SETB high
 in power-down, where M5 is off, so SETB
 never drifts to mid-rail and the set
 inverter draws no current} 1760 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -40 -280 0 0 {name=M19 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 -280 0 0 {name=M19 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -20 -310 0 0 {name=l85 lab=SET}
 C {lab_pin.sym} -20 -250 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} -60 -280 0 0 {name=l87 lab=SETB}
 C {lab_pin.sym} -20 -280 0 0 {name=l88 lab=VSS}
-T {L = 0.6 um, gate at 3.3 V} 0 -305 0 0 0.2 0.2 {}
+T {L = 0.6 um, gate at 3.3 V. Wide, so it holds
+SET at VSS while SETB falls through the keeper's gate} 0 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M20 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}

@@ -99,7 +99,7 @@ set devices {
     XM38 sg13_hv_pmos {w 6 l 1}     {SETB IBL VDDA VDDA}
     XM33 sg13_hv_nmos {w 1 l 0.6}   {SETB PD VSS VSS}
     XM18 sg13_hv_pmos {w 1 l 0.4}   {SET SETB VDDA VDDA}
-    XM19 sg13_hv_nmos {w 0.5 l 0.6} {SET SETB VSS VSS}
+    XM19 sg13_hv_nmos {w 2 l 0.6}   {SET SETB VSS VSS}
     XM32 sg13_hv_pmos {w 0.5 l 16}  {SETB SET VDDA VDDA}
     XM20 sg13_hv_pmos {w 2 l 0.4}   {NOR1 SET VDDA VDDA}
     XM22 sg13_hv_nmos {w 0.5 l 0.6} {QB SET VSS VSS}

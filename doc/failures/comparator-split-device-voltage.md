@@ -25,6 +25,16 @@ inverter's gate-drain capacitance and the 2.4 fF of wiring between the two nets.
 rises to VDDA. With the split tail the dip grew by 50 mV on the schematic, and the drawing
 adds 3.6 mV. The latch rows were not redrawn for the split.
 
-**Not fixed:** the row misses at ss_cold on the extracted layout. Moving SET's track away
-from SETB's would take back part of the drawing's 3.6 mV, which leaves no margin. A slower
-SETB edge, or a stronger hold on SET while it is low, is a change to the schematic.
+**Cause, from the waveforms:** a scratch copy of the same deck that saved the latch's nodes
+(schematic comparator, ss_cold) shows SETB falling at about 1.5 V/ns while EQ and LRST are
+already high, as DB rises to 1.2 V. SET is held at VSS only by M19, 0.5 um wide, and the keeper
+M32 (0.5 x 16 um, on, with its channel at SETB) couples a few femtofarads from SETB onto SET.
+About 7 uA through M19's 13 kOhm puts SET 0.1 V below VSS until the inverter switches. A weaker
+M17 (2 um instead of 4 um) made it worse (0.103 V), so the edge's speed is not the lever.
+
+**Fix:** M19 is 2 um wide, so it holds SET with a quarter of the resistance. On the schematic
+comparator at ss_cold, `signoff sim signoff/bioslope.toml active --corner ss_cold --schematic`
+read 0.056 V (hvp) and 0.043 V (hvn) instead of 0.097 and 0.096 V. The inverter trips a little
+later, and the delay at ss_cold and 85 C went from 12.31 to 12.79 ns on the schematic and
+16.43 to 16.77 ns extracted (`signoff run signoff/comparator.toml -j 2`, SIGNOFF PASS, layout
+still 53.9 um wide).
