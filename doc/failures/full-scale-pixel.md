@@ -34,19 +34,22 @@ through C_R by up to 0.5 mV, so the reset level is read as RRST opens and carrie
 edge along its own slope. The near-zero conversion reads -0.77, +0.09 and -1.24 LSB at tt,
 ss_cold and ff_hot with this reference.
 
-**Fix, outside the blocks of this part:** the sequencer should open SHS one period before RST
-rises and keep SEL (and TINJ) one period after SHR opens. Scratch runs with that sequencer
-(SHS low in the last cycle of its phase, SEL and TINJ high in the first cycle of the pedestal;
-trim words unchanged) read as below. The first column is `signoff sim signoff/bioslope.toml
-channel --corner CORNER --samples 0` on commit 339b997 (schematic, comparator extracted).
+**Fix:** the sequencer opens SHS one period before RST rises and keeps SEL (and TINJ) on for
+the first period of the pedestal, after SHR has opened. Scratch runs with that sequencer on the
+joined tail read +2.8, +3.0 and -2.6 LSB at tt, ss_cold and ff_hot. With the split first-stage
+tail and C_RAMP at 9.6 pF as well, `signoff sim signoff/bioslope.toml channel --corner
+tt,ss_cold,ff_hot -j 2 --schematic` (schematic comparator, commit 56da37a plus the C_RAMP
+change) read:
 
-| Corner | Present sequencer | SHS and SEL one period apart from RST and SHR |
-|---|---|---|
-| tt | -2.6 LSB | +2.8 LSB |
-| ss_cold | -6.4 LSB | +3.0 LSB |
-| ff_hot | -7.0 LSB | -2.6 LSB |
+| Corner | Slope word | Near zero | Full scale |
+|---|---|---|---|
+| tt | 31 | +0.53 LSB | +1.73 LSB |
+| ss_cold | 46 | +0.63 LSB | +4.08 LSB |
+| ff_hot | 16 | -0.35 LSB | -2.61 LSB |
 
-What stays is the channel's dependence on the column level. Through VTINJ at the full-scale
-pixel's own levels (1.06 and 0.77 V at ss_cold) the channel reads +1.9 LSB, against 0 at the
-trim's 1.4 V. The row `channel_full_scale` stays pending until the sequencer is changed. The
-zero bench's dark-line deck copies the sequencer's phase lengths and must follow the change.
+**Still open:** the slope trim moves the slope in steps of about 0.6 %, which is 4.7 LSB at the
+full-scale pixel's 780 codes, so a trimmed die can sit up to 2.3 LSB off at full scale. On top
+of that the channel reads about +1.9 LSB more through VTINJ at the full-scale pixel's column
+levels (1.06 and 0.77 V at ss_cold) than at the trim's 1.4 V. The two add at ss_cold, where the
+row `channel_full_scale` (+-4 LSB) misses by 0.08 LSB and stays pending. The locked channel
+rows judge the conversion near zero.
