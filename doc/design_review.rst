@@ -145,8 +145,9 @@ the README names its run.
        both with the kit's mismatch.
      - medium
      - The offset budget is kept and the kick budget is not. With the sampling order of L3
-       the pair is balanced both when the stores go floating and at the crossing, so the
-       kick is nearly the same at both instants. The gain bench's bow from crossing times
+       the pair is balanced when INP goes floating and at the crossing. INN went floating
+       with the pair steered by the signal, which bent the transfer (S3), until the
+       first-stage tail was split while EQ is high. The gain bench's bow from crossing times
        stayed within 0.69 LSB at the four supply and temperature points of each corner in
        CI's run of 77e5a80, and read -0.95 LSB at 75 mV at tt, 27 C and 3.3 V
        (``signoff sim signoff/bioslope.toml gain --corner tt --at vdd=3.3 --at temp=27``,
@@ -256,10 +257,14 @@ the README names its run.
      - The zero row never converted at the dark pixel's own column level, and no transistor
        run converted the pixel at full scale.
      - high
-     - The zero bench also converts the dark pixel at its settled column level and prints
-       the code farther from 32. The channel bench adds a full-scale pixel conversion (RUN
-       1088). Both have rows of the project's own, which are not met yet (the dark pixel's
-       reset lag, and a full-scale loss in the pixel path whose cause is open).
+     - The zero bench also converts the dark pixel, started where a line of the channel's
+       own sequence leaves it, and prints the code farther from 32. The channel bench adds a
+       full-scale pixel conversion (RUN 1088), whose ideal code comes from the stores while
+       they track. The full-scale loss was SHS opening on the edge on which RST rises: the
+       sequencer now opens SHS one period earlier and keeps SEL on one period past SHR. Both
+       rows of the project's own are still open: at ff_hot the photodiode's own leakage adds
+       up to 3 LSB to the dark code, and at ss_cold the slope trim's step and the channel's
+       level dependence leave 4.1 LSB at full scale.
      - ``zero_code_both`` and ``channel_full_scale`` rows (pending);
        ``doc/failures/dark-pixel-lag.md``, ``doc/failures/full-scale-pixel.md``.
    * - S3
@@ -270,9 +275,12 @@ the README names its run.
      - The model's level terms come from block simulations at nine levels over 0 to 400 mV,
        with five fit-quality figures bounded by rows, and the model is trimmed on blocks at
        27 C and nominal supplies. ``agree`` also compares 250 and 325 mV and the 300 mV
-       trim reading. The comparator's capacitance was not cut: cascodes on the pair's
-       drains and a lower tail current made the bow worse, and a smaller pair breaks the
-       offset budget, so INL stays above the 1.0 LSB aim at ff_hot.
+       trim reading. The bow was the INN half's gate charge at the moment SHR opens, which
+       depended on the signal because the pair was steered by it. The first stage's tail is
+       split while EQ is high (M47), so each half carries its own current at that moment,
+       and INL fell to 0.12, 0.10 and 0.17 LSB at tt, ss_cold and ff_hot on the schematic
+       comparator. Cascodes, a lower tail current and a smaller pair, tried before, did not
+       help.
      - ``inl`` and its ``model_fit_*`` rows at every corner; ``agree`` with
        ``model_agreement_unfitted`` at every corner; ``make linearity`` at tt, ss_cold and
        ff_hot (``doc/linearity.md``); ``doc/failures/comparator-inl-capacitance.md``.
@@ -317,10 +325,11 @@ the README names its run.
        whose gate can rise toward VDDA.
      - medium
      - M17 is 4 by 0.6 um, so every hv NMOS whose gate can see VDDA has L of at least
-       0.6 um. The layout is still one row of devices, 301 um wide, and its inputs are not
-       yet routed symmetrically.
-     - ``signoff/comparator.toml`` (DRC, LVS, extracted delay, and the ``width`` row,
-       pending).
+       0.6 um. The layout is folded into seven rows, 53.9 um wide, mirrored about the
+       slice's centre line, with the pair as a common centroid and INP/INN, OUT1 and OUT2
+       on mirrored tracks of equal length (INP 13.9 fF, INN 14.1 fF).
+     - ``signoff/comparator.toml`` (DRC, LVS, extracted delay and the ``width`` row);
+       ``make parasitics``; ``doc/comparator-layout.md``.
    * - S9
      - Smaller points: the ramp's noise term over its budget, the channel's current over its
        budget, a leftover bias branch and an always-on pedestal source in the ramp
@@ -369,7 +378,8 @@ the README names its run.
      - high
      - The comparator's later stages run from a bias line of their own (IBL), and its delay
        and drift are measured on the extracted layout at each corner. Its current was kept,
-       because the delay row holds (18.2 ns at ss_cold, 85 C, in the CI run of 9078071).
+       because the delay row holds (16.8 ns at ss_cold, 85 C, extracted, in
+       ``signoff run signoff/comparator.toml`` on the folded layout with the split tail).
      - ``comp_delay`` in both configurations; ``comp_drift`` with the
        ``comp_delay_drift`` row (2.5 ns). The array's rows are not built yet.
    * - A3
