@@ -24,6 +24,9 @@ def test_flags_at_both_ends_and_on_missed_rows():
     assert dies.flags({"ts_word": 55, "to_word": 8}) == []
     assert dies.flags({"code": 29}) and dies.flags({"code": 35})
     assert dies.flags({"code": 30}) == [] and dies.flags({"code": 34}) == []
+    assert dies.flags({"code": 32, "code_dark": 35}) == ["dark-pixel code 35 outside 30 to 34"]
+    assert dies.flags({"code": 35, "code_dark": 32}) == ["zero code 35 outside 30 to 34"]
+    assert dies.flags({"code_dark": 29}) and not dies.flags({"code_dark": 34})
     assert dies.flags({"gain_error_pct": -1.6}) and dies.flags({"gain_error_pct": 1.6})
     assert not dies.flags({"gain_error_pct": 1.4})
 

@@ -38,6 +38,8 @@ def flags(values):
             found.append(f"{name} {values[name]:g} within {MARGIN} of its range's end")
     if "code" in values and not ZERO_CODE[0] <= values["code"] <= ZERO_CODE[1]:
         found.append(f"zero code {values['code']:g} outside {ZERO_CODE[0]} to {ZERO_CODE[1]}")
+    if "code_dark" in values and not ZERO_CODE[0] <= values["code_dark"] <= ZERO_CODE[1]:
+        found.append(f"dark-pixel code {values['code_dark']:g} outside {ZERO_CODE[0]} to {ZERO_CODE[1]}")
     if "gain_error_pct" in values and abs(values["gain_error_pct"]) > GAIN_PCT:
         found.append(f"gain error {values['gain_error_pct']:+.2f} % outside +-{GAIN_PCT}")
     return found
@@ -68,7 +70,7 @@ def main(argv=None):
     listed = 0
     for folder in arguments.folders:
         for bench, name, values in runs(folder):
-            words = " ".join(f"{key} {values[key]:g}" for key in ("ts_word", "to_word", "code", "gain_error_pct") if key in values)
+            words = " ".join(f"{key} {values[key]:g}" for key in ("ts_word", "to_word", "code", "code_dark", "gain_error_pct") if key in values)
             print(f"{bench} {name}: {words}")
             for reason in flags(values):
                 print(f"  listed: {reason}")
