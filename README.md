@@ -30,16 +30,17 @@ The sequencer walks one conversion in clock periods T of 5 ns:
 | Phase | Length | What happens |
 |---|---|---|
 | SEL | 200 T | the column settles to the pixel's signal level |
-| SHS | 150 T | both stores sit at the column's signal level (SHS and SHR closed, RAMP held); the comparator's first stage is equalized |
+| SHS | 150 T | both stores sit at the column's signal level (SHS and SHR closed, RAMP held); the comparator's first stage is equalized and its tail split in two halves; SHS opens 1 T before RST rises |
 | RST | 100 T | soft reset of the photodiode |
-| SHR | 150 T | C_R, still closed since SHS, follows the column to its reset level; RRST opens 1 T before SHR |
+| SHR | 150 T | C_R, still closed since SHS, follows the column to its reset level; RRST opens 1 T before SHR; SEL (or TINJ) stays on 1 T past SHR |
 | STEP | 20 T | the pedestal: a current packet from the trimmed reference charges C_RAMP |
 | RUN | run length (1088 T) | RAMP falls at about 78 uV/ns and the counter runs until CMP rises |
 
 INN follows the reset level plus the pedestal minus the ramp, and INP holds the signal
 level, so CMP rises when the ramp has covered the pedestal plus the pixel's swing dV. The
-code is 32 + dV / LSB. EQ falls as RUN starts and the latch is released 4 T later. With no
-crossing the code is 1087 and the overflow flag is set.
+code is 32 + dV / LSB. EQ falls as RUN starts, which joins the first stage's two tail
+halves, and the latch is released 4 T later. With no crossing the code is 1087 and the
+overflow flag is set.
 
 Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0 and by
 300 mV, two codes are read at TO = 24, and `trim/` returns both words in one pass (`python3
@@ -48,6 +49,11 @@ Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0
 SHR closes together with SHS, so both stores hold the column level with the comparator
 balanced when SHS opens, whatever they held before. A conversion from rest therefore reads
 the same code as one that follows another conversion (`doc/failures/cold-start.md`).
+
+While EQ is high the first stage's tail is split, so each half of the input pair carries its
+own current when SHR opens. INN's gate charge at that moment then does not depend on the
+signal that INP holds, and the charge that INN keeps until the crossing is linear in the
+level (`doc/failures/comparator-inl-capacitance.md`).
 
 ## Blocks
 
