@@ -47,9 +47,18 @@ change) read:
 | ss_cold | 46 | +0.63 LSB | +4.08 LSB |
 | ff_hot | 16 | -0.35 LSB | -2.61 LSB |
 
-**Still open:** the slope trim moves the slope in steps of about 0.6 %, which is 4.7 LSB at the
-full-scale pixel's 780 codes, so a trimmed die can sit up to 2.3 LSB off at full scale. On top
-of that the channel reads about +1.9 LSB more through VTINJ at the full-scale pixel's column
-levels (1.06 and 0.77 V at ss_cold) than at the trim's 1.4 V. The two add at ss_cold, where the
-row `channel_full_scale` (+-4 LSB) misses by 0.08 LSB and stays pending. The locked channel
-rows judge the conversion near zero.
+On the extracted comparator with M19 at 2 um (`signoff sim signoff/bioslope.toml channel
+--corner C`, commit ca57637 and its docs), the same conversions read:
+
+| Corner | Slope word | Near zero | Full scale |
+|---|---|---|---|
+| tt | 31 | +0.49 LSB | +3.71 LSB |
+| ss_cold | 47 | +0.58 LSB | +2.03 LSB |
+| ff_hot | 16 | +0.64 LSB | +0.38 LSB |
+
+The row `channel_full_scale` (+-4 LSB) is met at every corner, with little margin. The slope
+trim moves the slope in steps of about 0.6 %, which is 4.7 LSB at the full-scale pixel's 780
+codes, so a trimmed die can sit up to 2.3 LSB off at full scale, and the extraction's small
+change in the comparator moved ss_cold's word from 46 to 47. On top of that the channel reads
+about +1.9 LSB more through VTINJ at the full-scale pixel's column levels (1.06 and 0.77 V at
+ss_cold) than at the trim's 1.4 V. The two add at tt, 0.3 LSB inside the limit.
