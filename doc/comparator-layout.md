@@ -109,23 +109,24 @@ single-row layout. The rppd bodies come out of the extraction as floating nodes 
 ## Delay
 
 The comparator alone on its extracted layout (`signoff run signoff/comparator.toml -j 2`,
-commit ae13e8f, 1 min 40 s wall and 3 min 11 s CPU for the whole run), at the worse end of
-the column range:
+commit ca57637, with M19 at 2 um), at the worse end of the column range:
 
 | corner | 0 C | 85 C |
 |---|---|---|
-| ss_cold | 15.35 ns | 16.43 ns |
-| tt | 14.54 ns | 15.46 ns |
-| ff_hot | 14.01 ns | 14.67 ns |
+| ss_cold | 15.58 ns | 16.77 ns |
+| tt | 14.83 ns | 15.89 ns |
+| ff_hot | 14.39 ns | 15.25 ns |
 
-Before the split the same run gave 16.23 ns at ss_cold and 85 C, and the single-row layout
-18.10 ns. On the schematic the split costs 0.03 ns there (failure note "No operating point
+With M19 at 0.5 um the same run gave 16.43 ns at ss_cold and 85 C (commit ae13e8f), before
+the split 16.23 ns, and the single-row layout 18.10 ns. On the schematic the split costs 0.03 ns there (failure note "No operating point
 for a block deck with the tail switch on TAIL1"), so most of the 0.2 ns comes from the longer
 OUT1 risers. The same run checks DRC (0 errors), LVS (49 devices and 10 ports matched) and
 the planted gate-wire fault (caught by LVS).
 
 In the channel's own benches, with the comparator extracted and every other block from its
-schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commit ae13e8f):
+schematic (`signoff sim signoff/bioslope.toml BENCH --corner CORNER -j 2`, commit ae13e8f,
+M19 still 0.5 um; with M19 at 2 um the kick read 0.0067 fC at ss_cold and 0.0100 fC at ff_hot
+on ca57637):
 
 | bench | ss_cold | tt | ff_hot | before the split (cf0c83c) |
 |---|---|---|---|---|
