@@ -40,7 +40,8 @@ runs `signoff sim signoff/comparator.toml offset --corner tt --schematic --sampl
 | pair 24 x 0.6 um, two a side, 20 uA first stage | 100 | -0.03 mV | 1.50 mV | 3.9 mV |
 | pair 24 x 0.6 um, two a side, 40 uA first stage | 100 | 0.15 mV | 1.42 mV | 3.9 mV |
 | as above, with the IBL mirror and cascoded drains (commit 1abd5ec) | 100 | 0.09 mV | 1.42 mV | 3.8 mV |
-| as above, with the IBL mirror alone (now, commit c035de9) | 100 | 0.09 mV | 1.42 mV | 3.8 mV |
+| as above, with the IBL mirror alone (commit c035de9) | 100 | 0.09 mV | 1.42 mV | 3.8 mV |
+| as above, with the first-stage tail split while EQ is high and M19 at 2 um (now, commit ca57637) | 100 | 0.09 mV | 1.43 mV | 3.9 mV |
 
 The separate IBL line for the later stages and the cascodes that were tried on the pair's
 drains (`doc/failures/comparator-kick.md`) left the spread where it was, because neither
