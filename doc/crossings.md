@@ -15,6 +15,30 @@ powerdown and zero at all four, outside CI.
 
 ## Results
 
+Run: `make crossings JOBS=2` on commit d5cab18 (2026-12-24, 18 minutes, on a machine shared
+with a mismatch run), schematic channel with the extracted comparator. The zero bench here is
+the nominal die.
+
+| Bench | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| headroom (at least 0.35 V) | 0.692 V | 0.715 V | 0.467 V | 0.943 V |
+| ramp, slope at TS = 0 / 63 | -20.44 / +19.72 % | -20.44 / +19.97 % | -20.42 / +19.71 % | -20.44 / +19.97 % |
+| ramp, start at TO = 0 / 31 | -12.98 / +12.04 mV | -12.95 / +12.06 mV | -13.01 / +12.06 mV | -12.97 / +12.09 mV |
+| noise, full scale / zero input | 175 / 148 uV | 227 / 194 uV | 198 / 163 uV | 200 / 174 uV |
+| powerdown current | 19.5 nA | 50.8 nA | 10.2 nA | 52.5 nA |
+| powerdown, beyond the supplies | 0 V | 0 V | 0 V | 0 V |
+| channel's slope word after trim | 47 | 16 | 16 | 47 |
+| zero code after trim, VTINJ / dark pixel | 33 / 32 | 33 / 34 | 33 / 32 | 33 / 35 |
+| comp_delay, worst of 0 and 85 C (at most 20 ns) | 16.79 ns | 15.25 ns | 15.78 ns | 15.94 ns |
+
+Every locked row that these benches judge was met at every crossing. The channel's slope word
+follows the capacitor corner more than the process: the two wcs corners trim to 47 and the two
+bcs corners to 16, which leaves 16 words at either end for the dies' spread (sigma about 2
+words in the mismatch record). The dark pixel at ff_hot_wcs reads 35, on the edge of the row,
+from the photodiode's own leakage at 85 C (`doc/mismatch.md`).
+
+## Earlier run
+
 Run: `make crossings JOBS=2` on commit 7bf1843 (2026-12-23), schematic channel with the
 extracted comparator, on a machine shared with a CI run and a mismatch run.
 
