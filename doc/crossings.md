@@ -15,7 +15,7 @@ powerdown and zero at all four, outside CI.
 
 ## Results
 
-Run: `make crossings JOBS=2` on commit d5cab18 (2026-12-24, 18 minutes, on a machine shared
+Run: `make crossings JOBS=2` on commit 476b9d7 (2026-12-24, 18 minutes, on a machine shared
 with a mismatch run), schematic channel with the extracted comparator. The zero bench here is
 the nominal die.
 
