@@ -288,18 +288,20 @@ the README names its run.
      - The slope trim sat off centre: over 30 dies ss_cold needed TS 47 to 58, five words
        from the top.
      - medium
-     - C_RAMP is 9.2 pF, so the nominal die trims to TS 31 at tt, 46 at ss_cold and 17 at
-       ff_hot. The leftover bias branch (MVB) is removed. The pedestal source still runs
-       outside STEP: stopping it dumps its drain charge onto RAMP, which brings back supply
-       drift.
-     - ``ramp`` and ``gain`` print the trim words at every corner; the 30-die record on the
-       final design is not run yet (pending).
+     - C_RAMP is 9.6 pF, which puts the centre back after the split tail (S3) took 7 words
+       off every corner. Over 30 dies a corner the slope word lies at 29 to 35 (tt), 44 to
+       51 (ss_cold) and 14 to 20 (ff_hot), the start word at 9 to 21, so every die keeps at
+       least 9 words to either end, and the VTINJ zero code lies at 31 to 34. The leftover
+       bias branch (MVB) is removed. The pedestal source still runs outside STEP: stopping
+       it dumps its drain charge onto RAMP, which brings back supply drift.
+     - ``ramp`` and ``gain`` print the trim words at every corner; ``make mismatch``
+       (``doc/mismatch.md``); ``make crossings`` (``doc/crossings.md``).
    * - S5
      - The gain row rests on a drift-free 5 uA reference, and the datasheet allowed the
        system's reference more drift than the 30-die run leaves.
      - medium
-     - The datasheet gives the system's reference 0.33 % between trim and use (57 ppm/K),
-       which is what the worst of 90 dies at 85 C and 3.15 V leaves.
+     - The datasheet gives the system's reference 0.43 % between trim and use (74 ppm/K),
+       which is what the worst of 90 dies at 85 C and 3.15 V leaves (-1.07 % at ff_hot).
      - ``doc/datasheet.md``; ``doc/mismatch.md``.
    * - S6
      - The flow's count read 0 from a blank KLayout report, and nothing read the timing

@@ -145,21 +145,21 @@ ngspice has no periodic noise analysis. They exclude the pixel's own reset kT/C.
 scale the ramp's 1/f noise is integrated over the whole run, which is why the full-scale
 figure is above the zero-input one.
 
-Mismatch beyond the CI run's eight dies a corner is recorded separately, all on the
-schematic and all of the design before the present one (earlier pedestal units, C_RAMP of
-10 pF, 1 um store switches, comparator without its IBL line); `make mismatch` has not been
-run on the present design. Over 30 dies at each of tt, ss_cold and ff_hot, with the extracted comparator, every
-zero code lay between 29 and 34 (`make mismatch` on 7bf1843) and no die needed a trim word
-within 4 of an end of its range. At 85 C and 3.15 V the gain error of the same number of dies
-lay between -1.17 % (ff_hot) and +0.29 % (`make mismatch` on e9d6457, `doc/mismatch.md`). The
-comparator's offset is 1.42 mV sigma over 100 dies (`make offset`, recorded with c035de9) and
-the ramp's slope spread 1.15 % sigma over 30 dies at tt (recorded with 30c6f75).
+Mismatch beyond the CI run's eight dies a corner is recorded in `doc/mismatch.md`, from
+`make mismatch` on commit 56da37a with the schematic comparator (the split tail, before M19
+was widened). Over 30 dies at each of tt, ss_cold and ff_hot every zero code through VTINJ
+lay between 31 and 34, and every die kept both trim words at least 9 words from either end of
+their ranges. The dark pixel read up to 37 at ff_hot, from the photodiode's own leakage at
+85 C. At 85 C and 3.15 V the gain error of the same dies lay between -1.07 % (ff_hot) and
++0.10 %. The comparator's offset is 1.43 mV sigma over 100 dies (`make offset` on ca57637,
+schematic) and the ramp's slope spread 1.15 % sigma over 30 dies at tt (recorded with 30c6f75,
+before C_RAMP moved).
 
 ## What the system must hold
 
 | Quantity | Requirement | Why |
 |---|---|---|
-| IBIAS | 5 uA. Its offset from the tester's reference and its drift from 27 C to 85 C together lower the gain by at most 0.33 % (57 ppm/K if it is all drift) | the ramp slope, and so the gain, scales with IBIAS, and the benches use a reference that is flat in temperature. Over 30 dies a corner at 85 C and 3.15 V the worst die of the design before the present one read -1.17 % (ff_hot, `make mismatch` on e9d6457, schematic), which leaves 0.33 % of the +-1.5 % row to the system's reference. A drift that raises the gain has 2.67 % of room at that point. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
+| IBIAS | 5 uA. Its offset from the tester's reference and its drift from 27 C to 85 C together lower the gain by at most 0.43 % (74 ppm/K if it is all drift) | the ramp slope, and so the gain, scales with IBIAS, and the benches use a reference that is flat in temperature. Over 30 dies a corner at 85 C and 3.15 V the worst die read -1.07 % (ff_hot, `make mismatch` on 56da37a, schematic), which leaves 0.43 % of the +-1.5 % row to the system's reference. A drift that raises the gain has 2.57 % of room at that point. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
 | Clock | 200 MHz, equal to the tester's clock within the same leftover gain budget | codes count periods, so a clock 0.1 % fast reads 0.1 % more gain. The pedestal lasts 20 T, so the zero code does not move with the clock. |
 | VTINJ | on the tester, 1.4 V and a 300 mV step accurate to about 0.3 mV | the slope trim takes the 300 mV step as its reference, so a 0.1 % step error becomes a 0.1 % gain error. In the system VTINJ can be held at 1.4 V, because its switch stays off. |
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |

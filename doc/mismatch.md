@@ -32,6 +32,23 @@ dark signal explains it: the kit's photodiode leaks about 8.6 pA at 85 C, which 
 bench's line adds 1.1 to 6.7 LSB, while the channel's own part stays within 2 LSB. The row
 `zero_code_both` stays pending for that reason.
 
+## Gain bench, present design
+
+Run: `signoff sim benches/sweeps/mismatch.toml gain --corner tt,ss_cold,ff_hot --at vdd=3.15
+--at temp=85 --samples 30 -j 6 --schematic` on the same commit (2026-12-24, 47 minutes on a
+shared machine). Each die is trimmed at 27 C and nominal supplies, then converts 0, 75, 150 and
+400 mV at 85 C and 3.15 V.
+
+| Corner | TS after trim | Gain error (+-1.5 %) | Bow at 75 mV from crossings |
+|---|---|---|---|
+| tt | 29 to 35 | -0.78 to 0.00 % (mean -0.45, sigma 0.22) | -0.15 to -0.11 LSB |
+| ss_cold | 44 to 51 | -0.68 to +0.10 % (mean -0.28, sigma 0.21) | -0.19 to +0.02 LSB |
+| ff_hot | 14 to 20 | -1.07 to 0.00 % (mean -0.56, sigma 0.28) | -0.31 to -0.26 LSB |
+
+Every die met the gain row, and `python3 -m benches.sweeps.dies` lists no die of this run. The
+worst die is ff_hot sample 14 at -1.07 %, which leaves 0.43 % of the row to the system's bias
+reference. The bow at 75 mV fell from about -1.2 LSB to under 0.31 LSB with the split tail.
+
 ## Earlier records
 
 The runs below are of the design before the pedestal was rebuilt from the slope reference's
