@@ -159,7 +159,7 @@ before C_RAMP moved).
 
 | Quantity | Requirement | Why |
 |---|---|---|
-| IBIAS | 5 uA. Its offset from the tester's reference and its drift from 27 C to 85 C together lower the gain by at most 0.43 % (74 ppm/K if it is all drift) | the ramp slope, and so the gain, scales with IBIAS, and the benches use a reference that is flat in temperature. Over 30 dies a corner at 85 C and 3.15 V the worst die read -1.07 % (ff_hot, `make mismatch` on 56da37a, schematic), which leaves 0.43 % of the +-1.5 % row to the system's reference. A drift that raises the gain has 2.57 % of room at that point. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
+| IBIAS | 5 uA. Its offset from the tester's reference and its drift from 27 C to 85 C together lower the gain by at most 0.43 % (74 ppm/K if it is all drift) | the ramp slope, and so the gain, scales with IBIAS, and the benches use a reference that is flat in temperature. Over 30 dies a corner at 85 C and 3.15 V the worst die read -1.07 % (ff_hot, `make mismatch` on 56da37a, schematic), which leaves 0.43 % of the +-1.5 % row to the system's reference. A drift that raises the gain has 1.40 % of room, above the highest die's +0.10 %. The zero code does not depend on IBIAS, because the pedestal is a charge packet from the same current. |
 | Clock | 200 MHz, equal to the tester's clock within the same leftover gain budget | codes count periods, so a clock 0.1 % fast reads 0.1 % more gain. The pedestal lasts 20 T, so the zero code does not move with the clock. |
 | VTINJ | on the tester, 1.4 V and a 300 mV step accurate to about 0.3 mV | the slope trim takes the 300 mV step as its reference, so a 0.1 % step error becomes a 0.1 % gain error. In the system VTINJ can be held at 1.4 V, because its switch stays off. |
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
