@@ -82,51 +82,50 @@ schematic with estimated wire loads. INL comes from the real-number model (`mode
 `doc/model.md`), whose parameters come from block simulations at the same corner. The
 datasheet is `doc/datasheet.md`.
 
-Figures from `.ci/run` on a clean clone of commit 9078071 (2026-12-23, 38 minutes on 8 cores,
-part of it shared with a `make linearity` run). Both configurations ended SIGNOFF OPEN, with
-every locked row met and every planted fault caught: bioslope with 38 of 41 rows, comparator
-with zero DRC errors, LVS matched, its delay met and its layout fault caught. The rows that
-are missed are rows of the project's own and stand in `signoff/pending` with their best
-figures: the dark-pixel zero code, the full-scale pixel conversion, INL with 0.5 LSB of
-margin, and the comparator's width for the array's 64 um column slice.
+Figures from `.ci/run` on a clean clone of commit 001da46 (2026-12-24, 39 minutes on 8
+cores). The comparator's configuration ended SIGNOFF PASS, with zero DRC errors, LVS matched,
+its delay and width met and its layout fault caught. The channel's configuration ended
+SIGNOFF OPEN, with every locked row met, every planted fault caught and 40 of 41 rows met.
+The one row missed is a row of the project's own, the dark-pixel zero code, and it stands in
+`signoff/pending` with its cause.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.68 % | ff_hot, 85 C, 3.15 V | schematic |
-| Zero-input code through VTINJ, eight mismatch samples | 29 to 35 | 32 to 34 | every corner | schematic |
-| Comparator delay, channel bench | 20 ns | 18.22 ns | ss_cold, 85 C | schematic, comparator extracted |
-| Comparator delay, comparator alone | 20 ns | 18.10 ns | ss_cold, 85 C | extracted |
+| Full-scale gain error, trimmed at 27 C | +-1.5 % | -0.59 % | ss_cold, 85 C, 3.15 V | schematic |
+| Zero-input code through VTINJ, eight mismatch samples | 29 to 35 | 31 to 34 | every corner | schematic |
+| Comparator delay, channel bench | 20 ns | 16.94 ns | ss_cold, 85 C | schematic, comparator extracted |
+| Comparator delay, comparator alone | 20 ns | 16.77 ns | ss_cold, 85 C | extracted |
 | Wake-up from rest (stretch 1 us) | 2 us | 0 us (the sweep's start at enable) | every corner | schematic |
-| Power-down current | 100 nA | 51.1 nA | ff_hot | schematic |
-| Active power | 0.6 mW | 0.505 mW | tt | schematic |
-| Readout noise, full scale (estimate; stretch 250 uV) | 400 uV | 221 uV | ff_hot | schematic |
-| INL referred to the column input | 1.5 LSB | 1.48 LSB | ff_hot (1.04 at tt) | model |
+| Power-down current | 100 nA | 52.6 nA | ff_hot | schematic |
+| Active power | 0.6 mW | 0.502 mW | tt | schematic |
+| Readout noise, full scale (estimate; stretch 250 uV) | 400 uV | 228 uV | ff_hot | schematic |
+| INL referred to the column input | 1.5 LSB | 0.15 LSB | ff_hot (0.10 at ss_cold) | model |
 | Model against transistors, zero and full scale | 2 LSB | 1 LSB | tt | model and schematic |
-| Whole channel near zero, code minus ideal, tt | +-4 LSB | +0.15 LSB | tt | schematic |
-| Whole channel near zero, code minus ideal | +-4 LSB | +0.66 LSB | ss_cold | schematic |
+| Whole channel near zero, code minus ideal, tt | +-4 LSB | +0.49 LSB | tt | schematic |
+| Whole channel near zero, code minus ideal | +-4 LSB | +0.64 LSB | ff_hot | schematic |
 | Logic bench around the model | 0 failures | 0 | | RTL |
 | Outputs unknown after reset | 0 | 0 | | RTL |
 | Routing and DRC violations after the stock OpenROAD flow | 0 | 0 | | routed logic |
-| Worst slack, slow (max RC) / fast (min RC), 5 % derate | 0 ns | 0.312 / 0.094 ns | hold binds at both | routed logic |
+| Worst slack, slow (max RC) / fast (min RC), 5 % derate | 0 ns | 0.318 / 0.104 ns | hold binds at both | routed logic |
 | Column load headroom | 0.35 V | 0.467 V | ss_cold | schematic |
-| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.42 % / +19.71 % | ff_hot / ss_cold | schematic |
-| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -12.94 mV / +12.05 mV | ff_hot / ss_cold | schematic |
-| Device voltage beyond its supply, converting | 0.1 V | 0.083 V | lv devices, ss_cold | schematic |
+| Slope at TS = 0 / 63 against mid-code | -20 % / +19 % | -20.43 % / +19.72 % | tt / ss_cold | schematic |
+| Start level at TO = 0 / 31 against mid-code | -12 mV / +12 mV | -12.92 mV / +12.04 mV | ff_hot / ff_hot | schematic |
+| Device voltage beyond its supply, converting | 0.1 V | 0.092 V | hv PMOS, ff_hot | schematic, comparator extracted |
 | Device voltage beyond its supply, powered down | 0.1 V | 0 V | every corner | schematic |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| Zero-code drift of the nominal die from its 27 C trim, 0 and 85 C, both supply ends | 1 LSB | 0.71 LSB | ss_cold | schematic |
-| Comparator kick onto the floating INN store | 0.02 fC | 0.008 fC | ff_hot | extracted |
-| Comparator delay drift, 0 to 85 C | 2.5 ns | 1.29 ns | ss_cold | extracted |
-| Model against transistors at unfitted levels (250, 325 mV, 300 mV trim reading) | 2 LSB | 1 LSB | ff_hot | model and schematic |
-| Model fit quality (five figures) | 0.5 % / LSB / ns | 0.21 LSB (knots) | ss_cold | model |
-| Zero code, the farther of VTINJ and the dark pixel (pending) | 29 to 35 | 37 | ff_hot | schematic |
-| Full-scale pixel conversion, code minus ideal (pending) | +-4 LSB | -5.26 LSB | ss_cold | schematic |
-| INL with 0.5 LSB of margin (pending) | 1.0 LSB | 1.48 LSB | ff_hot | model |
-| Comparator width (pending) | 64 um | 301 um | | layout |
+| Zero-code drift of the nominal die from its 27 C trim, 0 and 85 C, both supply ends | 1 LSB | 0.54 LSB | ss_cold | schematic |
+| Comparator kick onto the floating INN store | 0.02 fC | 0.010 fC | ff_hot | extracted |
+| Comparator delay drift, 0 to 85 C | 2.5 ns | 1.11 ns | ss_cold | extracted |
+| INL with 0.5 LSB of margin | 1.0 LSB | 0.15 LSB | ff_hot | model |
+| Model against transistors at unfitted levels (250, 325 mV, 300 mV trim reading) | 2 LSB | 1 LSB | every corner | model and schematic |
+| Model fit quality (five figures) | 0.5 % / LSB / ns | 0.14 LSB (pedestal) | tt | model |
+| Full-scale pixel conversion, code minus ideal | +-4 LSB | +3.71 LSB | tt | schematic |
+| Comparator width | 64 um | 53.9 um | | layout |
+| Zero code, the farther of VTINJ and the dark pixel (pending) | 29 to 35 | 38 | ff_hot | schematic |
 
 The planted faults are a column sink drawn 0.4 um long (caught by the headroom row), the ramp
 sink's cascode gate tied to its drain (caught by the INL row through the model's block
@@ -139,16 +138,16 @@ its fill, so the `flow` bench prints them as `density_markers` and does not coun
 violations (`doc/flow.md`). The slow corner is timed with max RC and the fast corner with min
 RC, the nominal extraction scaled by 1.12 and 0.88.
 
-The comparator's offset is 1.42 mV sigma over 100 dies on the schematic (`make offset`,
-recorded with commit c035de9 in `doc/comparator-offset.md`). The ramp's slope spread is
-1.15 % sigma over 30 dies at tt on the schematic (recorded with commit 30c6f75 in
-`doc/ramp-mismatch.md`). Over 30 dies at each of tt, ss_cold and ff_hot on the schematic with
-the extracted comparator, every die of the design before this one met the zero row (codes 29
-to 34, run on 7bf1843) and the gain row at 85 C and 3.15 V (-1.17 to +0.29 %, run on
-e9d6457), with no trim word within 4 of an end (`make mismatch`, `doc/mismatch.md`). That run
-has not been repeated on the present design. In the CI run of 9078071 the schematic's noise
-estimate at zero input is 141 to 183 uV over the three corners, against 171 to 221 uV at full
-scale, which the row judges. The noise figure is a
+The comparator's offset is 1.43 mV sigma over 100 dies on the schematic (`make offset` on
+commit ca57637, `doc/comparator-offset.md`). The ramp's slope spread is 1.15 % sigma over 30
+dies at tt on the schematic (recorded with commit 30c6f75 in `doc/ramp-mismatch.md`, before
+C_RAMP moved). Over 30 dies at each of tt, ss_cold and ff_hot (`make mismatch` on 56da37a,
+schematic comparator, `doc/mismatch.md`) the zero code through VTINJ read 31 to 34, every die
+kept both trim words at least 9 words from either end, and the gain error at 85 C and 3.15 V
+lay between -1.07 and +0.10 %. The dark pixel read up to 37 at ff_hot, from the photodiode's
+own leakage. The crossings of the corners' ranges are in `doc/crossings.md`. In the CI run of
+001da46 the schematic's noise estimate at zero input is 147 to 194 uV over the three corners,
+against 174 to 228 uV at full scale, which the row judges. The noise figure is a
 `.noise` estimate with the storage capacitors' kT/C added analytically, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 

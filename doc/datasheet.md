@@ -109,7 +109,7 @@ A die whose words fall outside 0 to 63 or 0 to 31 is rejected with the reason.
 
 Least, typical and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.15 V,
 0 C, wcs passives) and ff_hot (ff, 3.45 V, 85 C, bcs passives), after trim at 27 C, from the
-CI run of commit 9078071 (2026-12-23). The channel is simulated from its schematics with
+CI run of commit 001da46 (2026-12-24). The channel is simulated from its schematics with
 estimated wire loads and with the comparator's extracted layout. Rows marked model come from
 the real-number model with parameters from block simulations at the same corner. Typ is
 blank where the row has no plain tt run (the gain row runs at the supply and temperature
@@ -119,26 +119,26 @@ configuration. The wake-up figure is the shortest delay tried, which is the enab
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Full-scale gain error after trim | VDDA 3.15 and 3.45 V, 0 and 85 C | -0.6836 |  | 0.3906 | % |
-| Zero-input code after trim | eight dies a corner | 32 |  | 34 | LSB |
-| Whole-channel code error, pixel to code | near zero input | 0.09696 | 0.1549 | 0.656 | LSB |
-| INL, referred to the column input | model | 0.8089 | 1.038 | 1.481 | LSB |
-| Model against transistors, zero and full scale | model and schematic | 0 | 1 | 1 | LSB |
-| Comparator delay at the nominal slope | 0 and 85 C | 15.01 |  | 18.22 | ns |
-| Comparator delay at the nominal slope, comparator alone | 0 and 85 C, extracted | 15.2 |  | 18.1 | ns |
-| Readout noise, full-scale input | .noise estimate | 171.1 | 189.1 | 220.8 | uV rms |
-| Readout noise, zero input | .noise estimate | 140.8 | 154.7 | 182.6 | uV rms |
+| Full-scale gain error after trim | VDDA 3.15 and 3.45 V, 0 and 85 C | -0.5859 |  | 0.4883 | % |
+| Zero-input code after trim | eight dies a corner | 31 |  | 34 | LSB |
+| Whole-channel code error, pixel to code | near zero input | 0.4883 | 0.4883 | 0.6394 | LSB |
+| INL, referred to the column input | model | 0.1034 | 0.1034 | 0.1525 | LSB |
+| Model against transistors, zero and full scale | model and schematic | 1 | 1 | 2 | LSB |
+| Comparator delay at the nominal slope | 0 and 85 C | 14.26 |  | 16.94 | ns |
+| Comparator delay at the nominal slope, comparator alone | 0 and 85 C, extracted | 14.39 |  | 16.77 | ns |
+| Readout noise, full-scale input | .noise estimate | 174.2 | 193.1 | 227.6 | uV rms |
+| Readout noise, zero input | .noise estimate | 147.3 | 162.7 | 194.2 | uV rms |
 | Wake-up, enable to a conversion within 2 LSB | from rest | 0 | 0 | 0 | us |
-| Active power, analog domain | converting | 0.4835 | 0.5048 | 0.5264 | mW |
-| Power-down current, analog domain | bench reference counted | 16.04 | 30.24 | 51.09 | nA |
+| Active power, analog domain | converting | 0.4804 | 0.5019 | 0.5241 | mW |
+| Power-down current, analog domain | bench reference counted | 10.28 | 32.14 | 52.61 | nA |
 | Column load headroom | full-scale column | 0.4674 | 0.6955 | 0.9431 | V |
-| Ramp slope at INN after trim | trimmed at 27 C | 77.93 | 78.21 | 78.21 | uV/ns |
-| Slope trim, TS = 0 against mid-code |  | -20.43 | -20.42 | -20.42 | % |
-| Slope trim, TS = 63 against mid-code |  | 19.71 | 19.77 | 19.94 | % |
-| Start trim, TO = 0 against mid-code |  | -13.01 | -13.01 | -12.94 | mV |
-| Start trim, TO = 31 against mid-code |  | 12.04 | 12.06 | 12.06 | mV |
-| Largest hv terminal voltage, converting | V_GS or V_DS, magnitude | 3.217 | 3.374 | 3.528 | V |
-| Largest lv terminal voltage, converting | V_GS or V_DS, magnitude | 1.163 | 1.274 | 1.379 | V |
+| Ramp slope at INN after trim | trimmed at 27 C | 77.97 | 78.33 | 78.33 | uV/ns |
+| Slope trim, TS = 0 against mid-code |  | -20.44 | -20.43 | -20.43 | % |
+| Slope trim, TS = 63 against mid-code |  | 19.72 | 19.79 | 19.97 | % |
+| Start trim, TO = 0 against mid-code |  | -13.03 | -13.01 | -12.92 | mV |
+| Start trim, TO = 31 against mid-code |  | 12.04 | 12.08 | 12.08 | mV |
+| Largest hv terminal voltage, converting | V_GS or V_DS, magnitude | 3.23 | 3.39 | 3.542 | V |
+| Largest lv terminal voltage, converting | V_GS or V_DS, magnitude | 1.133 | 1.249 | 1.36 | V |
 
 The noise figures are `.noise` estimates with the storage capacitors' kT/C added, because
 ngspice has no periodic noise analysis. They exclude the pixel's own reset kT/C. At full
@@ -165,7 +165,7 @@ before C_RAMP moved).
 | Supplies | VDDA 3.15 to 3.45 V, VDDL 1.08 to 1.32 V, VDDA up before the logic drives the controls | the level shifters draw their 3.3 V levels from VDDA |
 
 The hv devices are the kit's 3.3 V thick-oxide MOS. With VDDA at 3.45 V the largest
-terminal voltage of any hv device while converting is 3.53 V (ff_hot, CI run of 9078071, schematic), 0.08 V beyond the
+terminal voltage of any hv device while converting is 3.54 V (ff_hot, CI run of 001da46, schematic with the extracted comparator), 0.09 V beyond the
 supply, and at no corner does a device see more than 0.1 V beyond its own supply, converting
 or powered down (the project's device-voltage rows). The
 kit's process specification gives the hv devices' rating. That document could not be read by
