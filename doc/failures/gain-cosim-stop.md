@@ -20,3 +20,11 @@ every other figure.
 the step cap, and a second stop fails the run (`benches/conversion.py`, with tests). In the CI
 run of 9078071 no deck needed the second run, because the ramp generator and stores of that
 design moved the solver's steps.
+
+**The rerun voided by its own note:** on the split-tail comparator (schematic) the gain deck at
+ff_hot, 0 C and 3.45 V stopped on the same step and its rerun at 2.5 ns read 0.10 %, but
+signoff threw the run away. The bench's note on the rerun quoted ngspice's error line, and
+signoff reads a command bench's output for ngspice's own error lines. The note now names the
+stopped run's log, which is kept beside the rerun's as `NAME_stopped.log`, instead of quoting
+it (`benches/conversion.py`, with a test that the stopped log survives). The CI run of
+001da46 needed no rerun.
