@@ -26,5 +26,5 @@ ff_hot, 0 C and 3.45 V stopped on the same step and its rerun at 2.5 ns read 0.1
 signoff threw the run away. The bench's note on the rerun quoted ngspice's error line, and
 signoff reads a command bench's output for ngspice's own error lines. The note now names the
 stopped run's log, which is kept beside the rerun's as `NAME_stopped.log`, instead of quoting
-it (`benches/conversion.py`, with a test that the stopped log survives). The CI run of
-001da46 needed no rerun.
+it (`benches/conversion.py`, with a test that the stopped log survives). In the CI run of
+001da46 one deck needed the rerun (gain at ff_hot, 85 C, 3.45 V), and its figure was kept.
