@@ -59,7 +59,7 @@ The logic (`rtl/bioslope_logic.sv`, synthesisable SystemVerilog, one clock domai
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
 | 0 | TS | 5:0 | 32 | slope trim, I_RAMP = I_u (124 + TS) |
-| 1 | TO | 4:0 | 16 | start trim, about 0.82 mV a step after slope trim |
+| 1 | TO | 4:0 | 16 | start trim, about 0.86 mV a step after slope trim (ramp bench at tt, schematic, CI run of 001da46) |
 | 2 | RL | 10:0 | 1088 | run length in clock periods |
 | 3 | MODE | 1:0 | pd = 1, inject = 0 | bit 1 powers the analog channel down, bit 0 selects test inject |
 
