@@ -9,8 +9,10 @@ from pathlib import Path
 from . import devices, spice
 
 PERIOD = 5e-9
-BEFORE_RUN = 620          # SEL 200, SHS 150, RST 100, SHR 150, STEP 20
-RESET_OPEN = 599          # RRST opens one cycle before SHR
+# the sequencer's phases in clock periods, checked against rtl/sequencer.sv by every deck
+PHASES = {"sel": 200, "shs": 150, "rst": 100, "shr": 150, "step": 20}
+BEFORE_RUN = sum(PHASES.values())
+RESET_OPEN = BEFORE_RUN - PHASES["step"] - 1      # RRST opens one cycle before SHR
 GAP = 24                  # cycles between the end of RUN and the next start
 READ_AFTER = 8            # cycles from the end of RUN to reading the code (DONE comes at 2)
 SETTLE = 2.0e-6           # power-up to the first start
@@ -28,6 +30,7 @@ CONTROLS = ["pdown", "sel", "rst", "shs", "shr", "tinj", "rrst", "step", "run", 
 TRIM = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "to4", "to3", "to2", "to1", "to0"]
 CODE = [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
 LOGIC_TOP = Path(__file__).parent / "cosim" / "cosim_top.sv"
+SEQUENCER = Path(__file__).parent.parent / "rtl" / "sequencer.sv"
 SAVED = ["ovf", "done", "cmp", "run", "shs", "shr", "rrst", "xch.col", "xch.inp", "xch.inn", "vdda", "vddl"]
 
 
@@ -95,6 +98,28 @@ def check_count(plan, top=LOGIC_TOP):
                          f"{limit} run lengths: split it into decks of {limit} or fewer")
 
 
+def sequencer_phases(source=SEQUENCER):
+    """The phase lengths of the sequencer's RTL, as PHASES names them."""
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"can't read the sequencer: {error}") from None
+    phases = {}
+    for name in PHASES:
+        found = re.findall(rf"localparam\s+logic\s*\[10:0\]\s+{name.upper()}_CYCLES\s*=\s*11'd(\d+)\s*;", text)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{source} does not set {name.upper()}_CYCLES exactly once")
+        phases[name] = int(found[0])
+    return phases
+
+
+def check_phases(source=SEQUENCER):
+    """The decks time their measures from PHASES, so a sequencer with other lengths fails them."""
+    found = sequencer_phases(source)
+    if found != PHASES:
+        raise spice.SimulationError(f"the sequencer's phases {found} differ from the benches' {PHASES}")
+
+
 def _vvp():
     """Icarus's image of the logic, linked into the run folder: ngspice lowers the case of sim_args."""
     image = Path.cwd() / "build" / "logic" / "cosim.vvp"
@@ -152,6 +177,7 @@ def body(plan, extra="", save=(), step=PERIOD):
 
 def body_lines(plan, image="./cosim.vvp", save=(), step=PERIOD):
     check_count(plan)
+    check_phases()
     starts, end = plan.starts()
     arguments = [image, f"+ts={plan.ts}", f"+to={plan.to}", f"+inject={int(plan.inject)}"]
     arguments += [f"+rl{index}={conversion.run_length}" for index, conversion in enumerate(plan.conversions)]

@@ -22,13 +22,14 @@ FIRST_GUESS = 2.0           # V, below every corner's level, so that a reset lif
 # driven node are unaffected (1 pF leaks under 2 uV in a conversion at the default).
 DARK_OPTIONS = ".option gmin=1e-15"
 
-# pixel phases of one line in clock periods from SEL's rise; they must follow the sequencer
-SELECT_END = 601            # SEL stays on for the pedestal's first period
-SAMPLE_START = 200
-SIGNAL_END = 349            # SHS opens one period before RST rises
-RESET_START = 350
-RESET_END = 450
-SAMPLE_END = 600
+# pixel phases of one line in clock periods from SEL's rise, as the sequencer drives them
+PHASES = conversion.PHASES
+SAMPLE_START = PHASES["sel"]
+RESET_START = SAMPLE_START + PHASES["shs"]
+SIGNAL_END = RESET_START - 1            # SHS opens one period before RST rises
+RESET_END = RESET_START + PHASES["rst"]
+SAMPLE_END = RESET_END + PHASES["shr"]
+SELECT_END = SAMPLE_END + 1             # SEL stays on for the pedestal's first period
 EDGE = 0.2e-9               # the logic's output edges
 
 

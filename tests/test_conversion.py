@@ -140,3 +140,25 @@ def test_pixel_levels_missing_fail():
     plan = conversion.Plan([conversion.Conversion(None, 128)])
     with pytest.raises(KeyError):
         conversion.codes(plan, _values(plan, 1.2, c0_vsig=0.8, c0_vrst=1.06), 1.2)
+
+
+# the benches' phase lengths against the sequencer's RTL
+def test_phases_follow_the_sequencer():
+    assert conversion.sequencer_phases() == conversion.PHASES
+    assert conversion.BEFORE_RUN == 620 and conversion.RESET_OPEN == 599
+    conversion.check_phases()
+
+
+def test_other_phases_or_unreadable_sequencer_fail(tmp_path):
+    text = conversion.SEQUENCER.read_text()
+    longer = tmp_path / "longer.sv"
+    longer.write_text(text.replace("SHS_CYCLES   = 11'd150", "SHS_CYCLES   = 11'd151"))
+    assert conversion.sequencer_phases(longer)["shs"] == 151
+    with pytest.raises(spice.SimulationError, match="differ"):
+        conversion.check_phases(longer)
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text(text.replace("STEP_CYCLES  = 11'd20", "STEP_CYCLES  = 11'd"))
+    with pytest.raises(spice.SimulationError, match="STEP_CYCLES"):
+        conversion.sequencer_phases(garbled)
+    with pytest.raises(spice.SimulationError):
+        conversion.sequencer_phases(tmp_path / "missing.sv")
