@@ -7,7 +7,7 @@ the fix that the design now carries and the bench or run that covers it. Rows C1
 the second reading; they were worked on paper first and then simulated as the last column
 says. Rows D1 to D4 were found in simulation; D1 changed two blocks' ports, so both went
 through the same review. Rows L1 to L9 come from the review of the first channel on the
-schematic, which read every netlist, bench and log of a whole CI run. Rows S1 to S11 come
+schematic, which read every netlist, bench and log of a whole CI run. Rows S1 to S12 come
 from the review of the signed-off channel, and rows A1 to A6 from the review of the
 column-parallel array's plan, whose rows are not built yet. Every result quoted in
 the README names its run.
@@ -367,6 +367,12 @@ the README names its run.
      - ``drift`` (nominal die trimmed at 27 C, converted at 0 and 85 C at both supply
        ends) and its row ``zero_drift`` (1 LSB) at every corner; ``zero``;
        ``doc/failures/zero-drift.md``.1
+   * - S12
+     - Through the pixel the first line after power-up or a long pause overflows, and dark
+       lines then read high while the soft reset recovers.
+     - medium
+     - Not fixed; the datasheet discards those lines.
+     - No bench; ``wakeup`` uses inject.
    * - A1
      - Two array edges, each with its own ramp generator, shared one TS word, so about one
        die in four missed the gain row on one edge.

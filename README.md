@@ -44,11 +44,13 @@ overflow flag is set.
 
 Trim uses the test-inject path. With the pixel deselected, VTINJ is stepped by 0 and by
 300 mV, two codes are read at TO = 24, and `trim/` returns both words in one pass (`python3
--m trim CODE0 CODE300`). The first conversion after power-up is read like any other.
+-m trim CODE0 CODE300`). Through the inject path the first conversion after power-up is read
+like any other; through the pixel it is not (the datasheet's Timing section).
 
 SHR closes together with SHS, so both stores hold the column level with the comparator
 balanced when SHS opens, whatever they held before. A conversion from rest therefore reads
-the same code as one that follows another conversion (`doc/failures/cold-start.md`).
+the same code as one that follows another conversion of the same column levels
+(`doc/failures/cold-start.md`).
 
 While EQ is high the first stage's tail is split, so each half of the input pair carries its
 own current when SHR opens. INN's gate charge at that moment then does not depend on the

@@ -87,7 +87,13 @@ drops the conversion at once, and the next start converts from power-down.
 A conversion may start as soon as pd is cleared, from rest or after a short power-down (wakeup
 bench at every corner, CI run of 9078071, schematic; the sweep starts at enable, so 0 us is a
 bound, not a measured settling time).
-The first conversion reads like every other, so none has to be discarded.
+Through the test-inject path the first conversion reads like every other, so none has to be
+discarded. Through the pixel this fails. The pixel is reset only inside a conversion, so the
+first conversion after power-up, or after a power-down long enough to discharge the
+photodiode, reads the photodiode's discharged level and overflows, and after a shorter
+power-down the first line carries the dark charge of the whole pause. A dark pixel then reads
+high for several lines while the soft reset brings its reset level back up, so those lines are
+discarded.
 
 ## Trim procedure
 
