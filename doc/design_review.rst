@@ -371,7 +371,7 @@ the README names its run.
      - Through the pixel the first line after power-up or a long pause overflows, and dark
        lines then read high while the soft reset recovers.
      - medium
-     - Not fixed; the datasheet discards those lines.
+     - Not fixed; the datasheet says to discard them.
      - No bench; ``wakeup`` uses inject.
    * - A1
      - Two array edges, each with its own ramp generator, shared one TS word, so about one

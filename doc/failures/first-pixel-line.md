@@ -19,8 +19,6 @@ charge of the whole pause. The soft reset that the specification asks for lifts 
 reset level a little on every line, so the dark lines after it read tens of LSB high until the
 level is back. The wakeup bench converts through the inject path and does not see this.
 
-**Fix:** none in the circuit; no requirement is missed. The datasheet limits the sentence to the
-inject path and says that, through the pixel, the first conversion after power-up or after a
-power-down long enough to discharge the photodiode overflows, and that the dark lines after it
-read high for several lines and are discarded. No project run gives the number of lines, so the
-datasheet gives none. The design review carries the case as S12.
+**Fix:** none in the circuit; no requirement is missed. The datasheet's Timing section limits
+the sentence to the inject path and states the pixel's case as failing, with no number of lines,
+since no project run gives one. The design review carries the case as S12.
